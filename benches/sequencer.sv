@@ -1,0 +1,396 @@
+`timescale 1ns / 1ps
+
+`ifndef LG_START
+`define LG_START 900
+`endif
+`ifndef HG_START
+`define HG_START 900
+`endif
+
+package bramp_bench_pkg;
+
+    typedef enum logic [1:0] {
+        MODE_FUNCTION,
+        MODE_CALIBRATION,
+        MODE_RAMP,
+        MODE_POWER
+    } mode_t;
+
+    typedef enum logic [1:0] {
+        COMMAND_NONE,
+        COMMAND_AZ,
+        COMMAND_RAMP,
+        COMMAND_CAL
+    } command_t;
+
+    typedef struct packed {
+        command_t command;
+        logic [9:0] from;
+        logic [9:0] count;
+        logic down;
+        logic pix_sel;
+        logic pix_rst;
+        logic pix_tx;
+        logic pix_dcg;
+        logic window_open;
+        logic [1:0] window;
+        logic wait_busy;
+        logic [7:0] clocks;
+        logic last;
+    } step_t;
+
+endpackage
+
+module bramp_sequencer
+    import bramp_bench_pkg::*;
+#(
+    parameter mode_t MODE = MODE_FUNCTION,
+    parameter int AZ_CODE = 959,
+    parameter int RESET_WINDOW = 64,
+    parameter int SIGNAL_WINDOW = 128,
+    parameter int WINDOW_TAIL = 3,
+    parameter int RAMP_FROM = 448,
+    parameter int RAMP_COUNT = 128
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       busy,
+    input  logic [9:0] lg_start,
+    input  logic [9:0] hg_start,
+    output logic       cal_start,
+    output logic       az_start,
+    output logic       ramp_start,
+    output logic       ramp_down,
+    output logic [9:0] ramp_from,
+    output logic [9:0] ramp_count,
+    output logic       pix_sel,
+    output logic       pix_rst,
+    output logic       pix_tx,
+    output logic       pix_dcg,
+    output logic       window_open,
+    output logic [1:0] window
+);
+
+    typedef enum logic [1:0] {
+        ISSUE,
+        WAIT_BUSY,
+        WAIT_CLOCKS,
+        HOLD
+    } phase_t;
+
+    phase_t phase;
+    logic [4:0] index;
+    logic [7:0] clocks;
+    step_t now;
+
+    localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + 32);
+
+    function automatic step_t make_step(input command_t command, input int from, input int count,
+                                        input logic down, input logic [3:0] pixel,
+                                        input logic window_open, input int window,
+                                        input logic wait_busy, input int clocks, input logic last);
+        step_t s;
+        s.command = command;
+        s.from = 10'(from);
+        s.count = 10'(count);
+        s.down = down;
+        {s.pix_sel, s.pix_rst, s.pix_tx, s.pix_dcg} = pixel;
+        s.window_open = window_open;
+        s.window = 2'(window);
+        s.wait_busy = wait_busy;
+        s.clocks = 8'(clocks);
+        s.last = last;
+        return s;
+    endfunction
+
+    // step tables, pixel bits are {sel, rst, tx, dcg}
+    always_comb begin
+        now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 0, 1'b1);
+        case (MODE)
+            MODE_FUNCTION:
+                case (index)
+                    5'd0:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd1:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd2:  now = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
+                    5'd3:  now = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
+                                           1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd4:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd5:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd6:  now = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
+                                           1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd7:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd8:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd9:  now = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1000,
+                                           1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd10: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd11: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd12: now = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1000,
+                                           1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
+                    default: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
+                endcase
+
+            MODE_CALIBRATION:
+                case (index)
+                    5'd0: now = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1, 16, 1'b0);
+                    5'd1: now = make_step(COMMAND_RAMP, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                    default: ;
+                endcase
+
+            MODE_RAMP:
+                case (index)
+                    5'd0: now = make_step(COMMAND_RAMP, RAMP_FROM, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                    5'd1: now = make_step(COMMAND_RAMP, RAMP_FROM, RAMP_COUNT, 1'b0, 4'b0000,
+                                          1'b0, 0, 1'b1, 0, 1'b0);
+                    default: ;
+                endcase
+
+            MODE_POWER:
+                now = make_step(COMMAND_RAMP, 1023, 1023, 1'b1, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b0);
+
+            default: ;
+        endcase
+    end
+
+    // step executor
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase <= ISSUE;
+            index <= 5'd0;
+            clocks <= 8'd0;
+            cal_start <= 1'b0;
+            az_start <= 1'b0;
+            ramp_start <= 1'b0;
+            ramp_down <= 1'b0;
+            ramp_from <= 10'd0;
+            ramp_count <= 10'd0;
+            {pix_sel, pix_rst, pix_tx, pix_dcg} <= 4'b0000;
+            window_open <= 1'b0;
+            window <= 2'd0;
+        end else begin
+            cal_start <= 1'b0;
+            az_start <= 1'b0;
+            ramp_start <= 1'b0;
+
+            case (phase)
+                ISSUE: begin
+                    cal_start <= now.command == COMMAND_CAL;
+                    az_start <= now.command == COMMAND_AZ;
+                    ramp_start <= now.command == COMMAND_RAMP;
+                    ramp_down <= now.down;
+                    ramp_from <= now.from;
+                    ramp_count <= now.count;
+                    {pix_sel, pix_rst, pix_tx, pix_dcg} <= {now.pix_sel, now.pix_rst, now.pix_tx, now.pix_dcg};
+                    window_open <= now.window_open;
+                    window <= now.window;
+                    clocks <= now.clocks;
+                    if (now.last && now.command == COMMAND_NONE)
+                        phase <= HOLD;
+                    else if (now.wait_busy)
+                        phase <= WAIT_BUSY;
+                    else
+                        phase <= WAIT_CLOCKS;
+                end
+
+                // busy is first valid one clock after the command was taken
+                WAIT_BUSY:
+                    if (!busy && !(cal_start || az_start || ramp_start))
+                        phase <= WAIT_CLOCKS;
+
+                WAIT_CLOCKS:
+                    if (clocks <= 8'd1) begin
+                        window_open <= 1'b0;
+                        if (now.last) begin
+                            phase <= HOLD;
+                        end else begin
+                            phase <= ISSUE;
+                            index <= (MODE == MODE_POWER) ? 5'd0 : index + 5'd1;
+                        end
+                    end else begin
+                        clocks <= clocks - 8'd1;
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
+
+module bramp_column (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    input  logic [9:0] code,
+    input  logic       window_open,
+    input  logic [1:0] window,
+    output logic [9:0] lg_reset,
+    output logic [9:0] lg_signal,
+    output logic [9:0] hg_reset,
+    output logic [9:0] hg_signal
+);
+
+    logic cmp_meta, cmp_sync;
+    logic armed, latched, was_open;
+    logic [9:0] value;
+    logic take;
+
+    // a crossing counts only once cmp has been seen high in this window, because
+    // it is still low from the last window for the first few clocks
+    assign take = window_open && armed && !latched && !cmp_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmp_meta <= 1'b0;
+            cmp_sync <= 1'b0;
+            armed <= 1'b0;
+            latched <= 1'b0;
+            was_open <= 1'b0;
+            value <= 10'd0;
+            lg_reset <= 10'd0;
+            lg_signal <= 10'd0;
+            hg_reset <= 10'd0;
+            hg_signal <= 10'd0;
+        end else begin
+            cmp_meta <= cmp;
+            cmp_sync <= cmp_meta;
+            was_open <= window_open;
+
+            if (window_open && !was_open) begin
+                armed <= cmp_sync;
+                latched <= 1'b0;
+            end else if (window_open) begin
+                if (cmp_sync) armed <= 1'b1;
+                if (take) latched <= 1'b1;
+            end
+
+            // no crossing in the window reads as its last code
+            if (take || (window_open && !latched))
+                value <= code;
+
+            if (!window_open && was_open)
+                case (window)
+                    2'd0: lg_reset <= value;
+                    2'd1: lg_signal <= value;
+                    2'd2: hg_reset <= value;
+                    default: hg_signal <= value;
+                endcase
+        end
+    end
+
+endmodule
+
+module bramp_bench_top
+    import bramp_bench_pkg::*;
+(
+    input  logic [1:0]  inputs,
+    output logic [30:0] therm_out,
+    output logic [17:0] select_out,
+    output logic [19:0] lg_codes,
+    output logic [19:0] hg_codes
+);
+
+`ifdef BENCH_CALIBRATION
+    localparam mode_t MODE = MODE_CALIBRATION;
+`elsif BENCH_RAMP
+    localparam mode_t MODE = MODE_RAMP;
+`elsif BENCH_POWER
+    localparam mode_t MODE = MODE_POWER;
+`else
+    localparam mode_t MODE = MODE_FUNCTION;
+`endif
+
+    logic clk, cmp;
+    logic [2:0] por_count = 3'd0;
+    logic rst_n = 1'b1;
+    logic [9:0] lg_start = 10'(`LG_START);
+    logic [9:0] hg_start = 10'(`HG_START);
+
+    logic cal_start, az_start, ramp_start, ramp_down, busy, cal_done;
+    logic [9:0] ramp_from, ramp_count, code;
+    logic [30:0] therm;
+    logic [4:0] bin, trim;
+    logic az, cal_sel, cal_low;
+    logic pix_sel, pix_rst, pix_tx, pix_dcg, window_open;
+    logic [1:0] window;
+    logic [9:0] lg_reset, lg_signal, hg_reset, hg_signal;
+
+    assign {clk, cmp} = inputs;
+
+    initial begin
+        int value;
+        if ($value$plusargs("lg_start=%d", value)) lg_start = 10'(value);
+        if ($value$plusargs("hg_start=%d", value)) hg_start = 10'(value);
+    end
+
+    // power-on reset, which falls at 1 ns because an asynchronous reset needs an
+    // edge and ngspice starts the clock later
+    initial #1 rst_n = 1'b0;
+
+    always @(posedge clk)
+        if (por_count != 3'd7) begin
+            por_count <= por_count + 3'd1;
+            rst_n <= por_count == 3'd6;
+        end
+
+    bramp_ctrl ctrl (
+        .clk(clk),
+        .rst_n(rst_n),
+        .cal_start(cal_start),
+        .az_start(az_start),
+        .ramp_start(ramp_start),
+        .ramp_down(ramp_down),
+        .ramp_from(ramp_from),
+        .ramp_count(ramp_count),
+        .cmp(cmp),
+        .therm(therm),
+        .bin(bin),
+        .trim(trim),
+        .az(az),
+        .cal_sel(cal_sel),
+        .cal_low(cal_low),
+        .code(code),
+        .busy(busy),
+        .cal_done(cal_done)
+    );
+
+    bramp_sequencer #(.MODE(MODE)) sequencer (
+        .clk(clk),
+        .rst_n(rst_n),
+        .busy(busy),
+        .lg_start(lg_start),
+        .hg_start(hg_start),
+        .cal_start(cal_start),
+        .az_start(az_start),
+        .ramp_start(ramp_start),
+        .ramp_down(ramp_down),
+        .ramp_from(ramp_from),
+        .ramp_count(ramp_count),
+        .pix_sel(pix_sel),
+        .pix_rst(pix_rst),
+        .pix_tx(pix_tx),
+        .pix_dcg(pix_dcg),
+        .window_open(window_open),
+        .window(window)
+    );
+
+    bramp_column column (
+        .clk(clk),
+        .rst_n(rst_n),
+        .cmp(cmp),
+        .code(code),
+        .window_open(window_open),
+        .window(window),
+        .lg_reset(lg_reset),
+        .lg_signal(lg_signal),
+        .hg_reset(hg_reset),
+        .hg_signal(hg_signal)
+    );
+
+    // ivlng passes at most 32 bits a port, so the outputs are split, and ngspice
+    // lists their bits in port order as one 89-bit vector
+    assign therm_out = therm;
+    assign select_out = {bin, trim, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done};
+    assign lg_codes = {lg_reset, lg_signal};
+    assign hg_codes = {hg_reset, hg_signal};
+
+endmodule

@@ -1,0 +1,111 @@
+full-scale settling after a slow avdd ramp from zero
+.include ../spice/bramp.sp
+
+vdd avdd 0 pwl(0 0 {ramp_time} {vdd})
+.param ramp_time=50u
+vdvdd dvdd 0 {dvdd}
+vsrc vsrc 0 1.0
+rsrc vsrc vref 1k
+csrc vref 0 5p
+
+* selects at code 1023, trim at code 16, clock held low so the drivers stay transparent
+vhigh high 0 {dvdd}
+vlow low 0 0
+rclk low clk 1k
+rt0 high t0 1k
+rt1 high t1 1k
+rt2 high t2 1k
+rt3 high t3 1k
+rt4 high t4 1k
+rt5 high t5 1k
+rt6 high t6 1k
+rt7 high t7 1k
+rt8 high t8 1k
+rt9 high t9 1k
+rt10 high t10 1k
+rt11 high t11 1k
+rt12 high t12 1k
+rt13 high t13 1k
+rt14 high t14 1k
+rt15 high t15 1k
+rt16 high t16 1k
+rt17 high t17 1k
+rt18 high t18 1k
+rt19 high t19 1k
+rt20 high t20 1k
+rt21 high t21 1k
+rt22 high t22 1k
+rt23 high t23 1k
+rt24 high t24 1k
+rt25 high t25 1k
+rt26 high t26 1k
+rt27 high t27 1k
+rt28 high t28 1k
+rt29 high t29 1k
+rt30 high t30 1k
+rb0 high b0 1k
+rb1 high b1 1k
+rb2 high b2 1k
+rb3 high b3 1k
+rb4 high b4 1k
+rtrim4 high trim4 1k
+rtrim3 low trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+
+* comparator idle
+raz low az 1k
+rsel low cal_sel 1k
+rcallow low cal_low 1k
+vpix pixsrc 0 1.5
+rpix pixsrc pix 1k
+vcal vcalsrc 0 1.0
+rcal vcalsrc vcal 1k
+
+xdut avdd dvdd 0 vref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 trim4 az cal_sel cal_low pix vcal ramp cmp bramp
+
+* other columns
+xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
+
+.control
+save ramp
+
+* slow ramp
+tran 20n 110u 0 100n
+meas tran early avg v(ramp) from=100u to=105u
+meas tran final avg v(ramp) from=105u to=110u
+let drift = abs(early - final)/final
+if drift gt 2e-4
+  echo "error: full scale still moving at the end of the slow run"
+  quit 1
+end
+
+* ramp voltage stands for the current through the 4 kohm load
+let error = abs(v(ramp) - final)/final
+meas tran last_out when error=1e-3 cross=last
+let settle_us = (last_out - 50u)*1e6
+if settle_us lt 0
+  let settle_us = 0
+end
+let inband_us = last_out*1e6
+let full_scale_v = final
+print settle_us inband_us full_scale_v
+
+* fast ramp
+alterparam ramp_time=1u
+reset
+tran 10n 40u 0 50n
+meas tran early_fast avg v(ramp) from=30u to=35u
+meas tran final_fast avg v(ramp) from=35u to=40u
+let drift_fast = abs(early_fast - final_fast)/final_fast
+if drift_fast gt 2e-4
+  echo "error: full scale still moving at the end of the fast run"
+  quit 1
+end
+let error_fast = abs(v(ramp) - final_fast)/final_fast
+meas tran last_out_fast when error_fast=1e-3 cross=last
+let settle_fast_us = (last_out_fast - 1u)*1e6
+print settle_fast_us
+.endc
+.end

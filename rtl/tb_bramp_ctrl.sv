@@ -1,0 +1,252 @@
+`timescale 1ns / 1ps
+
+module tb_bramp_ctrl;
+
+    localparam real CLOCK_NS = 50.0;
+    localparam real VCAL = 1.000;
+    localparam real PIX = 0.5;
+    localparam int AZ_CLOCKS = 8;
+    localparam int TRIM_AZ_CLOCKS = 10;
+    localparam int TRIM_SETTLE_CLOCKS = 8;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic cal_start = 1'b0;
+    logic az_start = 1'b0;
+    logic ramp_start = 1'b0;
+    logic ramp_down = 1'b0;
+    logic [9:0] ramp_from = 10'd0;
+    logic [9:0] ramp_count = 10'd0;
+    logic cmp;
+
+    logic [30:0] therm;
+    logic [4:0] bin;
+    logic [4:0] trim;
+    logic az, cal_sel, cal_low;
+    logic [9:0] code;
+    logic busy, cal_done;
+
+    int failures = 0;
+    int reset_unknowns = 0;
+
+    bramp_ctrl #(
+        .AZ_CLOCKS(AZ_CLOCKS),
+        .TRIM_AZ_CLOCKS(TRIM_AZ_CLOCKS),
+        .TRIM_SETTLE_CLOCKS(TRIM_SETTLE_CLOCKS)
+    ) dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .cal_start(cal_start),
+        .az_start(az_start),
+        .ramp_start(ramp_start),
+        .ramp_down(ramp_down),
+        .ramp_from(ramp_from),
+        .ramp_count(ramp_count),
+        .cmp(cmp),
+        .therm(therm),
+        .bin(bin),
+        .trim(trim),
+        .az(az),
+        .cal_sel(cal_sel),
+        .cal_low(cal_low),
+        .code(code),
+        .busy(busy),
+        .cal_done(cal_done)
+    );
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    // dac and comparator model
+    real gain = 1.0;
+    real full_scale, ramp, plate, ramp_az, plate_az;
+    logic [9:0] dac_code = 10'd0;
+
+    function automatic real model_full_scale(input real g, input int trim_code);
+        return g * 4.0 / (1.0 + 0.0054 * (16 - trim_code)) * 0.25;
+    endfunction
+
+    always @(posedge clk) dac_code <= code;
+
+    always @* begin
+        full_scale = model_full_scale(gain, trim);
+        ramp = full_scale * dac_code / 1023.0;
+        plate = cal_sel ? (cal_low ? 0.0 : VCAL) : PIX;
+    end
+
+    always @* if (az === 1'b1) begin
+        ramp_az = ramp;
+        plate_az = plate;
+    end
+
+    // the ramp-side input is above the pixel side while the ramp has fallen less
+    assign cmp = (az === 1'b1) ? 1'b1 : ((ramp - ramp_az) > (plate - plate_az));
+
+    // checks
+    task automatic fail(input string what);
+        failures++;
+        $display("FAIL %0t ns: %s", $time, what);
+    endtask
+
+    function automatic logic [30:0] expected_therm(input logic [9:0] c);
+        return 31'((32'd1 << c[9:5]) - 32'd1);
+    endfunction
+
+    task automatic check_decode(input string where);
+        if (therm !== expected_therm(code) || bin !== code[4:0])
+            fail($sformatf("%s: code %0d gives therm %h bin %0d", where, code, therm, bin));
+    endtask
+
+    task automatic count_unknowns(input string where);
+        logic [55:0] outputs;
+        outputs = {therm, bin, trim, az, cal_sel, cal_low, code, busy, cal_done};
+        for (int i = 0; i < 56; i++)
+            if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+                reset_unknowns++;
+                $display("UNKNOWN %0t ns: output bit %0d %s", $time, i, where);
+            end
+    endtask
+
+    task automatic step;
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic command_ramp(input logic [9:0] from, input logic [9:0] count, input logic down);
+        ramp_from = from;
+        ramp_count = count;
+        ramp_down = down;
+        ramp_start = 1'b1;
+        step;
+        ramp_start = 1'b0;
+    endtask
+
+    // rst_n starts unknown so that its fall is an event, as at power-up
+    task automatic test_reset;
+        rst_n = 1'b0;
+        #5;
+        count_unknowns("in reset");
+        if (code !== 10'd0 || therm !== 31'd0 || bin !== 5'd0 || trim !== 5'd16 || az !== 1'b0
+            || cal_sel !== 1'b0 || cal_low !== 1'b0 || busy !== 1'b0 || cal_done !== 1'b0)
+            fail("reset values");
+        @(negedge clk);
+        rst_n = 1'b1;
+        repeat (3) step;
+        count_unknowns("after reset");
+    endtask
+
+    task automatic test_ramp_up;
+        logic [9:0] expected;
+        command_ramp(10'd0, 10'd1023, 1'b0);
+        expected = 10'd0;
+        for (int n = 0; n <= 1023; n++) begin
+            if (code !== expected) fail($sformatf("ramp up: code %0d, expected %0d", code, expected));
+            if (busy !== (n < 1023)) fail($sformatf("ramp up: busy %b at step %0d", busy, n));
+            if (az !== 1'b0) fail("ramp up: az moved");
+            check_decode("ramp up");
+            expected++;
+            step;
+        end
+        repeat (4) step;
+        if (code !== 10'd1023 || busy !== 1'b0) fail("ramp up: end not held");
+    endtask
+
+    task automatic test_ramp_down;
+        command_ramp(10'd991, 10'd64, 1'b1);
+        for (int n = 0; n <= 64; n++) begin
+            if (code !== 10'(991 - n)) fail($sformatf("ramp down: code %0d at step %0d", code, n));
+            check_decode("ramp down");
+            step;
+        end
+        repeat (4) step;
+        if (code !== 10'd927 || busy !== 1'b0) fail("ramp down: end not held");
+
+        // a ramp stops at the rail rather than wrapping
+        command_ramp(10'd2, 10'd5, 1'b1);
+        repeat (8) step;
+        if (code !== 10'd0) fail($sformatf("ramp down: wrapped to %0d", code));
+    endtask
+
+    task automatic test_auto_zero;
+        int high_clocks = 0;
+        ramp_from = 10'd959;
+        az_start = 1'b1;
+        step;
+        az_start = 1'b0;
+        while (az === 1'b1 && high_clocks < 100) begin
+            if (code !== 10'd959 || cal_sel !== 1'b0 || cal_low !== 1'b0 || busy !== 1'b1)
+                fail("az_start: ramp or plate moved during auto-zero");
+            high_clocks++;
+            step;
+        end
+        if (high_clocks != AZ_CLOCKS)
+            fail($sformatf("az_start: az high for %0d clocks", high_clocks));
+        if (busy !== 1'b0 || code !== 10'd959) fail("az_start: end state");
+    endtask
+
+    // the code that the code-3 end point selects: the largest whose step falls short of vcal
+    function automatic int expected_trim(input real g);
+        int best = 0;
+        for (int c = 0; c < 32; c++)
+            if (model_full_scale(g, c) * 1020.0 / 1023.0 < VCAL) best = c;
+        return best;
+    endfunction
+
+    task automatic test_trim_search(input real g);
+        int clocks = 0;
+        int expected;
+        real error_pct;
+        gain = g;
+        cal_start = 1'b1;
+        step;
+        cal_start = 1'b0;
+        while (cal_done !== 1'b1 && clocks < 1000) begin
+            clocks++;
+            step;
+        end
+        expected = expected_trim(g);
+        error_pct = 100.0 * (model_full_scale(g, trim) / VCAL - 1.0);
+        if (trim !== 5'(expected))
+            fail($sformatf("trim search at gain %.4f: code %0d, expected %0d", g, trim, expected));
+        if (expected > 0 && expected < 31 && (error_pct > 0.3 || error_pct < -0.3))
+            fail($sformatf("trim search at gain %.4f: full scale off by %.3f%%", g, error_pct));
+        if (code !== 10'd1023 || cal_sel !== 1'b0 || cal_low !== 1'b0 || busy !== 1'b0 || az !== 1'b0)
+            fail($sformatf("trim search at gain %.4f: end state", g));
+        if (clocks > 5 * 24)
+            fail($sformatf("trim search at gain %.4f: took %0d clocks", g, clocks));
+    endtask
+
+    // each trial holds az for its full count and the end code long enough to settle
+    int az_run = 0;
+    int low_run = 0;
+    always @(posedge clk) if (rst_n && cal_sel) begin
+        if (az) az_run++;
+        else if (az_run != 0) begin
+            if (az_run != TRIM_AZ_CLOCKS) fail($sformatf("trim trial: az high for %0d clocks", az_run));
+            az_run = 0;
+        end
+        if (code == 10'd3) begin
+            low_run++;
+            if (!cal_low || az) fail("trim trial: plate not on avss at the end code");
+        end
+    end
+    always @(posedge clk) if (rst_n && low_run != 0 && code != 10'd3) begin
+        if (low_run < TRIM_SETTLE_CLOCKS + 3)
+            fail($sformatf("trim trial: decision %0d clocks after the step", low_run));
+        low_run = 0;
+    end
+
+    initial begin
+        test_reset;
+        test_ramp_up;
+        test_ramp_down;
+        test_auto_zero;
+        for (int n = 0; n <= 120; n++)
+            test_trim_search(0.85 + 0.0025 * n);
+        test_ramp_down;
+
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,17 @@
+.subckt bramp_load avdd avss out dump
+* ramp load
+xrload out avss avss rppd w=2u l=30.7u $ 4.00 kohm, the segment that the v-to-i resistor repeats four times
+xwout out avss cparasitic c=40f
+
+* dump return, a flipped voltage follower
+xrfeed avdd feed avss rppd w=1u l=90u $ about 20 ua into the follower at 3.3 v
+xfollow feed bias dump avss sg13_hv_nmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xsink dump feed avss avss sg13_hv_nmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u $ sinks up to 250 ua with 0.2 v overdrive
+
+* follower bias, a replica of the follower over 0.5 v
+xrbias avdd bias avss rppd w=1u l=90u $ same current as the follower
+xreplica bias bias level avss sg13_hv_nmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ matches xfollow, so dump sits at the level node
+xrlevel level avss avss rppd w=1u l=40u $ about 0.5 v on dump, since the follower runs hotter than the replica
+xcfeed feed avss cap_cmim w=8u l=8u $ dominant pole of the follower loop
+xwdump dump avss cparasitic c=40f
+.ends bramp_load
