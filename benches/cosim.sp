@@ -23,7 +23,7 @@ actl [clk_d cmp_d]
 + therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
 + therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d
 + bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d pix_sel_d
-+ pix_rst_d pix_tx_d pix_dcg_d cal_done_d lg_reset9_d lg_reset8_d lg_reset7_d
++ pix_rst_d pix_tx_d pix_dcg_d cal_done_d window_d lg_reset9_d lg_reset8_d lg_reset7_d
 + lg_reset6_d lg_reset5_d lg_reset4_d lg_reset3_d lg_reset2_d lg_reset1_d lg_reset0_d
 + lg_signal9_d lg_signal8_d lg_signal7_d lg_signal6_d lg_signal5_d lg_signal4_d
 + lg_signal3_d lg_signal2_d lg_signal1_d lg_signal0_d hg_reset9_d hg_reset8_d
@@ -32,51 +32,18 @@ actl [clk_d cmp_d]
 + hg_signal4_d hg_signal3_d hg_signal2_d hg_signal1_d hg_signal0_d] ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp.vvp"] delay=100p
 
-* selects into standard cells at dvdd
-aselect
-+ [therm30_d therm29_d therm28_d therm27_d therm26_d therm25_d therm24_d therm23_d
-+ therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d
-+ therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
-+ therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d
-+ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d]
-+ [therm30_a therm29_a therm28_a therm27_a therm26_a therm25_a therm24_a therm23_a
-+ therm22_a therm21_a therm20_a therm19_a therm18_a therm17_a therm16_a therm15_a
-+ therm14_a therm13_a therm12_a therm11_a therm10_a therm9_a therm8_a therm7_a therm6_a
-+ therm5_a therm4_a therm3_a therm2_a therm1_a therm0_a bin4_a bin3_a bin2_a bin1_a
-+ bin0_a trim4_a trim3_a trim2_a trim1_a trim0_a az_a cal_sel_a cal_low_a] to_dvdd
+* selects into standard cells at dvdd, the other outputs stay digital
+aselect [therm16_d therm15_d therm14_d therm13_d therm12_d bin4_d bin3_d bin2_d bin1_d bin0_d
++ trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d]
++ [therm16_a therm15_a therm14_a therm13_a therm12_a bin4_a bin3_a bin2_a bin1_a bin0_a
++ trim4_a trim3_a trim2_a trim1_a trim0_a az_a cal_sel_a cal_low_a] to_dvdd
 .model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
 
-xbuf_therm30 therm30 therm30_a dvdd 0 sg13g2_buf_1
-xbuf_therm29 therm29 therm29_a dvdd 0 sg13g2_buf_1
-xbuf_therm28 therm28 therm28_a dvdd 0 sg13g2_buf_1
-xbuf_therm27 therm27 therm27_a dvdd 0 sg13g2_buf_1
-xbuf_therm26 therm26 therm26_a dvdd 0 sg13g2_buf_1
-xbuf_therm25 therm25 therm25_a dvdd 0 sg13g2_buf_1
-xbuf_therm24 therm24 therm24_a dvdd 0 sg13g2_buf_1
-xbuf_therm23 therm23 therm23_a dvdd 0 sg13g2_buf_1
-xbuf_therm22 therm22 therm22_a dvdd 0 sg13g2_buf_1
-xbuf_therm21 therm21 therm21_a dvdd 0 sg13g2_buf_1
-xbuf_therm20 therm20 therm20_a dvdd 0 sg13g2_buf_1
-xbuf_therm19 therm19 therm19_a dvdd 0 sg13g2_buf_1
-xbuf_therm18 therm18 therm18_a dvdd 0 sg13g2_buf_1
-xbuf_therm17 therm17 therm17_a dvdd 0 sg13g2_buf_1
 xbuf_therm16 therm16 therm16_a dvdd 0 sg13g2_buf_1
 xbuf_therm15 therm15 therm15_a dvdd 0 sg13g2_buf_1
 xbuf_therm14 therm14 therm14_a dvdd 0 sg13g2_buf_1
 xbuf_therm13 therm13 therm13_a dvdd 0 sg13g2_buf_1
 xbuf_therm12 therm12 therm12_a dvdd 0 sg13g2_buf_1
-xbuf_therm11 therm11 therm11_a dvdd 0 sg13g2_buf_1
-xbuf_therm10 therm10 therm10_a dvdd 0 sg13g2_buf_1
-xbuf_therm9 therm9 therm9_a dvdd 0 sg13g2_buf_1
-xbuf_therm8 therm8 therm8_a dvdd 0 sg13g2_buf_1
-xbuf_therm7 therm7 therm7_a dvdd 0 sg13g2_buf_1
-xbuf_therm6 therm6 therm6_a dvdd 0 sg13g2_buf_1
-xbuf_therm5 therm5 therm5_a dvdd 0 sg13g2_buf_1
-xbuf_therm4 therm4 therm4_a dvdd 0 sg13g2_buf_1
-xbuf_therm3 therm3 therm3_a dvdd 0 sg13g2_buf_1
-xbuf_therm2 therm2 therm2_a dvdd 0 sg13g2_buf_1
-xbuf_therm1 therm1 therm1_a dvdd 0 sg13g2_buf_1
-xbuf_therm0 therm0 therm0_a dvdd 0 sg13g2_buf_1
 xbuf_bin4 bin4 bin4_a dvdd 0 sg13g2_buf_1
 xbuf_bin3 bin3 bin3_a dvdd 0 sg13g2_buf_1
 xbuf_bin2 bin2 bin2_a dvdd 0 sg13g2_buf_1
@@ -96,7 +63,7 @@ xbuf_cal_low cal_low cal_low_a dvdd 0 sg13g2_buf_1
 
 .control
 save clk bin0 therm13 therm14 therm15 trim4 trim3 trim2 trim1 trim0 az cal_sel cal_low
-tran 0.2n 8.2u
+tran 1n 8.2u
 
 * thermometer and clock edges
 meas tran first_therm_edge when v(therm14)=$&half rise=1
@@ -112,17 +79,20 @@ meas tran bin0_first when v(bin0)=$&half rise=1
 meas tran bin0_last when v(bin0)=$&half rise=64
 let bin0_period_ns = (bin0_last - bin0_first) / 63 * 1e9
 let bin0_high = v(bin0) gt half
-let points = length(bin0_high)
-let bin0_rises = mean(pos(bin0_high[1,$&points-1] - bin0_high[0,$&points-2])) * ($&points - 1)
+let upper = length(bin0_high) - 1
+let lower = upper - 1
+let bin0_steps = bin0_high[1,$&upper] - bin0_high[0,$&lower]
+let bin0_rises = mean(pos(bin0_steps)) * upper
 
 * static selects at the end
 let last = length(time) - 1
 let trim_code = 16 * (v(trim4)[last] gt half) + 8 * (v(trim3)[last] gt half)
-+ + 4 * (v(trim2)[last] gt half) + 2 * (v(trim1)[last] gt half) + (v(trim0)[last] gt half)
-let selects_high = (v(az)[last] gt half) + (v(cal_sel)[last] gt half) + (v(cal_low)[last] gt half)
-+ + (v(therm13)[last] lt half)
+let trim_code = trim_code + 4 * (v(trim2)[last] gt half) + 2 * (v(trim1)[last] gt half)
+let trim_code = trim_code + (v(trim0)[last] gt half)
+let stuck_selects = (v(az)[last] gt half) + (v(cal_sel)[last] gt half)
+let stuck_selects = stuck_selects + (v(cal_low)[last] gt half) + (v(therm13)[last] lt half)
 
 print first_therm_edge_us therm_step_clocks clock_to_select_ns bin0_period_ns bin0_rises
-print trim_code selects_high
+print trim_code stuck_selects
 .endc
 .end

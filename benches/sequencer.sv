@@ -72,16 +72,16 @@ module bramp_sequencer
 );
 
     typedef enum logic [1:0] {
-        ISSUE,
-        WAIT_BUSY,
-        WAIT_CLOCKS,
+        START,
+        WAIT,
         HOLD
     } phase_t;
 
     phase_t phase;
-    logic [4:0] index;
+    logic [4:0] index, index_next;
     logic [7:0] clocks;
-    step_t now;
+    step_t now, next, chosen;
+    logic load, waiting;
 
     localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + 32);
 
@@ -103,58 +103,82 @@ module bramp_sequencer
         return s;
     endfunction
 
-    // step tables, pixel bits are {sel, rst, tx, dcg}
-    always_comb begin
-        now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 0, 1'b1);
+    // step tables
+    // arguments: command, from, count, down, pixel {sel, rst, tx, dcg}, window open, window,
+    // wait for busy, clocks, last
+    function automatic step_t step_at(input logic [4:0] position);
+        step_t s;
+        s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 0, 1'b1);
         case (MODE)
             MODE_FUNCTION:
-                case (index)
-                    5'd0:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd1:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd2:  now = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
-                    5'd3:  now = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
-                                           1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd4:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
-                    5'd5:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd6:  now = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
-                                           1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd7:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd8:  now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd9:  now = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1000,
-                                           1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd10: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 2, 1'b0);
-                    5'd11: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd12: now = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1000,
-                                           1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
-                    default: now = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
+                case (position)
+                    5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd2:  s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
+                    5'd3:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
+                                          1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
+                                          1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1000,
+                                          1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1000,
+                                          1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
+                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
                 endcase
 
             MODE_CALIBRATION:
-                case (index)
-                    5'd0: now = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1, 16, 1'b0);
-                    5'd1: now = make_step(COMMAND_RAMP, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                case (position)
+                    5'd0: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1, 16, 1'b0);
+                    5'd1: s = make_step(COMMAND_RAMP, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
                     default: ;
                 endcase
 
             MODE_RAMP:
-                case (index)
-                    5'd0: now = make_step(COMMAND_RAMP, RAMP_FROM, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
-                    5'd1: now = make_step(COMMAND_RAMP, RAMP_FROM, RAMP_COUNT, 1'b0, 4'b0000,
-                                          1'b0, 0, 1'b1, 0, 1'b0);
+                case (position)
+                    5'd0: s = make_step(COMMAND_RAMP, RAMP_FROM, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                    5'd1: s = make_step(COMMAND_RAMP, RAMP_FROM, RAMP_COUNT, 1'b0, 4'b0000,
+                                         1'b0, 0, 1'b1, 0, 1'b0);
                     default: ;
                 endcase
 
             MODE_POWER:
-                now = make_step(COMMAND_RAMP, 1023, 1023, 1'b1, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b0);
+                s = make_step(COMMAND_RAMP, 1023, 1023, 1'b1, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b0);
 
             default: ;
         endcase
+        return s;
+    endfunction
+
+    assign index_next = (MODE == MODE_POWER) ? 5'd0 : index + 5'd1;
+
+    always_comb begin
+        now = step_at(index);
+        next = step_at(index_next);
     end
 
-    // step executor
+    // a step lasts its clocks, counted from its start or from the end of busy
+    assign waiting = now.wait_busy && (busy || cal_start || az_start || ramp_start);
+
+    always @* begin
+        load = 1'b0;
+        chosen = next;
+        if (phase == START) begin
+            load = 1'b1;
+            chosen = now;
+        end else if (phase == WAIT && clocks <= 8'd1 && !now.last && !waiting) begin
+            load = 1'b1;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= ISSUE;
+            phase <= START;
             index <= 5'd0;
             clocks <= 8'd0;
             cal_start <= 1'b0;
@@ -171,46 +195,26 @@ module bramp_sequencer
             az_start <= 1'b0;
             ramp_start <= 1'b0;
 
-            case (phase)
-                ISSUE: begin
-                    cal_start <= now.command == COMMAND_CAL;
-                    az_start <= now.command == COMMAND_AZ;
-                    ramp_start <= now.command == COMMAND_RAMP;
-                    ramp_down <= now.down;
-                    ramp_from <= now.from;
-                    ramp_count <= now.count;
-                    {pix_sel, pix_rst, pix_tx, pix_dcg} <= {now.pix_sel, now.pix_rst, now.pix_tx, now.pix_dcg};
-                    window_open <= now.window_open;
-                    window <= now.window;
-                    clocks <= now.clocks;
-                    if (now.last && now.command == COMMAND_NONE)
-                        phase <= HOLD;
-                    else if (now.wait_busy)
-                        phase <= WAIT_BUSY;
-                    else
-                        phase <= WAIT_CLOCKS;
-                end
-
-                // busy is first valid one clock after the command was taken
-                WAIT_BUSY:
-                    if (!busy && !(cal_start || az_start || ramp_start))
-                        phase <= WAIT_CLOCKS;
-
-                WAIT_CLOCKS:
-                    if (clocks <= 8'd1) begin
-                        window_open <= 1'b0;
-                        if (now.last) begin
-                            phase <= HOLD;
-                        end else begin
-                            phase <= ISSUE;
-                            index <= (MODE == MODE_POWER) ? 5'd0 : index + 5'd1;
-                        end
-                    end else begin
-                        clocks <= clocks - 8'd1;
-                    end
-
-                default: ;
-            endcase
+            if (load) begin
+                cal_start <= chosen.command == COMMAND_CAL;
+                az_start <= chosen.command == COMMAND_AZ;
+                ramp_start <= chosen.command == COMMAND_RAMP;
+                ramp_down <= chosen.down;
+                ramp_from <= chosen.from;
+                ramp_count <= chosen.count;
+                {pix_sel, pix_rst, pix_tx, pix_dcg} <= {chosen.pix_sel, chosen.pix_rst, chosen.pix_tx,
+                                                        chosen.pix_dcg};
+                window_open <= chosen.window_open;
+                window <= chosen.window;
+                clocks <= chosen.clocks;
+                phase <= WAIT;
+                if (phase != START) index <= index_next;
+            end else if (phase == WAIT && !waiting) begin
+                if (clocks > 8'd1)
+                    clocks <= clocks - 8'd1;
+                else if (now.last)
+                    phase <= HOLD;
+            end
         end
     end
 
@@ -231,6 +235,7 @@ module bramp_column (
 
     logic cmp_meta, cmp_sync;
     logic armed, latched, was_open;
+    logic [1:0] slot;
     logic [9:0] value;
     logic take;
 
@@ -245,6 +250,7 @@ module bramp_column (
             armed <= 1'b0;
             latched <= 1'b0;
             was_open <= 1'b0;
+            slot <= 2'd0;
             value <= 10'd0;
             lg_reset <= 10'd0;
             lg_signal <= 10'd0;
@@ -256,6 +262,7 @@ module bramp_column (
             was_open <= window_open;
 
             if (window_open && !was_open) begin
+                slot <= window;
                 armed <= cmp_sync;
                 latched <= 1'b0;
             end else if (window_open) begin
@@ -268,7 +275,7 @@ module bramp_column (
                 value <= code;
 
             if (!window_open && was_open)
-                case (window)
+                case (slot)
                     2'd0: lg_reset <= value;
                     2'd1: lg_signal <= value;
                     2'd2: hg_reset <= value;
@@ -284,7 +291,7 @@ module bramp_bench_top
 (
     input  logic [1:0]  inputs,
     output logic [30:0] therm_out,
-    output logic [17:0] select_out,
+    output logic [18:0] select_out,
     output logic [19:0] lg_codes,
     output logic [19:0] hg_codes
 );
@@ -387,9 +394,9 @@ module bramp_bench_top
     );
 
     // ivlng passes at most 32 bits a port, so the outputs are split, and ngspice
-    // lists their bits in port order as one 89-bit vector
+    // lists their bits in port order as one 90-bit vector
     assign therm_out = therm;
-    assign select_out = {bin, trim, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done};
+    assign select_out = {bin, trim, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open};
     assign lg_codes = {lg_reset, lg_signal};
     assign hg_codes = {hg_reset, hg_signal};
 

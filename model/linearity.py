@@ -6,8 +6,8 @@ import numpy as np
 CODES = 1024
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file with one vector."""
+def read_wrdata(path, vectors=1):
+    """Time and value columns of an ngspice wrdata file, which repeats the time before each vector."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
@@ -20,15 +20,17 @@ def read_wrdata(path):
             values = [float(word) for word in words]
         except ValueError:
             raise ValueError(f"{path}:{number} is not numeric: {line.strip()[:60]}") from None
-        if len(values) != 2 or not all(map(math.isfinite, values)):
-            raise ValueError(f"{path}:{number} needs one finite time and one finite value")
+        if len(values) != 2 * vectors or not all(map(math.isfinite, values)):
+            raise ValueError(f"{path}:{number} needs {vectors} finite time and value pairs")
         rows.append(values)
     if len(rows) < 2:
         raise ValueError(f"{path} holds no waveform")
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
         raise ValueError(f"{path}: time runs backwards")
-    return table[:, 0], table[:, 1]
+    if vectors == 1:
+        return table[:, 0], table[:, 1]
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(vectors)]
 
 
 def sample_staircase(time, volts, codes=CODES, margin=0.03):
@@ -53,6 +55,22 @@ def transfer_errors(volts):
     dnl = np.diff(volts) / lsb - 1
     inl = (volts - volts[0]) / lsb - np.arange(CODES)
     return lsb, dnl, inl
+
+
+def rising_edges(time, volts, threshold):
+    """Times at which a waveform rises through the threshold, interpolated."""
+    above = volts > threshold
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - volts[starts]) / (volts[starts + 1] - volts[starts])
+    return time[starts] + share * (time[starts + 1] - time[starts])
+
+
+def clocked_samples(time, volts, clock, threshold):
+    """The waveform at every rising clock edge."""
+    edges = rising_edges(time, clock, threshold)
+    if edges.size < 3:
+        raise ValueError("the clock has fewer than three rising edges")
+    return np.interp(edges, time, volts)
 
 
 def fit_error(volts, lsb):

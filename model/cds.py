@@ -1,0 +1,64 @@
+import re
+
+import numpy as np
+
+from model.linearity import rising_edges
+
+READS = ("lg", "hg")
+
+
+def windows(time, level, threshold=0.5):
+    """(start, end) of each interval in which a 0/1 level is high."""
+    high = np.asarray(level) > threshold
+    edges = np.diff(high.astype(int))
+    starts = list(time[1:][edges == 1])
+    ends = list(time[1:][edges == -1])
+    if high[0]:
+        starts.insert(0, time[0])
+    if high[-1]:
+        ends.append(time[-1])
+    return list(zip(starts, ends))
+
+
+def printed_codes(log_text):
+    """The four latched codes that the deck prints, as {name: code}."""
+    found = {}
+    for read in READS:
+        for half in ("reset", "signal"):
+            name = f"{read}_{half}_code"
+            match = re.search(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log_text)
+            if not match:
+                raise ValueError(f"the log has no line {name} = N")
+            value = float(match[1])
+            if value != round(value) or not 0 <= value <= 1023:
+                raise ValueError(f"{name} = {match[1]} is not a 10-bit code")
+            found[name] = int(value)
+    return found
+
+
+def ramp_step(time, ramp, clock, start, end, threshold, skip=8):
+    """Volts a clock by which the ramp falls inside one window, from a line through its clocked samples."""
+    edges = rising_edges(time, clock, threshold)
+    edges = edges[(edges > start) & (edges < end)][skip:-2]
+    if edges.size < 16:
+        raise ValueError("a conversion window holds too few clocks to measure the ramp step")
+    slope = np.polyfit(np.arange(edges.size), np.interp(edges, time, ramp), 1)[0]
+    if slope >= 0:
+        raise ValueError("the ramp does not fall inside a conversion window")
+    return -slope
+
+
+def cds_errors(time, clock, window, column, ramp, codes, threshold):
+    """For each read, the CDS code (reset less signal), its input in ramp steps, and their difference."""
+    spans = windows(time, window)
+    if len(spans) != 4:
+        raise ValueError(f"the row has {len(spans)} conversion windows, not 4")
+    levels = [float(np.mean(column[(time > start) & (time < end)])) for start, end in spans]
+    results = {}
+    for index, read in enumerate(READS):
+        reset, signal = levels[2 * index], levels[2 * index + 1]
+        step = ramp_step(time, ramp, clock, *spans[2 * index + 1], threshold)
+        code = codes[f"{read}_reset_code"] - codes[f"{read}_signal_code"]
+        wanted = (reset - signal) / step
+        results[read] = {"code": code, "input": wanted, "error": code - wanted, "step": step}
+    return results

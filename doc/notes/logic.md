@@ -1,0 +1,135 @@
+# Logic: bramp_ctrl and its co-simulation
+
+## Design
+
+bramp_ctrl holds the ramp code, the thermometer decoder and the trim search. Every output is a register. The thermometer lines and the binary LSBs are decoded from the next code and registered with it, so `therm`, `bin` and `code` always change on the same clock edge. The latch drivers retime them once more on the DAC clock, so the ramp moves one clock after `code`.
+
+The comparator decision `cmp` is asynchronous and passes through two flip-flops before the search reads it. A command is taken only while `busy` is low, and `cal_start` wins over `az_start`, which wins over `ramp_start`. A ramp stops at code 0 or 1023 instead of wrapping.
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| clk, rst_n | in | 1 | 20 MHz clock, asynchronous active-low reset |
+| cal_start | in | 1 | starts the trim search |
+| az_start | in | 1 | auto-zero at `ramp_from` with the plate on pix |
+| ramp_start, ramp_down | in | 1 | starts a ramp from `ramp_from`, down when `ramp_down` is 1 |
+| ramp_from, ramp_count | in | 10 | first code and number of steps |
+| cmp | in | 1 | comparator decision, asynchronous |
+| therm, bin | out | 31, 5 | `therm[k]` is 1 when `code[9:5] > k`, `bin` is `code[4:0]` |
+| trim | out | 5 | trim code |
+| az, cal_sel, cal_low | out | 1 | comparator auto-zero and plate select |
+| code | out | 10 | current code, for the column counters |
+| busy, cal_done | out | 1 | status |
+
+| Parameter | Default | Use |
+|---|---|---|
+| AZ_CLOCKS | 8 | length of `az` after `az_start` |
+| TRIM_AZ_CLOCKS | 10 | length of `az` in each trim trial, which also lets the trim DAC settle |
+| TRIM_SETTLE_CLOCKS | 8 | ramp settling before the decision, counted from the driver retiming |
+
+After reset the code is 0, `trim` is 16 and `az`, `cal_sel`, `cal_low`, `busy` and `cal_done` are 0.
+
+## Command timing
+
+Clock counts are from the edge E0 that samples the command.
+
+| Command | Edge | Outputs |
+|---|---|---|
+| ramp_start | E0 | `code` = `ramp_from`, `busy` = 1 (stays 0 when `ramp_count` = 0) |
+| | E1 to EN | one step a clock, up or down, N = `ramp_count` |
+| | EN | `busy` = 0, the last code is held |
+| az_start | E0 | `code` = `ramp_from`, `az` = 1, `cal_sel` = 0, `cal_low` = 0, `busy` = 1 |
+| | E8 | `az` = 0, `busy` = 0 |
+| cal_start | E0 + 22k | trial k (0 to 4): `trim` = kept bits with bit 4-k set, `code` = 1023, `cal_sel` = 1, `cal_low` = 0, `az` = 1 |
+| | E10 + 22k | `az` = 0 |
+| | E11 + 22k | `code` = 3, `cal_low` = 1 |
+| | E20 + 22k | first synchroniser flip-flop samples `cmp` |
+| | E22 + 22k | bit 4-k is kept if the sample was 1, and the next trial starts |
+| | E110 | `cal_done` = 1, `busy` = 0, `code` = 1023, `cal_sel` = 0, `cal_low` = 0 |
+
+The search samples `cmp` nine clocks after `code` steps to 3, which is 8 clocks (450 ns, more than eight output time constants at ss) after the latch drivers move the ramp. A kept bit means that the ramp fell less than vcal, so full scale was low and the set bit raises it. Because the step ends at code 3 and not 0, the decision threshold lies half a trim step above vcal and the search rounds to the nearest code.
+
+## Unit testbench
+
+rtl/tb_bramp_ctrl.sv drives bramp_ctrl against a model of the DAC and comparator. The model puts the ramp at FS x code / 1023 one clock after `code`, with FS = 4 / (1 + 0.0054 (16 - trim)) x 0.25 V times a gain error, and compares the ramp and plate movements since the end of auto-zero. It checks the reset values and reports any unknown output, decodes every code of a full ramp up, checks a windowed ramp down and the stop at code 0, and checks `az_start`. It then runs the search for 121 gain errors from 0.85 to 1.15. Each search must end on the code that the code-3 rule gives, with full scale within ±0.3% of vcal inside the trim range, and each trial must hold `az` for 10 clocks and the end code for at least 11 clocks.
+
+The testbench prints `failures = N` and `reset_unknowns = N` for the logic rows.
+
+| Result | Value |
+|---|---|
+| failures | 0 |
+| reset_unknowns | 0 |
+| run time | under 1 s |
+
+## Bench sequencer
+
+benches/sequencer.sv contains the bench-only sequencer, a column counter and the top module `bramp_bench_top` that ngspice loads through d_cosim. The mode is chosen when the image is built (`BENCH_FUNCTION`, `BENCH_CALIBRATION`, `BENCH_RAMP` or `BENCH_POWER`). A power-on counter asserts `rst_n` at 1 ns and releases it on the seventh clock edge.
+
+The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
+
+Function mode runs one pixel row in 447 clocks. Clock counts are rising clock edges from the start of the clock.
+
+| Edge | Step |
+|---|---|
+| 8 | `pix_sel` = 1, `pix_dcg` = 1, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
+| 17 to 25 | auto-zero at AZ_CODE (959) |
+| 28 to 92 | low-gain reset conversion, 64 codes down from AZ_CODE + 32, window closes at 95 |
+| 95 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
+| 102 to 230 | low-gain signal conversion, 128 codes down from LG_START, window closes at 233 |
+| 233 | `pix_dcg` = 0, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
+| 242 to 306 | high-gain reset conversion, window closes at 309 |
+| 309 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
+| 316 to 444 | high-gain signal conversion, 128 codes down from HG_START, window closes at 447 |
+
+LG_START and HG_START default to 900. They can be set at build time (`-DLG_START=...`) or at run time with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args`.
+
+| Mode | Sequence |
+|---|---|
+| calibration | search from edge 9, `cal_done` and code 1023 at edge 119, code 0 from edge 136 |
+| ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then hold at 576 |
+| power | ramps down from 1023 over 1023 codes, restarting every 1025 clocks |
+
+### Port order
+
+ivlng passes at most 32 bits a port, so the top module has one input vector and four output vectors. ngspice lists the bits of all output ports in port order, MSB first, which gives one 89-node list.
+
+| Nodes | Port | Signals, MSB first |
+|---|---|---|
+| 1 to 2 (inputs) | inputs[1:0] | clk, cmp |
+| 1 to 31 | therm_out[30:0] | therm30 ... therm0 |
+| 32 to 49 | select_out[17:0] | bin4 ... bin0, trim4 ... trim0, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done |
+| 50 to 69 | lg_codes[19:0] | lg_reset9 ... lg_reset0, lg_signal9 ... lg_signal0 |
+| 70 to 89 | hg_codes[19:0] | hg_reset9 ... hg_reset0, hg_signal9 ... hg_signal0 |
+
+## Building
+
+`make -f rtl/Makefile.inc rtl` builds build/rtl/function.vvp, calibration.vvp, ramp.vvp, power.vvp and tb_bramp_ctrl.vvp with Icarus. `make -f rtl/Makefile.inc rtl-test` runs the unit testbench and fails on any failure or unknown output. A deck loads an image with
+
+    .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp.vvp"] delay=100p
+
+## Co-simulation bench
+
+benches/cosim.sp runs the ramp image. The clock comes from a pulse source through 100 Ω and an sg13g2_buf_8 at dvdd with 200 fF of wire, and that net feeds the adc_bridge (threshold dvdd/2). Eighteen outputs (therm16 to therm12, bin, trim, az, cal_sel and cal_low) leave through dac_bridges with 0.2 ns edges into sg13g2_buf_1 cells at dvdd, and the others stay digital. `cmp` is held low through 1 kΩ.
+
+| Figure | Meaning | Expected | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| first_therm_edge_us | therm14 rises at code 480 | 2.90 | 2.9006 | 2.9007 | 2.9005 |
+| therm_step_clocks | clocks from therm14 to therm15 | 32 | 32 | 32 | 32 |
+| clock_to_select_ns | clock edge to buffered therm14 | under 1 | 0.297 | 0.334 | 0.270 |
+| bin0_period_ns | mean bin0 period over 63 periods | 100 | 100 | 100 | 100 |
+| bin0_rises | rising edges of bin0 | 64 | 64 | 64 | 64 |
+| trim_code | trim read back from the buffers at the end | 16 | 16 | 16 | 16 |
+| stuck_selects | az, cal_sel or cal_low high, or therm13 low, at the end | 0 | 0 | 0 | 0 |
+
+A run takes 2 minutes for 8.2 µs at each corner.
+
+## Design failures
+
+Output vectors wider than 32 bits reached ngspice as constant zeros through ivlng, without any warning. The outputs were split into ports of at most 32 bits, which ngspice concatenates in port order.
+
+ngspice lowercases the strings in `sim_args`, so an image named RAMP.vvp was not found in a plain ngspice run, and ngspice then sometimes hung instead of stopping. The images and plusargs now have lowercase names. signoff links the image into the run folder under a lowercase name of its own, but plusargs still arrive lowercased.
+
+The asynchronous reset never fired in Icarus when `rst_n` started at 0, because a variable initialised to 0 makes no falling edge, so every output was unknown until the first clock. The bench wrapper now drives `rst_n` low at 1 ns, and the unit testbench starts `rst_n` unknown.
+
+d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock. The deck sets `delay=100p` on d_cosim and 10 ps on the adc_bridge.
+
+The first cosim deck buffered all 44 selects and ran `tran 0.2n 8.2u`, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells, not d_cosim, set the run time (d_cosim alone runs the same 8.2 µs in under a second).
