@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean
+.PHONY: all function test signoff bench clean dr-calibration
 
 all: rtl
 
@@ -27,3 +27,7 @@ signoff: rtl
 
 clean:
 	rm -rf build
+
+# the trim search with the reference 5 % high and 5 % low, at typical
+dr-calibration: rtl
+	for shift in 0.05 -0.05; do $(SIGNOFF) sim $(CONFIG) calibration --corner tt --at vref_shift=$$shift; done

@@ -37,10 +37,10 @@ xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 save v(ramp) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vref)
 run
 
-* code 1023 is held from 9 to 25 clocks after cal_done, and code 0 for 17 clocks after that
+* code 1023 is held for 17 clocks from cal_done, and code 0 for 16 clocks after that
 meas tran done when v(cal_done)=0.5 rise=1
-let top_at = done + 24.5 * 50n
-let bottom_at = done + 41.5 * 50n
+let top_at = done + 15.5 * 50n
+let bottom_at = done + 31.5 * 50n
 meas tran top find v(ramp) at=$&top_at
 meas tran bottom find v(ramp) at=$&bottom_at
 let full_scale_v = top - bottom

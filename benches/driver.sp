@@ -18,7 +18,7 @@ xdut avdd 0 clk d db sw swb bramp_driver
 * unary cell as the load, steering into a 4 kohm output
 vbp vbp 0 {vdd-1.2}
 vcp vcp 0 {vdd-1.75}
-xcell avdd vbp vcp sw swb out dump bramp_cell wsrc=16u wcas=16u wsw=1u
+xcell avdd vbp vcp sw swb out dump bramp_cell fingers=32 wsw=1u
 rload out 0 4k
 rdump dump 0 2k
 

@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Figures below are from schematic runs with estimated wire loads.
+
+Reference path
+--------------
+
+**Constant-gm bias cell.** A constant-gm cell (NMOS pair at a 4:1 ratio with an rppd source resistor) gave 13.7 µA at tt, 10.2 µA at ss_cold and 18.8 µA at ff_hot for one resistor value. Its current goes as the inverse of mobility, or as absolute temperature in weak inversion, and falls further with the wcs sheet resistance. The consumers of ibias expect it within 10%. The cell was replaced by a threshold-referenced one, which moves by -3% and +4.5% at the same corners.
+
+**Start-up device that held the cell.** The first start-up device pulled ibias to avss directly. In the operating point at tt the cell settled with ibias at 0.42 V and the resistor node at 0.41 V, which is below the threshold of the release transistor, so the kick never let go. The kick now lifts the core node through an NMOS follower, which cannot hold the core away from its operating point.
+
+**Zero-current state.** With the start-up device removed, the bias cell stays at 8 nA after a 50 µs avdd ramp (startup bench at ss_cold). The zero-current state is therefore real, and the start-up device is needed.
+
+**Cascode gate from a single diode.** vcp from one diode (w=2u l=8u at 5 µA) stayed near avdd - 1.85 V at every corner. The drain of the cascode of the trim's reference diode sits one source gate-source voltage below avdd, so that cascode was left only 0.13 V above its saturation voltage at ff_hot. A self-cascode replica stack now tracks the PMOS threshold and keeps at least 0.19 V on every device.
+
+Array and trim
+--------------
+
+**Narrow binary cells.** The binary cells were first drawn as single devices 0.5 to 8 µm wide, and they carried 5 to 7% more current per unit width than the 16 µm unary cells because of the narrow-width effect of the hv PMOS. The 31 LSB of binary cells came to about 31.7 LSB, and every carry had a DNL of -0.67 LSB with no mismatch (linearity bench at tt). Every cell and the reference diode of the trim now use 0.5 µm fingers, with 32 fingers in a unary cell and one in the 1 LSB cell. The same run now gives 0.01 to 0.02 LSB.
+
+**Dump level.** The replica in the flipped voltage follower of the dump return ran at a different current from the follower, because their resistor feeds see different voltages. dump sat at 0.26 V instead of 0.5 V (load bench). The level resistor was lengthened, which puts dump at 0.40 to 0.51 V over the corners.
+
+Latch driver
+------------
+
+No design failure has been recorded for the latch driver.
+
+Comparator and pixel model
+--------------------------
+
+**Slow decisions.** The first auto-zero loop had 300 fF of fixed compensation on ``out``, and decisions took 360 to 520 ns (comp bench). ``out`` rested near the pixel-side gate plus one threshold, about 0.9 V above its trip level, and that distance changed with the common mode. The compensation is now connected only while az is asserted, and a small diode clamp holds ``out`` near its trip level. The delay is now about 60 ns.
+
+**Tail out of saturation.** With the tail as a plain copy of ibias, the tail device had 0.47 V across it at the reset level at ss_cold and needs about 0.55 V. A local bias diode with low overdrive now feeds the tail, which leaves 0.51 V across a device that saturates near 0.25 V.
+
+**Floating input gates.** The operating point failed when az was low at time zero, because the input gates float at DC. Every bench must assert az from time zero. Otherwise the failed operating point turns into a transient one with undefined charge on the gates.
+
+**Parameter of the same name.** An instance parameter written as ``packet_lg={packet_lg}`` evaluated to NaN, and the whole operating point failed with a singular-matrix warning on an unrelated node. Deck parameters now have names that differ from those of the model.
+
+**Floating sense node.** The sense node of the pixel floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd now defines it and moves the node by less than 20 µV in a 5 µs read.
+
+Logic and co-simulation
+-----------------------
+
+**Wide output vectors.** Output vectors wider than 32 bits reached ngspice through ivlng as constant zeros, with no warning. The outputs were split into ports of at most 32 bits, which ngspice joins in port order.
+
+**Lowercased arguments.** ngspice lowercases the strings in ``sim_args``, so an image named ``RAMP.vvp`` was not found in a plain ngspice run, and ngspice then sometimes hung instead of stopping. Images and plusargs now have lowercase names. signoff links the image into the run folder under a lowercase name, but plusargs still arrive lowercased.
+
+**Reset that never fired.** The asynchronous reset of bramp_ctrl never fired in Icarus when ``rst_n`` started at 0, because a variable initialised to 0 makes no falling edge. Every output stayed unknown until the first clock. The bench wrapper now drives ``rst_n`` low at 1 ns, and the unit testbench starts ``rst_n`` unknown.
+
+**Bridge delays.** d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock (cosim bench). The decks set ``delay=100p`` on d_cosim and 10 ps on the adc_bridge.
+
+**Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node. This defines the gates at DC and loses less than 1% of the stored charge in 1 ms.
+
+Benches and simulation time
+---------------------------
+
+**Linearity sweep.** A DC sweep of the 1024 codes with behavioural sources on the switch gates took about 0.7 s a code (linearity bench). Each code step moves the gates by the full supply, and the operating point needs about 200 Newton iterations. A smoothed sweep was slower still. The bench now holds each code for 150 ns in a transient staircase (3.4 output time constants) and samples the end of each slot, which takes about 2 minutes for all codes.
+
+**Time points in whole-circuit transients.** The first ramp bench ran at about 275 time points a clock, because every fast standard-cell edge was resolved to a few picoseconds under the default charge tolerance (``chgtol`` 1e-14). Raising ``chgtol`` to 1e-12 halved the time points. The long decks (function, calibration and power) also use ``reltol`` 1e-3, and the outputs of the logic go through an inverting bridge into sg13g2_inv_1 cells instead of buffers.
+
+**Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
+
+**Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.
