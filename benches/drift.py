@@ -14,8 +14,9 @@ CONDITIONS = [(temp, avdd, dvdd) for temp in TEMPERATURES for avdd, dvdd in SUPP
 SELECTS = [f"therm{k}" for k in range(31)] + [f"bin{k}" for k in range(5)]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# ngspice keeps going after these, with a stale or unsettled answer
-TROUBLE = re.compile(r"(?im)^(error\b.*|.*transient op.*|.*simulation\(s\) aborted.*|.*no such vector.*|.*singular matrix.*)$")
+# ngspice goes on after these with a stale or unsettled answer. A singular matrix on the first
+# newton pass is left out, because gmin stepping follows and either converges or ends in a transient op.
+TROUBLE = re.compile(r"(?im)^(\s*error\b.*|.*error:.*|.*transient op.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*)$")
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -52,7 +53,7 @@ def simulate(name, deck):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
     if done.returncode:
         fail(f"ngspice exited with {done.returncode} on {path}")

@@ -1,0 +1,110 @@
+Bramp datasheet
+===============
+
+Bramp is a 10-bit current-steering ramp DAC for the column single-slope ADCs of a dual-gain HDR image sensor on IHP SG13G2. Every analog device is sg13_hv on avdd (3.3 V, 3.0 to 3.6 V), and the logic runs at dvdd (1.2 V, 1.08 to 1.32 V). The ramp spans 1.000 V into a 4 kohm rppd load with 10 pF of cap_cmim that stands for the other columns.
+
+Full scale
+----------
+
+Full scale is set by a ratio of like parts::
+
+   V_FS = V_ref * (R_L / R_vi) * (W_array / W_ref(code))
+        = 1.000 V * (4 kohm / 16 kohm) * 4 / (1 + 0.0054 * (16 - code))
+
+R_vi is four copies in series of the R_L segment (rppd w=2u l=30.7u), so the body and contact temperature coefficients of rppd cancel. The reference diode is widest at code 0 because a set trim bit removes its branch, so full scale rises with the code, from -8.0 % at code 0 to +8.9 % at code 31 in steps of 0.47 to 0.59 %. Code 16 is nominal. The trim search leaves full scale within about 0.3 % of the calibration level vcal.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - avdd, avss
+     - supply
+     - 3.3 V
+     - analog supply and ground
+   * - dvdd
+     - supply
+     - 1.2 V
+     - logic supply of the level shifters' inputs and the comparator's output
+   * - vref
+     - in
+     - 1.000 V
+     - bench reference of the V-to-I converter
+   * - clk
+     - in
+     - dvdd
+     - 20 MHz DAC clock. The latch drivers are transparent while clk is low, so the ramp steps on its falling edge
+   * - therm0 to therm30, bin0 to bin4
+     - in
+     - dvdd
+     - thermometer lines of code[9:5] and binary lines of code[4:0], from bramp_ctrl
+   * - trim0 to trim4
+     - in
+     - dvdd
+     - trim code, a set bit raises full scale
+   * - az, cal_sel, cal_low
+     - in
+     - dvdd
+     - comparator auto-zero, and the pixel-side plate on pix (cal_sel low), vcal (cal_sel high) or avss (cal_sel and cal_low high)
+   * - pix, vcal
+     - in
+     - analog
+     - pixel column and calibration level (1.000 V)
+   * - ramp
+     - out
+     - 0 to 1.0 V
+     - the ramp, for every column's comparator
+   * - cmp
+     - out
+     - dvdd
+     - decision of the column comparator, high while the ramp side is above the pixel side
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content
+     - avdd current at tt
+   * - bramp_bias
+     - threshold-referenced bias (current = Vgs / R across 103 kohm of rppd) with a start-up device, giving ibias (10 uA in a w=4u l=4u PMOS) and the cascode gate vcp near avdd - 1.69 V from a replica stack
+     - about 15 uA
+   * - bramp_vtoi
+     - two-stage Miller op-amp (20 uA PMOS pair, 30 uA second stage, 1 pF and 5 kohm compensation) driving an NMOS follower onto R_vi, 62.5 uA sunk at iref
+     - 62.5 uA plus 60 uA
+   * - bramp_trim
+     - cascoded PMOS reference diode of 235 fingers of 0.5 um by 8 um, five binary branches of 0.69 um fingers switched out by their set bits, static level shifters, and a 5 kohm rppd and 2.4 pF cap_cmim filter on vbp
+     - (62.5 uA, counted above)
+   * - bramp_array
+     - 31 unary cells of 32 fingers and binary cells of 16 to 1 fingers, each finger a 0.5 um by 8 um source under a 0.5 um by 1 um cascode, and a PMOS switch pair per cell; every cell is its own instance
+     - 250 uA
+   * - bramp_driver (36)
+     - clocked cross-coupled level-shifting latch with hv NMOS pull-downs from dvdd inputs; falling edges lead, so both switches of a pair are on during a change and never both off
+     - dynamic
+   * - bramp_load
+     - R_L = 4.00 kohm rppd on ramp, and a flipped voltage follower that holds dump at 0.40 to 0.51 V
+     - about 40 uA
+   * - bramp_comp
+     - auto-zeroed column comparator: PMOS hv input pair behind 200 fF cap_cmim input capacitors, auto-zero through PMOS source followers (inputs reset near 1.6 V), switched compensation, second stage and a shift to dvdd
+     - 24 uA
+
+Operation
+---------
+
+A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The function bench auto-zeroes at code 959 and starts each reset conversion 32 codes above it (64 codes), and each signal conversion 64 codes above its expected crossing (128 codes).
+
+At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
+
+RESULTS
+
+Record of changes
+-----------------
+
+CHANGES
