@@ -1,6 +1,6 @@
 * every logic output is low at the operating point, az too, so the comparator's input gates
-* float there, and a 1 tohm shunt on every node defines them
-.option rshunt=1e12
+* float there, and a 1 pohm shunt on every node defines them (1 fs, far below the pixel model's own 10 fs leak)
+.option rshunt=1e15
 
 * clock and comparator into the logic
 vclk clk_source 0 pulse(0 {dvdd} 100n 0.2n 0.2n 24.8n 50n)

@@ -50,7 +50,7 @@ Logic and co-simulation
 
 **Bridge delays.** d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock (cosim bench). The decks set ``delay=100p`` on d_cosim and 10 ps on the adc_bridge.
 
-**Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node. This defines the gates at DC and loses less than 1% of the stored charge in 1 ms.
+**Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 PΩ on every node. This defines the gates at DC, and its 1 fS is a tenth of the leak that the pixel model puts on its sense node. A first value of 1 TΩ was a hundred times that leak. With the 3.42 fF sense node it makes a time constant of 3.4 ms, which by calculation moves a node near 3 V by about 10 mV during a 22 µs row.
 
 Benches and simulation time
 ---------------------------

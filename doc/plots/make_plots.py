@@ -1,0 +1,44 @@
+"""Draws the datasheet's plots from a finished sign-off run; the PNG files beside it are its output."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from model.linearity import read_wrdata, transfer_errors  # noqa: E402
+
+here = Path(__file__).resolve().parent
+runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/bramp/spec")
+
+# linearity, tt sample 1
+levels = np.loadtxt(runs / "linearity" / "tt_sample_1" / "levels.txt")[:, 1]
+_, dnl, inl = transfer_errors(levels)
+figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+upper.plot(np.arange(1, 1024), dnl, lw=0.6)
+upper.set_ylabel("DNL (LSB)")
+lower.plot(np.arange(1024), inl, lw=0.8)
+lower.set_ylabel("INL (LSB)")
+lower.set_xlabel("code")
+figure.suptitle("array, load and reference, schematic, tt, mismatch sample 1", fontsize=9)
+figure.tight_layout()
+figure.savefig(here / "linearity_tt.png", dpi=90)
+
+# one pixel row, tt
+time, (clock, window, column, ramp, cmp) = read_wrdata(runs / "function" / "tt" / "function.txt", vectors=5)
+figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+upper.plot(time * 1e6, ramp, lw=0.8, label="ramp")
+upper.plot(time * 1e6, column - column[-1] + ramp[-1], lw=0.8, label="column, shifted")
+upper.set_ylabel("V")
+upper.legend(fontsize=7, loc="lower left")
+lower.plot(time * 1e6, cmp, lw=0.6, label="cmp")
+lower.plot(time * 1e6, window * 0.5, lw=0.6, label="window")
+lower.set_xlabel("time (us)")
+lower.legend(fontsize=7, loc="upper right")
+figure.suptitle("whole circuit converting one pixel row, schematic, tt", fontsize=9)
+figure.tight_layout()
+figure.savefig(here / "function_tt.png", dpi=90)

@@ -40,15 +40,15 @@ With clk held low the drivers' clocked pull-downs stay on, so every switch latch
 
 ## Results
 
-Figures are from the schematic. The trim search takes about 7 minutes of one core at tt, and the 18 operating points about 3 minutes.
+Figures are from the schematic. A run at tt takes about 10 minutes of one core, of which the trim search takes 7 and the 18 operating points 3.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| fs_drift_pct | | | | at most 0.75 |
-| trim_code | | | | |
-| calibration_full_scale_v | | | | |
-| fs_27c_v | | | | |
-| worst condition | | | | |
+| fs_drift_pct | 0.155 | | 0.152 | at most 0.75 |
+| trim_code | 15 | | 15 | |
+| calibration_full_scale_v | 0.99843 | | 0.99829 | |
+| fs_27c_v | 0.99855 | | 0.99847 | |
+| worst condition | -40 C, 3.6 V | | -40 C, 3.6 V | |
 
 ## Design failures
 
