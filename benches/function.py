@@ -9,8 +9,8 @@ from model.linearity import read_wrdata  # noqa: E402
 folder = Path(os.environ["SIGNOFF_DIR"])
 dvdd = float(os.environ["SIGNOFF_DVDD"])
 codes = printed_codes((folder / "run.log").read_text())
-time, (clock, window, column, ramp, _) = read_wrdata(folder / "function.txt", vectors=5)
-results = cds_errors(time, clock, window, column, ramp, codes, dvdd / 2)
+time, (clock, window, column, ramp, decision) = read_wrdata(folder / "function.txt", vectors=5)
+results = cds_errors(time, clock, window, column, ramp, decision, codes, dvdd / 2)
 
 for read, result in results.items():
     print(f"{read}_cds_code = {result['code']}")

@@ -1,6 +1,9 @@
 full-scale settling after a slow avdd ramp from zero
 .include ../spice/bramp.sp
 
+* the configuration's loose charge tolerance stalls this run at tt while the op-amp wakes, so the default is restored
+.option chgtol=1e-14
+
 vdd avdd 0 pwl(0 0 {ramp_time} {vdd})
 .param ramp_time=50u
 vdvdd dvdd 0 {dvdd}

@@ -48,12 +48,29 @@ def ramp_step(time, ramp, clock, start, end, threshold, skip=8):
     return -slope
 
 
-def cds_errors(time, clock, window, column, ramp, codes, threshold):
-    """For each read, the CDS code (reset less signal), its input in ramp steps, and their difference."""
+def decision_level(time, column, decision, start, end, threshold):
+    """The column voltage at the decision's first fall inside a window, after it has been high there."""
+    inside = (time > start) & (time < end)
+    high = decision[inside] > threshold
+    if not high.any():
+        raise ValueError("the comparator is never high inside a conversion window")
+    first_high = np.argmax(high)
+    falls = np.nonzero(high[first_high:-1] & ~high[first_high + 1:])[0]
+    if falls.size == 0:
+        raise ValueError("the comparator never falls inside a conversion window")
+    return float(np.interp(time[inside][first_high + falls[0] + 1], time, column))
+
+
+def cds_errors(time, clock, window, column, ramp, decision, codes, threshold):
+    """For each read, the CDS code (reset less signal), its input in ramp steps, and their difference.
+
+    The input is the column voltage where the comparator decided, so that a pixel that is still moving
+    is converted at the level it had then.
+    """
     spans = windows(time, window)
     if len(spans) != 4:
         raise ValueError(f"the row has {len(spans)} conversion windows, not 4")
-    levels = [float(np.mean(column[(time > start) & (time < end)])) for start, end in spans]
+    levels = [decision_level(time, column, decision, start, end, threshold) for start, end in spans]
     results = {}
     for index, read in enumerate(READS):
         reset, signal = levels[2 * index], levels[2 * index + 1]
