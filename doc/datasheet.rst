@@ -107,4 +107,30 @@ RESULTS
 Record of changes
 -----------------
 
-CHANGES
+Each change to the plan is listed with its reason. The design review (doc/design_review.rst, section Changes to the plan) lists the same changes with the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - bias cell threshold-referenced (current = Vgs / R) instead of constant-gm
+     - a constant-gm cell moved its current from 10.2 to 18.8 uA over the corners, against the 10 % that its consumers need; the new cell moves by -3 % and +4.5 %
+   * - bramp_vtoi has the ports fb and sense, joined in the top cell
+     - the loop bench breaks the loop there to measure phase margin
+   * - bramp_comp takes ibias, and bramp_trim takes vcp
+     - the comparator's local bias is a copy of ibias, and the trim's reference diode is cascoded like the array
+   * - bramp_driver has no dvdd port
+     - the latch needs none, because its hv NMOS pull-downs take the dvdd inputs directly
+   * - every array cell and the reference diode in 0.5 um fingers
+     - binary cells drawn as single narrow devices carried 5 to 7 % more current per width, which gave -0.67 LSB of DNL at every carry
+   * - comparator auto-zero through PMOS source followers on its drains, with compensation switched in only during az
+     - a plain gate-drain short left the pair in triode at the bottom of the input range, and fixed compensation made decisions take up to 520 ns
+   * - bramp_ctrl has the command az_start, and ramp_start never touches az
+     - a row needs one auto-zero on the pixel's reset level before its four conversions
+   * - the function bench auto-zeroes at code 959 and starts its resets at 991
+     - a reset conversion that starts at its own auto-zero code crosses at step 0, and the high-gain reset's kTC offset would put the crossing before the start in about half of the rows
+   * - the calibration bench moves vref by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot
+     - with tracking resistors and no mismatch the search would end at code 16 at every corner and could not show a broken trim bit
+   * - the CDS input of the function bench is the column voltage at each decision
+     - a mean over the window ignored a column that still moves during a conversion

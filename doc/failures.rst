@@ -50,7 +50,7 @@ Logic and co-simulation
 
 **Bridge delays.** d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock (cosim bench). The decks set ``delay=100p`` on d_cosim and 10 ps on the adc_bridge.
 
-**Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 PΩ on every node. This defines the gates at DC, and its 1 fS is a tenth of the leak that the pixel model puts on its sense node. A first value of 1 TΩ was a hundred times that leak. With the 3.42 fF sense node it makes a time constant of 3.4 ms, which by calculation moves a node near 3 V by about 10 mV during a 22 µs row.
+**Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
 
 Benches and simulation time
 ---------------------------
