@@ -102,12 +102,66 @@ A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp a
 
 At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
 
-RESULTS
+Results
+-------
+
+The figures come from the schematic with estimated wire loads, because no block is drawn yet. The specification's rows, per corner, are in the README's table, from the sign-off run that CI makes (``signoff run signoff/bramp.toml``). The table below adds the figures that the benches print beside their rows, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - full scale of the linearity bench, mismatch sample 1 (V)
+     - 1.0044
+     - 1.0061
+     - 1.0032
+   * - ramp step across midscale (mV)
+     - 0.9812
+     - 0.9827
+     - 0.9802
+   * - trim code after the search, vref moved by -3 %, -6 % and +6 %
+     - 21
+     - 28
+     - 4
+   * - trim code held in the drift bench (nominal vref)
+     - 15
+     - 16
+     - 15
+   * - low-gain CDS code against its input (LSB)
+     - 62 against 62.50
+     - 62 against 61.85
+     - 63 against 63.14
+   * - high-gain CDS code against its input (LSB)
+     - 43 against 42.80
+     - 42 against 41.70
+     - 45 against 44.02
+   * - supply current at 20 MHz, avdd and dvdd (uA)
+     - 583 and 21.6
+     -
+     -
+
+The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.003 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
+
+.. figure:: plots/linearity_tt.png
+
+   DNL and INL of the array, load and reference at tt, mismatch sample 1 (linearity bench, schematic, from the sign-off run).
+
+.. figure:: plots/function_tt.png
+
+   The whole circuit converting one pixel row at tt (function bench, schematic, from the sign-off run).
+
+Not run yet
+-----------
+
+The array is not drawn, so no figure comes from an extracted layout, and the rows that ask for one (dnl, inl, ramp_midscale, model_agreement) are judged on the schematic. The Python model, the OpenROAD flow for bramp_ctrl, and the planted circuit and layout faults are not built. Each block's shortest bench has not been run at the crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors).
 
 Record of changes
 -----------------
 
-Each change to the plan is listed with its reason. The design review (doc/design_review.rst, section Changes to the plan) lists the same changes with the runs that cover them.
+Each change to the plan is listed with its reason. The Design review, section Changes to the plan, lists the same changes with the runs that cover them.
 
 .. list-table::
    :header-rows: 1

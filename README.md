@@ -13,11 +13,30 @@ Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs o
        bramp_ctrl (counter, thermometer decoder, trim search) <-- cmp -- bramp_comp <-- ramp, pix, vcal
 ```
 
-The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/. The datasheet (doc/datasheet.rst) gives ports, sizes, operation and the record of changes, doc/design_review.rst keeps the review of the plan, and doc/failures.rst the design failures met on the way.
+The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/. The documents in doc/ are the Bramp datasheet (ports, blocks, operation, results and the record of changes), the Design review of the plan, and Design failures, the failures met on the way with their causes and fixes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no block is drawn yet), from the sign-off run that .ci/run makes (`signoff run signoff/bramp.toml`, whose table lands in build/signoff/bramp/spec/table.md). Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| dnl (LSB) | at most 0.8 | 0.200 | 0.228 | 0.178 | met on the schematic; the array is not drawn yet |
+| inl (LSB, endpoint) | at most 2 (stretch 1) | 0.427 | 0.493 | 0.382 | met on the schematic, stretch met too |
+| ramp_midscale (LSB) | at most 0.5 | 0.022 | 0.011 | 0.027 | met on the schematic |
+| phase_margin (deg) | at least 55 | 81.8 | 85.9 | 78.1 | met |
+| startup (us after a 50 us avdd ramp) | at most 20 | 0.0 | 0.0 | 0.0 | met, already settled when the ramp ends |
+| fs_calibrated (%, at 27 C) | at most 1 | 0.06 | 0.61 | 0.14 | met |
+| fs_drift (%) | at most 0.75 | 0.155 | 0.147 | 0.152 | met |
+| power (mW, tt) | at most 2.5 | 1.95 | | | met |
+| noise (uV rms, estimate from .noise) | stretch, at most 150 | 77.8 | 75.4 | 79.2 | met |
+| function_typical and function (LSB) | at most 2 | 0.50 | 0.30 | 0.98 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | met |
+| model_agreement | at most 0.3 LSB | | | | open: the Python model is not built |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | open: the OpenROAD flow is not built |
+| area (um2) | reported | | | | the array is not drawn |
+
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 28 and 4). Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the plan budgets at 0.05 mW.
 
 ## Set-up
 
@@ -32,4 +51,6 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 `signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
 
-CI_TIMES
+## CI
+
+.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog and the PDK are present, builds the logic's Icarus images, runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`. On this project's 8-core machine the sign-off run took 2124 s (35 minutes) in 222 core-minutes. The longest single runs are the function bench, about 20 minutes a corner, and the ramp bench, about 16 minutes a corner. The function bench stays at the plan's 20-minute budget only with the looser tolerances that its deck sets.
