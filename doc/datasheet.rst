@@ -143,7 +143,7 @@ The figures come from the schematic with estimated wire loads, because no block 
      -
      -
 
-The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.003 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
+The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.004 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
 
 .. figure:: plots/linearity_tt.png
 
