@@ -23,10 +23,10 @@ xshgnd avdd avss dvdd gnd_en gnd_h gnd_hb bramp_comp_shift
 
 * pixel-side plate select
 xpixn pix sel_hb plate avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ transmission gate, pix runs up to about 2.5 v
-xpixp pix sel_h plate avdd sg13_hv_pmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xvcaln vcal vcal_h plate avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xpixp pix sel_h plate avdd sg13_hv_pmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ twice the nmos, for an even on-resistance near 2 v
+xvcaln vcal vcal_h plate avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ same gate as pix, so the plate settles alike in both modes
 xvcalp vcal vcal_hb plate avdd sg13_hv_pmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xgnd plate gnd_h avss avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xgnd plate gnd_h avss avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ pulls the plate 1 v down within a clock
 
 * input capacitors
 xcinramp gate_ramp ramp cap_cmim w=11.55u l=11.55u $ 200 ff, 2% of the ramp node and far above the bootstrapped pair gate
@@ -35,7 +35,7 @@ xcinpix gate_pix plate cap_cmim w=11.55u l=11.55u
 * local low-overdrive bias
 * the pair's tail needs under 0.3 v at ss_cold, and a plain copy of ibias needs 0.55 v
 xcopy sink ibias avdd avdd sg13_hv_pmos w=2u l=8u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ a quarter of the reference, 2.5 ua
-xsink sink sink avss avss sg13_hv_nmos w=2u l=4u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xsink sink sink avss avss sg13_hv_nmos w=2u l=4u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ long, for a mirror that ignores drain voltage
 xmirror bias sink avss avss sg13_hv_nmos w=2u l=4u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xbias bias bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ w/l of 2 at 2.5 ua, about 0.15 v overdrive
 
@@ -49,7 +49,7 @@ xclamp out out avss avss sg13_hv_nmos w=0.5u l=4u as=0.19p ad=0.19p ps=1.76u pd=
 
 * compensation, during auto-zero only
 xcomp out hold cap_cmim w=14.1u l=14.1u $ 300 ff keeps the auto-zero loop through the follower stable
-xcompsw hold az_h avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xcompsw hold az_h avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ only switches the compensation plate
 
 * auto-zero followers
 * each gate is reset to its own drain plus one pmos vgs, so the pair never leaves saturation as the inputs fall 0.95 v
@@ -66,7 +66,7 @@ xsecond stage out avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u p
 xsecondload stage bias avdd avdd sg13_hv_pmos w=8u l=2u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ 5 ua, like one side of the pair
 
 * shift down to dvdd
-xdownn low stage avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xdownn low stage avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ thick-oxide inverter on dvdd, takes the avdd-level stage
 xdownp low stage dvdd dvdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xbuffer cmp low dvdd avss sg13g2_buf_1
 

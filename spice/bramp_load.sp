@@ -5,7 +5,7 @@ xwout out avss cparasitic c=40f
 
 * dump return, a flipped voltage follower
 xrfeed avdd feed avss rppd w=1u l=90u $ about 20 ua into the follower at 3.3 v
-xfollow feed bias dump avss sg13_hv_nmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xfollow feed bias dump avss sg13_hv_nmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ follower of the flipped pair, 20 ua
 xsink dump feed avss avss sg13_hv_nmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd=40.76u $ sinks up to 250 ua with 0.2 v overdrive
 
 * follower bias, a replica of the follower over 0.5 v
