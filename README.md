@@ -53,4 +53,4 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 ## CI
 
-.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog and the PDK are present, builds the logic's Icarus images, runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`. On this project's 8-core machine the sign-off run took 2124 s (35 minutes), and an earlier full sign-off run with the same benches used 222 core-minutes. The longest single runs are the function bench, about 20 minutes a corner, and the ramp bench, about 16 minutes a corner. The function bench stays at the plan's 20-minute budget only with the looser tolerances that its deck sets.
+.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog and the PDK are present, builds the logic's Icarus images, runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`. On this project's 8-core machine the sign-off run of .ci/run in a clean clone took 1812 s (30 minutes), and the whole of .ci/run about 31 minutes. An earlier full sign-off run with the same benches took 2124 s and used 222 core-minutes. The longest single runs are the function bench, about 20 minutes a corner, and the ramp bench, about 16 minutes a corner. The function bench stays at the plan's 20-minute budget only with the looser tolerances that its deck sets.
