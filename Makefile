@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration
+.PHONY: all function test signoff bench clean dr-calibration crossings
 
 all: rtl
 
@@ -31,3 +31,8 @@ clean:
 # the trim search with the reference 5 % high and 5 % low, at typical
 dr-calibration: rtl
 	for shift in 0.05 -0.05; do $(SIGNOFF) sim $(CONFIG) calibration --corner tt --at vref_shift=$$shift; done
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings: rtl
+	$(SIGNOFF) sim signoff/crossings/bramp_crossings.toml load driver loop stability startup comp linearity --corner $(CROSSINGS) --samples 8 -j 4 --out build/crossings

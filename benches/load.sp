@@ -10,7 +10,8 @@ xdut avdd 0 out dump bramp_load
 op
 let r_load_ohm = v(out)/250u
 let dump_idle_v = v(dump)
-print r_load_ohm dump_idle_v
+let return_ua = (-i(vavdd) - 250u) * 1e6
+print r_load_ohm dump_idle_v return_ua
 dc idump 0 250u 25u
 let dump_span_mv = (vecmax(v(dump)) - vecmin(v(dump)))*1000
 let dump_low_v = vecmin(v(dump))

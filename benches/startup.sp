@@ -72,28 +72,65 @@ xdut avdd dvdd 0 vref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 
 xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 
 .control
-save ramp
+save ramp @n.xdut.xbias.xp2.nsg13_hv_pmos[ids]
++ @n.xdut.xvtoi.xp5.nsg13_hv_pmos[ids] @n.xdut.xvtoi.xp7.nsg13_hv_pmos[ids]
++ @n.xdut.xcomp.xcopy.nsg13_hv_pmos[ids] @n.xdut.xcomp.xbias.nsg13_hv_pmos[ids] @n.xdut.xcomp.xtail.nsg13_hv_pmos[ids]
++ @n.xdut.xcomp.xsrcramp.nsg13_hv_pmos[ids] @n.xdut.xcomp.xsrcpix.nsg13_hv_pmos[ids] @n.xdut.xcomp.xsecondload.nsg13_hv_pmos[ids]
 
 * slow ramp
 tran 20n 110u 0 100n
+let bias = abs(@n.xdut.xbias.xp2.nsg13_hv_pmos[ids])
+let opamp = abs(@n.xdut.xvtoi.xp5.nsg13_hv_pmos[ids]) + abs(@n.xdut.xvtoi.xp7.nsg13_hv_pmos[ids])
+let comparator = abs(@n.xdut.xcomp.xcopy.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcomp.xbias.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcomp.xtail.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcomp.xsrcramp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcomp.xsrcpix.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcomp.xsecondload.nsg13_hv_pmos[ids])
 meas tran early avg v(ramp) from=100u to=105u
 meas tran final avg v(ramp) from=105u to=110u
+meas tran bias_final avg bias from=105u to=110u
+meas tran opamp_final avg opamp from=105u to=110u
+meas tran comparator_final avg comparator from=105u to=110u
 let drift = abs(early - final)/final
 if drift gt 2e-4
   echo "error: full scale still moving at the end of the slow run"
   quit 1
 end
 
-* ramp voltage stands for the current through the 4 kohm load
+* a start-up device that never lets go leaves the currents settled far from their design values
+let bias_ua = bias_final*1e6
+let opamp_ua = opamp_final*1e6
+let comparator_ua = comparator_final*1e6
+print bias_ua opamp_ua comparator_ua
+if bias_ua lt 6 or bias_ua gt 15
+  echo "error: the bias current settled outside 6 to 15 ua"
+  quit 1
+end
+if opamp_ua lt 30 or opamp_ua gt 75
+  echo "error: the op-amp settled outside 30 to 75 ua"
+  quit 1
+end
+if comparator_ua lt 15 or comparator_ua gt 40
+  echo "error: the comparator settled outside 15 to 40 ua"
+  quit 1
+end
+
+* ramp voltage stands for the current through the 4 kohm load; each quantity is settled once within 0.1 % of its final value for good
 let error = abs(v(ramp) - final)/final
+let bias_error = abs(bias - bias_final)/bias_final
+let opamp_error = abs(opamp - opamp_final)/opamp_final
+let comparator_error = abs(comparator - comparator_final)/comparator_final
 meas tran last_out when error=1e-3 cross=last
-let settle_us = (last_out - 50u)*1e6
+meas tran last_bias when bias_error=1e-3 cross=last
+meas tran last_opamp when opamp_error=1e-3 cross=last
+meas tran last_comparator when comparator_error=1e-3 cross=last
+let latest = max(max(last_out, last_bias), max(last_opamp, last_comparator))
+let settle_us = (latest - 50u)*1e6
 if settle_us lt 0
   let settle_us = 0
 end
 let inband_us = last_out*1e6
+let bias_inband_us = last_bias*1e6
+let opamp_inband_us = last_opamp*1e6
+let comparator_inband_us = last_comparator*1e6
 let full_scale_v = final
-print settle_us inband_us full_scale_v
+print settle_us inband_us bias_inband_us opamp_inband_us comparator_inband_us full_scale_v
 
 * fast ramp
 alterparam ramp_time=1u

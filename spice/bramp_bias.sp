@@ -20,7 +20,8 @@ xn3 vcp gate avss avss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xp3 stack vcp avdd avdd sg13_hv_pmos w=2.8u l=8u ng=1 as=0.95p ad=0.95p ps=6.28u pd=6.28u $ runs in triode, its drop stands for the array source's vdsat plus margin
 xp4 vcp vcp stack avdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u $ array cascode density, bulk on avdd like the array
 
-* decoupling
+* compensation and decoupling
+xccore core avss cap_cmim w=18u l=18u $ 0.5 pf, dominant pole of the core loop, well below the pole at gate
 xc1 ibias avdd cap_cmim w=20u l=20u $ 0.6 pf against kicks from the comparator tail
 xc2 vcp avdd cap_cmim w=20u l=20u $ 0.6 pf against drain kicks through the cascode gates
 
