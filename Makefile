@@ -2,11 +2,21 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration
+.PHONY: all function test signoff bench clean dr-calibration layout layout-plot
 
-all: rtl
+all: rtl layout
 
 include rtl/Makefile.inc
+
+# the drawn array, from the kit's pcells
+KLAYOUT ?= klayout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bramp_array.py
+
+# the picture of the array in doc/plots
+layout-plot: layout
+	$(KLAYOUT) -zz -r doc/plots/layout.py
 
 # whole-circuit conversion of one pixel row at typical
 function: rtl

@@ -12,6 +12,7 @@ TEMPERATURES = (-40, 27, 85)
 SUPPLIES = ((3.0, 1.08), (3.3, 1.2), (3.6, 1.32))
 CONDITIONS = [(temp, avdd, dvdd) for temp in TEMPERATURES for avdd, dvdd in SUPPLIES]
 SELECTS = [f"therm{k}" for k in range(31)] + [f"bin{k}" for k in range(5)]
+TOP = ROOT / "spice/bramp.sp"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ngspice goes on after these with a stale or unsettled answer. A singular matrix on the first
@@ -35,7 +36,7 @@ def nominal_header():
 
 
 def missing_cells(body):
-    """Standard cells that the deck uses and the netlist of bramp lacks, copied from the kit."""
+    """Standard cells that the deck and bramp use and the netlist of the blocks lacks, copied from the kit."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text())}
     used = {name.lower() for name in re.findall(r"(?im)^x.*\s(sg13g2_\w+)\s*$", body)} - defined
     library = STDCELLS.read_text()
@@ -64,7 +65,7 @@ def simulate(name, deck):
 
 def calibration_deck():
     body = (ROOT / "benches/calibration.sp").read_text().split("\n", 1)[1]
-    body = re.sub(r"(?im)^\.include\s+\S*bramp\.sp\s*$", "", body)
+    body = re.sub(r"(?im)^\.include\s+\S*bramp\.sp\s*$", lambda match: f".include {TOP}", body)
     body = re.sub(r"(?im)^\.include\s+(logic_io\.sp)\s*$", lambda match: f".include {ROOT / 'benches' / match[1]}", body)
     body = re.sub(r"(?im)^(\.param\s+vref_shift\s*=.*)$", r"\1\n.param vref_shift=0", body)
 
@@ -80,14 +81,15 @@ def calibration_deck():
         fail("calibration.sp names another file under $ROOT")
 
     logic = (ROOT / "benches/logic_io.sp").read_text()
-    (folder / "kit_cells.spice").write_text(missing_cells(body + logic) + "\n")
+    (folder / "kit_cells.spice").write_text(missing_cells(body + logic + TOP.read_text()) + "\n")
     return "\n".join(["trim search at 27 C with a nominal reference", nominal_header(), f".include {netlist}",
                       ".include kit_cells.spice", body])
 
 
 def full_scale_deck(code):
     trims = {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
-    lines = ["full scale with the trim code held", nominal_header(), f".include {netlist}", ""]
+    lines = ["full scale with the trim code held", nominal_header(), f".include {netlist}", f".include {TOP}",
+             ".include kit_cells.spice", ""]
 
     lines += ["* supplies and reference", "vavdd avdd 0 3.3", "vdvdd dvdd 0 1.2",
               "vref vrefsrc 0 1.0", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",

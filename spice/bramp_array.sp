@@ -46,9 +46,4 @@ xbinary2 avdd vbp vcp sw33 swb33 out dump bramp_cell fingers=4 wsw=0.5u
 xbinary3 avdd vbp vcp sw34 swb34 out dump bramp_cell fingers=8 wsw=0.5u
 xbinary4 avdd vbp vcp sw35 swb35 out dump bramp_cell fingers=16 wsw=1u
 
-* wire loads
-xwout out avdd cparasitic c=60f
-xwdump dump avdd cparasitic c=60f
-xwvbp vbp avdd cparasitic c=100f
-xwvcp vcp avdd cparasitic c=100f
 .ends bramp_array
