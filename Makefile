@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration layout layout-plot
+.PHONY: all function test signoff bench clean dr-calibration layout layout-plot extracted
 
 all: rtl layout
 
@@ -13,6 +13,12 @@ KLAYOUT ?= klayout
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bramp_array.py
+
+# Magic's netlist of the array, with the parallel fingers of each device merged into one, so that the
+# benches simulate 144 devices instead of about 2500
+extracted: layout
+	$(SIGNOFF) extract -D array_netlist= signoff/bramp_array.toml --to build/extracted/magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/bramp_array.spice build/extracted/bramp_array.merged.spice
 
 # the picture of the array in doc/plots
 layout-plot: layout
@@ -32,7 +38,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
 
-signoff: rtl
+signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

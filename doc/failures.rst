@@ -62,3 +62,14 @@ Benches and simulation time
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
 
 **Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.
+
+Array layout
+------------
+
+**Well ties at the row ends only.** The first layout tied the well with one n-tap at the left end of each row, and the kit's DRC deck reported 461 LU.a errors, because P+ diffusion must lie within 20 µm of a tie. Every row now has an n-tap strip 2 µm above its diffusion along its whole length.
+
+**Tie strip with too few contacts.** The strip was first contacted only where a riser went up to the avdd rail, about every 35 µm, and LU.d (no tie diffusion more than 6 µm from a contact) failed 383 times. NW.e1 also failed at the strip's end, which had 0.5 µm of NWell beyond it instead of 0.62 µm. Contacts with small Metal1 pads are now placed every 4 µm wherever the risers leave room, and the well extends 1 µm past the strip.
+
+**Finger-by-finger extraction.** Magic extracts each finger as a device of its own, and signoff simulates its netlist as it is: 2494 devices in the array against 144 in the schematic. The power bench at tt took 1707 s with that netlist against 297 s with the schematic array, so every whole-circuit bench would run about six times longer. The array's extracted netlist is now Magic's with parallel fingers merged and shorted dummies dropped (layout/merge_fingers.py), which has every one of Magic's capacitors and took 324 s in the same bench.
+
+**Gate rail beside the supply rail.** With a row pitch of 7.4 µm the vbp rail of each row ran 0.25 µm from the avdd rail of the row below for 440 µm, and vbp carried 5.3 pF of wiring capacitance, 4.8 pF of it to avdd, against the 0.1 pF estimated before. That capacitance adds to the time constant of the vbp filter. A pitch of 8.0 µm brought vbp down to 3.7 pF.
