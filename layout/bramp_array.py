@@ -81,12 +81,12 @@ FINGER_W = 0.5
 # cells: name, source fingers, switch width, switch line
 cells = [(f"unary{k}", 32, 1.0, k) for k in range(31)]
 cells += [(f"binary{k}", 2 ** k, 0.5 if k < 4 else 1.0, 31 + k) for k in range(5)]
-cell_index = {name: i for i, (name, *_rest) in enumerate(cells)}
+fingers_of = {name: fingers for name, fingers, *_rest in cells}
 
 # placement of the source units
 # A unit at (column c, row r) has its twin at (7 - c, -r), so every cell's centroid is the array
-# centre. Unary cells fill mirrored row pairs, two a pair, ordered so that the running sum of the
-# cells' mean squared distance from the centre stays small as the thermometer code rises.
+# centre. Unary cells fill mirrored row pairs p and -p, two a pair, and the thermometer lines take
+# the pairs in an order that keeps the running sum of p squared, less its mean, near zero.
 units = {}
 tail_row = {}
 pairs = list(range(1, 17))
@@ -236,9 +236,10 @@ for row in ROWS:
         for dx in (0.25, 0.75):
             via2(X_VBP + dx, y + GATE_Y)
 
-# the centre pair: 4, 2, 1, 2 and 4 lsb fingers about the array centre
+# the two centre slots: 4, 2, 1, 2 and 4 lsb fingers about the array centre
+unit_length = device(UNIT_FINGERS * FINGER_W, SOURCE_L, UNIT_FINGERS)[3]
 x_left = X_SLOT + 4 * SLOT_PITCH
-x_right = X_SLOT + 6 * SLOT_PITCH - (SLOT_PITCH - 33.82)
+x_right = X_SLOT + 5 * SLOT_PITCH + unit_length
 centre_units = [("binary2", 2), ("binary1", 1), ("binary0", 1), ("binary1", 1), ("binary2", 2)]
 lengths = [device(f * FINGER_W, SOURCE_L, f)[3] for _name, f in centre_units]
 gap = round((x_right - x_left - sum(lengths)) / (len(lengths) - 1), 3)
@@ -248,10 +249,10 @@ for (name, fingers), length in zip(centre_units, lengths):
     x += length + gap
 
 # every cell's source fingers share the array centre
-centre_x = X_SLOT + 4.5 * SLOT_PITCH + device(UNIT_FINGERS * FINGER_W, SOURCE_L, UNIT_FINGERS)[3] / 2
+centre_x = X_SLOT + 4.5 * SLOT_PITCH + unit_length / 2
 for name, *_rest in cells:
     points = finger_centres[name]
-    assert len(points) == dict((c[0], c[1]) for c in cells)[name]
+    assert len(points) == fingers_of[name]
     mean_x = sum(p[0] for p in points) / len(points)
     mean_y = sum(p[1] for p in points) / len(points)
     assert abs(mean_x - centre_x) < 0.01 and abs(mean_y - row_y(0)) < 0.01, (name, mean_x, mean_y)
