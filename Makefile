@@ -2,11 +2,27 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration crossings
+.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted
 
-all: rtl
+all: rtl layout
 
 include rtl/Makefile.inc
+
+# the drawn array, from the kit's pcells
+KLAYOUT ?= klayout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bramp_array.py
+
+# Magic's netlist of the array, with the parallel fingers of each device merged into one, so that the
+# benches simulate 144 devices instead of about 2500
+extracted: layout
+	$(SIGNOFF) extract -D array_netlist= signoff/bramp_array.toml --to build/extracted/magic
+	$(PYTHON) layout/merge_fingers.py build/extracted/magic/bramp_array.spice build/extracted/bramp_array.merged.spice
+
+# the picture of the array in doc/plots
+layout-plot: layout
+	$(KLAYOUT) -zz -r doc/plots/layout.py
 
 # whole-circuit conversion of one pixel row at typical
 function: rtl
@@ -22,7 +38,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
 
-signoff: rtl
+signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
@@ -34,5 +50,5 @@ dr-calibration: rtl
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
-crossings: rtl
+crossings: rtl extracted
 	$(SIGNOFF) sim signoff/crossings/bramp_crossings.toml load driver loop stability startup comp linearity --corner $(CROSSINGS) --samples 8 -j 4 --out build/crossings

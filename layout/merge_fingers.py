@@ -1,98 +1,119 @@
-"""Parallel fingers of an extracted netlist merged into one device each.
+"""Merges the parallel fingers of Magic's extracted netlist into one device each.
 
-Magic writes one device for every finger of a multi-finger PCell. Fingers that share all four
-nets, model and length are one transistor in the schematic, so they are written back as one
-device with their widths, junction areas and perimeters summed and ng set to their count.
-Devices whose four terminals are one net (shorted dummies) are dropped, as LVS drops them.
-Every other line, the wiring capacitors among them, is kept as it is.
+Magic writes one device per finger. Fingers with the same model, gate, bulk, length and pair of
+source and drain nets become one device with their widths, finger counts, areas and perimeters
+summed. A device whose four terminals are one net carries nothing and is dropped, as LVS drops it.
+Every other line, the wiring capacitors included, is copied unchanged.
 """
 
 import re
 import sys
 from pathlib import Path
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-SUMMED = ("w", "as", "ad", "ps", "pd")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+MOSFET = re.compile(r"^x\S*\s+(\S+\s+){4}sg13_(lv|hv)_[np]mos\b", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    pass
 
 
 def value(text):
-    match = NUMBER.match(text.lower())
+    match = NUMBER.fullmatch(text)
     if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+        raise NetlistError(f"not a number: {text}")
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
-def device(line):
-    """Name, four nets, model and parameters of a MOSFET line, or None for any other line."""
-    words = line.split()
-    if len(words) < 6 or words[0][0] not in "xXmM" or "=" in "".join(words[1:6]):
-        return None
+def parse_device(line):
+    fields = line.split()
+    if len(fields) < 7:
+        raise NetlistError(f"device line without sizes: {line}")
+    name, drain, gate, source, bulk, model = fields[:6]
     params = {}
-    for word in words[6:]:
-        if "=" not in word:
-            raise ValueError(f"device {words[0]} has a parameter without a value: {word}")
-        key, text = word.split("=", 1)
+    for field in fields[6:]:
+        key, equals, text = field.partition("=")
+        if not equals or not key or not text:
+            raise NetlistError(f"parameter without a value in: {line}")
         params[key.lower()] = text
-    if "w" not in params or "l" not in params:
-        return None
-    if "m" in params and value(params["m"]) != 1:
-        raise ValueError(f"device {words[0]} has m={params['m']}, which merging would hide")
-    return words[0], words[1:5], words[5], params
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"device without {key}: {line}")
+    return name, drain, gate, source, bulk, model, params
 
 
 def merge(text):
-    """The netlist with its parallel fingers merged and its shorted dummies dropped."""
+    lines = text.splitlines()
+    out = []
     groups = {}
     order = []
-    for number, line in enumerate(text.splitlines()):
-        parsed = device(line)
-        if parsed is None:
-            order.append(line)
+    inside = False
+    seen_subckt = False
+    for line in lines:
+        lower = line.strip().lower()
+        if lower.startswith(".subckt"):
+            inside = True
+            seen_subckt = True
+        if inside and lower.startswith("x") and ("sg13_lv_" in lower or "sg13_hv_" in lower):
+            if not MOSFET.match(line.strip()):
+                raise NetlistError(f"device line without four nets and a model: {line}")
+            name, drain, gate, source, bulk, model, params = parse_device(line)
+            if drain == gate == source == bulk:
+                continue
+            key = (model, gate, bulk, params["l"], frozenset((drain, source)),
+                   tuple(sorted((k, v) for k, v in params.items() if k not in SUMMED and k != "l")))
+            if key not in groups:
+                groups[key] = {"drain": drain, "source": source, "gate": gate, "bulk": bulk, "model": model,
+                               "l": params["l"], "other": key[5], "sums": dict.fromkeys(SUMMED, 0.0)}
+                order.append(key)
+                out.append(key)
+            group = groups[key]
+            flipped = drain != group["drain"]
+            for param in SUMMED:
+                if param == "ng":
+                    group["sums"]["ng"] += value(params.get("ng", "1"))
+                elif param in params:
+                    target = SWAPPED[param] if flipped and param in SWAPPED else param
+                    group["sums"][target] += value(params[param])
             continue
-        name, (drain, gate, source, bulk), model, params = parsed
-        if drain == gate == source == bulk:
-            continue
-        fixed = tuple(sorted((key, text) for key, text in params.items() if key not in SUMMED + ("ng",)))
-        key = (model.lower(), gate, bulk, frozenset((drain, source)), value(params["l"]), fixed)
-        if key not in groups:
-            groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model, "params": dict(params),
-                           "sums": dict.fromkeys(SUMMED, 0.0), "ng": 0}
-            order.append(key)
-        group = groups[key]
-        flipped = (drain, source) != (group["nets"][0], group["nets"][2])
-        for field in SUMMED:
-            if field in params:
-                group["sums"][SWAPPED.get(field, field) if flipped else field] += value(params[field])
-        group["ng"] += int(value(params.get("ng", "1")))
+        if lower.startswith(".ends"):
+            inside = False
+        out.append(line)
+    if not seen_subckt or not groups:
+        raise NetlistError("no subcircuit with devices")
 
-    lines = []
-    for item in order:
-        if isinstance(item, str):
-            lines.append(item)
-            continue
-        group = groups[item]
-        params = dict(group["params"])
-        for field in SUMMED:
-            if field in params or group["sums"][field]:
-                params[field] = f"{group['sums'][field]:.6g}"
-        params["ng"] = str(group["ng"])
-        words = [group["name"], *group["nets"], group["model"]] + [f"{key}={text}" for key, text in params.items()]
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n"
+    text_out = []
+    for item in out:
+        if isinstance(item, tuple):
+            group = groups[item]
+            sums = group["sums"]
+            sizes = " ".join(f"{param}={sums[param]:.6g}" for param in SUMMED)
+            other = " ".join(f"{k}={v}" for k, v in group["other"])
+            text_out.append(f"XM{order.index(item)} {group['drain']} {group['gate']} {group['source']} {group['bulk']} "
+                            f"{group['model']} {sizes} l={group['l']} {other}".rstrip())
+        else:
+            text_out.append(item)
+    return "\n".join(text_out) + "\n", len(groups)
 
 
-def main(source, target):
-    text = Path(source).read_text()
-    merged = merge(text)
-    before = sum(1 for line in text.splitlines() if device(line))
-    after = sum(1 for line in merged.splitlines() if device(line))
-    Path(target).write_text(f"* {Path(source).name} with parallel fingers merged by layout/merge_fingers.py\n" + merged)
-    print(f"{source}: {before} devices, {after} after merging")
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py MAGIC_NETLIST MERGED_NETLIST", file=sys.stderr)
+        return 2
+    source, target = Path(argv[1]), Path(argv[2])
+    try:
+        merged, count = merge(source.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    header = f"* generated by layout/merge_fingers.py from {source.name}, {count} devices after merging fingers\n"
+    target.write_text(header + merged)
+    print(f"{target}: {count} devices")
+    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
-    main(*sys.argv[1:])
+    sys.exit(main(sys.argv))
