@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
 module bramp_ctrl #(
-    parameter int AZ_CLOCKS = 8,
-    parameter int TRIM_AZ_CLOCKS = 10,
+    parameter int AZ_CLOCKS = 14,
+    parameter int HOLD_CLOCKS = 3,
+    parameter int TRIM_SETUP_CLOCKS = 3,
+    parameter int TRIM_AZ_CLOCKS = 11,
     parameter int TRIM_SETTLE_CLOCKS = 8
 ) (
     input  logic        clk,
@@ -36,9 +38,11 @@ module bramp_ctrl #(
     typedef enum logic [2:0] {
         IDLE,
         AUTO_ZERO,
+        AUTO_ZERO_HOLD,
         RAMP,
+        TRIM_SETUP,
         TRIM_AUTO_ZERO,
-        TRIM_RELEASE,
+        TRIM_HOLD,
         TRIM_WAIT
     } state_t;
 
@@ -79,12 +83,11 @@ module bramp_ctrl #(
         case (state)
             IDLE: begin
                 if (cal_start) begin
-                    state_next = TRIM_AUTO_ZERO;
-                    count_next = 10'(TRIM_AZ_CLOCKS - 1);
+                    state_next = TRIM_SETUP;
+                    count_next = 10'(TRIM_SETUP_CLOCKS - 1);
                     trial_next = 5'b10000;
                     trim_next = 5'b10000;
                     code_next = FULL_CODE;
-                    az_next = 1'b1;
                     cal_sel_next = 1'b1;
                     cal_low_next = 1'b0;
                     busy_next = 1'b1;
@@ -110,8 +113,18 @@ module bramp_ctrl #(
             AUTO_ZERO: begin
                 count_next = count - 10'd1;
                 if (count == 10'd0) begin
-                    state_next = IDLE;
+                    state_next = AUTO_ZERO_HOLD;
+                    count_next = 10'(HOLD_CLOCKS - 2);
                     az_next = 1'b0;
+                end
+            end
+
+            // busy stays up so that no command moves the ramp or the plate
+            // while the comparator settles after az falls
+            AUTO_ZERO_HOLD: begin
+                count_next = count - 10'd1;
+                if (count == 10'd0) begin
+                    state_next = IDLE;
                     busy_next = 1'b0;
                 end
             end
@@ -128,19 +141,33 @@ module bramp_ctrl #(
                 end
             end
 
+            // the plate reaches vcal and the trim DAC settles before az rises
+            TRIM_SETUP: begin
+                count_next = count - 10'd1;
+                if (count == 10'd0) begin
+                    state_next = TRIM_AUTO_ZERO;
+                    count_next = 10'(TRIM_AZ_CLOCKS - 1);
+                    az_next = 1'b1;
+                end
+            end
+
             TRIM_AUTO_ZERO: begin
                 count_next = count - 10'd1;
                 if (count == 10'd0) begin
-                    state_next = TRIM_RELEASE;
+                    state_next = TRIM_HOLD;
+                    count_next = 10'(HOLD_CLOCKS - 1);
                     az_next = 1'b0;
                 end
             end
 
-            TRIM_RELEASE: begin
-                state_next = TRIM_WAIT;
-                count_next = 10'(TRIM_WAIT_CLOCKS);
-                code_next = CAL_END_CODE;
-                cal_low_next = 1'b1;
+            TRIM_HOLD: begin
+                count_next = count - 10'd1;
+                if (count == 10'd0) begin
+                    state_next = TRIM_WAIT;
+                    count_next = 10'(TRIM_WAIT_CLOCKS);
+                    code_next = CAL_END_CODE;
+                    cal_low_next = 1'b1;
+                end
             end
 
             TRIM_WAIT: begin
@@ -156,11 +183,10 @@ module bramp_ctrl #(
                         busy_next = 1'b0;
                         cal_done_next = 1'b1;
                     end else begin
-                        state_next = TRIM_AUTO_ZERO;
-                        count_next = 10'(TRIM_AZ_CLOCKS - 1);
+                        state_next = TRIM_SETUP;
+                        count_next = 10'(TRIM_SETUP_CLOCKS - 1);
                         trial_next = trial >> 1;
                         trim_next = trim_next | (trial >> 1);
-                        az_next = 1'b1;
                     end
                 end
             end

@@ -5,9 +5,22 @@ module tb_bramp_ctrl;
     localparam real CLOCK_NS = 50.0;
     localparam real VCAL = 1.000;
     localparam real PIX = 0.5;
-    localparam int AZ_CLOCKS = 8;
-    localparam int TRIM_AZ_CLOCKS = 10;
+    localparam int AZ_CLOCKS = 14;
+    localparam int HOLD_CLOCKS = 3;
+    localparam int TRIM_SETUP_CLOCKS = 3;
+    localparam int TRIM_AZ_CLOCKS = 11;
     localparam int TRIM_SETTLE_CLOCKS = 8;
+
+    // the comparator's own needs, which the parameters above exceed
+    localparam int MIN_SETUP_CLOCKS = 2;
+    localparam int MIN_AZ_CLOCKS = 10;
+    localparam int MIN_HOLD_CLOCKS = 2;
+    localparam int MIN_RAMP_SETTLE_CLOCKS = 11;
+
+    // trim DAC settling, the slowest vbp time constant, and the part of full scale
+    // that may still be missing when the auto-zero stores it
+    localparam real TRIM_TAU_NS = 150.0;
+    localparam real SETTLED_PCT = 0.1;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -31,6 +44,8 @@ module tb_bramp_ctrl;
 
     bramp_ctrl #(
         .AZ_CLOCKS(AZ_CLOCKS),
+        .HOLD_CLOCKS(HOLD_CLOCKS),
+        .TRIM_SETUP_CLOCKS(TRIM_SETUP_CLOCKS),
         .TRIM_AZ_CLOCKS(TRIM_AZ_CLOCKS),
         .TRIM_SETTLE_CLOCKS(TRIM_SETTLE_CLOCKS)
     ) dut (
@@ -58,17 +73,22 @@ module tb_bramp_ctrl;
 
     // dac and comparator model
     real gain = 1.0;
-    real full_scale, ramp, plate, ramp_az, plate_az;
+    real full_scale = 1.0;
+    real ramp, plate, ramp_az, plate_az;
     logic [9:0] dac_code = 10'd0;
 
     function automatic real model_full_scale(input real g, input int trim_code);
         return g * 4.0 / (1.0 + 0.0054 * (16 - trim_code)) * 0.25;
     endfunction
 
-    always @(posedge clk) dac_code <= code;
+    // full scale follows the trim code with the first-order lag of vbp
+    always @(posedge clk) begin
+        dac_code <= code;
+        full_scale <= full_scale + (model_full_scale(gain, trim) - full_scale)
+                      * (1.0 - $exp(-CLOCK_NS / TRIM_TAU_NS));
+    end
 
     always @* begin
-        full_scale = model_full_scale(gain, trim);
         ramp = full_scale * dac_code / 1023.0;
         plate = cal_sel ? (cal_low ? 0.0 : VCAL) : PIX;
     end
@@ -180,7 +200,26 @@ module tb_bramp_ctrl;
         end
         if (high_clocks != AZ_CLOCKS)
             fail($sformatf("az_start: az high for %0d clocks", high_clocks));
-        if (busy !== 1'b0 || code !== 10'd959) fail("az_start: end state");
+
+        // a ramp command waiting from the fall of az is taken only after the hold
+        ramp_from = 10'd991;
+        ramp_count = 10'd4;
+        ramp_down = 1'b1;
+        ramp_start = 1'b1;
+        high_clocks = 0;
+        while (code === 10'd959 && high_clocks < 100) begin
+            high_clocks++;
+            step;
+        end
+        ramp_start = 1'b0;
+        if (high_clocks != HOLD_CLOCKS)
+            fail($sformatf("az_start: ramp moved %0d clocks after az fell", high_clocks));
+        while (busy === 1'b1 && high_clocks < 100) begin
+            high_clocks++;
+            step;
+        end
+        step;
+        if (code !== 10'd987) fail("az_start: end state");
     endtask
 
     // the code that the code-3 end point selects: the largest whose step falls short of vcal
@@ -191,11 +230,22 @@ module tb_bramp_ctrl;
         return best;
     endfunction
 
+    // distance of a code's decision from vcal, in percent
+    function automatic real decision_margin_pct(input real g, input int c);
+        return 100.0 * (model_full_scale(g, c) * 1020.0 / 1023.0 / VCAL - 1.0);
+    endfunction
+
+    // a trial decided within SETTLED_PCT of its threshold may land on either side of it,
+    // so the neighbour above that threshold is accepted too
     task automatic test_trim_search(input real g);
         int clocks = 0;
-        int expected;
+        int expected, upper;
+        int start_trim;
+        logic near;
         real error_pct;
+        start_trim = trim;
         gain = g;
+        full_scale = model_full_scale(g, start_trim);
         cal_start = 1'b1;
         step;
         cal_start = 1'b0;
@@ -204,16 +254,62 @@ module tb_bramp_ctrl;
             step;
         end
         expected = expected_trim(g);
+        upper = (int'(trim) > expected) ? int'(trim) : expected;
+        near = (int'(trim) - expected == 1 || expected - int'(trim) == 1)
+               && decision_margin_pct(g, upper) < SETTLED_PCT && decision_margin_pct(g, upper) > -SETTLED_PCT;
         error_pct = 100.0 * (model_full_scale(g, trim) / VCAL - 1.0);
-        if (trim !== 5'(expected))
-            fail($sformatf("trim search at gain %.4f: code %0d, expected %0d", g, trim, expected));
-        if (expected > 0 && expected < 31 && (error_pct > 0.3 || error_pct < -0.3))
+        if (trim !== 5'(expected) && !near)
+            fail($sformatf("trim search at gain %.4f from code %0d: code %0d, expected %0d",
+                           g, start_trim, trim, expected));
+        if (expected > 0 && expected < 31 && (error_pct > 0.3 + SETTLED_PCT || error_pct < -0.3 - SETTLED_PCT))
             fail($sformatf("trim search at gain %.4f: full scale off by %.3f%%", g, error_pct));
         if (code !== 10'd1023 || cal_sel !== 1'b0 || cal_low !== 1'b0 || busy !== 1'b0 || az !== 1'b0)
             fail($sformatf("trim search at gain %.4f: end state", g));
-        if (clocks > 5 * 24)
+        if (clocks > 5 * (TRIM_SETUP_CLOCKS + TRIM_AZ_CLOCKS + HOLD_CLOCKS + TRIM_SETTLE_CLOCKS + 3) + 2)
             fail($sformatf("trim search at gain %.4f: took %0d clocks", g, clocks));
     endtask
+
+    // comparator timing: the plate settles before az rises, az lasts long enough for
+    // the ramp and the loop, and neither the plate nor the ramp moves just after az falls
+    logic [1:0] plate_seen;
+    logic [9:0] code_seen;
+    logic az_seen = 1'b0;
+    int plate_age = 0;
+    int code_age = 0;
+    int az_age = 0;
+    int release_age = 1000;
+    always @(posedge clk) begin
+        logic [1:0] plate_now;
+        logic plate_moved, code_moved;
+        #1;
+        plate_now = cal_sel ? (cal_low ? 2'd2 : 2'd1) : 2'd0;
+        plate_moved = plate_now != plate_seen;
+        code_moved = code !== code_seen;
+        if (rst_n === 1'b1) begin
+            if (az && !az_seen) begin
+                if (plate_moved || plate_age < MIN_SETUP_CLOCKS)
+                    fail($sformatf("timing: plate moved %0d clocks before az rose", plate_moved ? 0 : plate_age));
+                az_age = 0;
+            end else if (az) begin
+                if (plate_moved || code_moved) fail("timing: plate or ramp moved during auto-zero");
+            end else if (az_seen) begin
+                if (az_age < MIN_AZ_CLOCKS) fail($sformatf("timing: az high for %0d clocks", az_age));
+                if (code_age < MIN_RAMP_SETTLE_CLOCKS)
+                    fail($sformatf("timing: az fell %0d clocks after the code moved", code_age));
+                if (plate_moved || code_moved) fail("timing: plate or ramp moved as az fell");
+                release_age = 0;
+            end else if ((plate_moved || code_moved) && release_age < MIN_HOLD_CLOCKS) begin
+                fail($sformatf("timing: plate or ramp moved %0d clocks after az fell", release_age));
+            end
+        end
+        plate_age = plate_moved ? 1 : plate_age + 1;
+        code_age = code_moved ? 1 : code_age + 1;
+        az_age++;
+        release_age++;
+        plate_seen = plate_now;
+        code_seen = code;
+        az_seen = az;
+    end
 
     // each trial holds az for its full count and the end code long enough to settle
     int az_run = 0;
@@ -242,6 +338,21 @@ module tb_bramp_ctrl;
         test_auto_zero;
         for (int n = 0; n <= 120; n++)
             test_trim_search(0.85 + 0.0025 * n);
+
+        // searches that start from the far end of the trim range, as when the previous
+        // frame's code is held
+        for (int n = 0; n <= 120; n++)
+            test_trim_search((n % 2) ? 0.85 + 0.0025 * n : 1.15 - 0.0025 * n);
+
+        // gains that put each code's decision just outside the settled band, above and below,
+        // each after a search that ends at the far end of the range, so that the first
+        // trial's step is as large as it can be
+        for (int c = 1; c < 31; c++)
+            for (int side = -1; side <= 1; side += 2) begin
+                test_trim_search(c < 16 ? 0.85 : 1.15);
+                test_trim_search(VCAL * 1023.0 / 1020.0 * (1.0 + side * 1.5e-2 * SETTLED_PCT)
+                                 / model_full_scale(1.0, c));
+            end
         test_ramp_down;
 
         $display("failures = %0d", failures);
