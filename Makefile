@@ -28,6 +28,8 @@ signoff: rtl
 clean:
 	rm -rf build
 
-# the trim search with the reference 5 % high and 5 % low, at typical
+# the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot, then at ss_cold
+# without and with four fixed-seed mismatch samples, two runs at a time, each set in its own folder
 dr-calibration: rtl
-	for shift in 0.05 -0.05; do $(SIGNOFF) sim $(CONFIG) calibration --corner tt --at vref_shift=$$shift; done
+	$(SIGNOFF) sim $(CONFIG) calibration -j 2 --corner ss_cold,ff_hot --at vref_shift=0.05,-0.05 --out build/dr-calibration/vref
+	$(SIGNOFF) sim $(CONFIG) calibration -j 2 --corner ss_cold --samples 4 --out build/dr-calibration/mismatch

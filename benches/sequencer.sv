@@ -9,11 +9,12 @@
 
 package bramp_bench_pkg;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         MODE_FUNCTION,
         MODE_CALIBRATION,
         MODE_RAMP,
-        MODE_POWER
+        MODE_POWER,
+        MODE_COMP
     } mode_t;
 
     typedef enum logic [1:0] {
@@ -50,7 +51,10 @@ module bramp_sequencer
     parameter int SIGNAL_WINDOW = 128,
     parameter int WINDOW_TAIL = 3,
     parameter int RAMP_FROM = 448,
-    parameter int RAMP_COUNT = 128
+    parameter int RAMP_COUNT = 128,
+    parameter int OFFSET_CLOCKS = 150,
+    parameter int COMP_LG_FROM = 681,
+    parameter int COMP_HG_FROM = 80
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -134,8 +138,7 @@ module bramp_sequencer
 
             MODE_CALIBRATION:
                 case (position)
-                    5'd0: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1, 16, 1'b0);
-                    5'd1: s = make_step(COMMAND_RAMP, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                    5'd0: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b1);
                     default: ;
                 endcase
 
@@ -149,6 +152,29 @@ module bramp_sequencer
 
             MODE_POWER:
                 s = make_step(COMMAND_RAMP, 1023, 1023, 1'b1, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b0);
+
+            // comparator bench: auto-zero after the jump from code 0, a quiet stretch for the
+            // offset slope that the deck adds, three staircases and then the trim search
+            MODE_COMP:
+                case (position)
+                    5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd2:  s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, OFFSET_CLOCKS, 1'b0);
+                    5'd3:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
+                                          1'b0, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd6:  s = make_step(COMMAND_RAMP, COMP_LG_FROM, 80, 1'b1, 4'b1001,
+                                          1'b0, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd9:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd11: s = make_step(COMMAND_RAMP, COMP_HG_FROM, 78, 1'b1, 4'b1000,
+                                          1'b0, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd12: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b1, 4, 1'b0);
+                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
+                endcase
 
             default: ;
         endcase
@@ -302,6 +328,8 @@ module bramp_bench_top
     localparam mode_t MODE = MODE_RAMP;
 `elsif BENCH_POWER
     localparam mode_t MODE = MODE_POWER;
+`elsif BENCH_COMP
+    localparam mode_t MODE = MODE_COMP;
 `else
     localparam mode_t MODE = MODE_FUNCTION;
 `endif

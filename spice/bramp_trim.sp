@@ -33,7 +33,7 @@ xshift1 avdd avss dvdd trim1 off1 bramp_shift
 xshift0 avdd avss dvdd trim0 off0 bramp_shift
 
 * filter on the array gate
-xrfilter iref vbp avss rppd w=1u l=20u $ about 5 kohm, keeps the trim step settled within 8 clocks
+xrfilter iref vbp avss rppd w=1u l=5u $ about 1.3 kohm, so the trim step settles within a trial; ramp noise hardly depends on it
 xcfilter avdd vbp cap_cmim w=40u l=40u $ 2.4 pf to avdd, with the array's own gate capacitance
 xwiref iref avss cparasitic c=50f
 xwvbp vbp avss cparasitic c=100f
