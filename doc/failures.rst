@@ -21,6 +21,8 @@ Array and trim
 
 **Dump level.** The replica in the flipped voltage follower of the dump return ran at a different current from the follower, because their resistor feeds see different voltages. dump sat at 0.26 V instead of 0.5 V (load bench). The level resistor was lengthened, which puts dump at 0.40 to 0.51 V over the corners.
 
+**Trim step stored before it settled.** vbp carries the 2.4 pF filter capacitor and about 14 pF of array gates behind 5.2 kΩ of rppd and the reference diode, so its time constant was about 150 ns at tt and 190 ns at ss. A trial stored full scale 500 ns after its trim bit changed, with 4 to 7% of the step still to come, and at ss_cold the search ended at code 28 with full scale 0.61% high where code 27 is right (sign-off run of the first cut). The filter resistor is now 1.3 kΩ (rppd w=1u l=5u), which moves the ramp noise by under 1 µV (noise bench at tt), and a trial now changes the trim code 14 clocks (700 ns) before az falls. The calibration bench at ss_cold now ends at code 27 with full scale 0.044% from the target, and the largest step still to come at a store is 0.012% of full scale.
+
 Latch driver
 ------------
 
@@ -33,7 +35,9 @@ Comparator and pixel model
 
 **Tail out of saturation.** With the tail as a plain copy of ibias, the tail device had 0.47 V across it at the reset level at ss_cold and needs about 0.55 V. A local bias diode with low overdrive now feeds the tail, which leaves 0.51 V across a device that saturates near 0.25 V.
 
-**Floating input gates.** The operating point failed when az was low at time zero, because the input gates float at DC. Every bench must assert az from time zero. Otherwise the failed operating point turns into a transient one with undefined charge on the gates.
+**Floating input gates.** The operating point failed when az was low at time zero, because the input gates float at DC. A bench must assert az from time zero, or define the gates with a shunt on every node when az comes from the logic. Otherwise the failed operating point turns into a transient one with undefined charge on the gates.
+
+**Shunt against the offset slope.** With az from the logic, the comparator bench first used the 1 TΩ shunt of the whole-circuit benches. The pixel's sense node then drooped by about 1 mV a microsecond and the column followed at about 0.76 mV/µs, which cancelled most of the 1 mV/µs offset slope, so cmp never flipped in its window (comp bench at ss_cold). The bench now uses 10 TΩ, which leaves about 0.1 mV/µs. At 100 TΩ the operating point failed at tt and ff_hot. At ff_hot the column still drooped by 0.8 mV/µs with 10 TΩ, from the pixel model's own leakage at 85 C, so the offset slope is now 2 mV/µs.
 
 **Parameter of the same name.** An instance parameter written as ``packet_lg={packet_lg}`` evaluated to NaN, and the whole operating point failed with a singular-matrix warning on an unrelated node. Deck parameters now have names that differ from those of the model.
 
@@ -50,6 +54,8 @@ Logic and co-simulation
 
 **Bridge delays.** d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock (cosim bench). The decks set ``delay=100p`` on d_cosim and 10 ps on the adc_bridge.
 
+**Sequences against the comparator's timing.** The comparator needs the plate on its level at least 2 clocks before az rises, az held for at least 10 clocks, and neither plate nor ramp moving for 2 clocks after az falls. The first cut's trim trials moved the plate on the edge where az rose and moved the plate 50 ns and the ramp 75 ns after az fell, and ``az_start`` held az for 8 clocks after a jump from code 0 to 959, for which the ramp needs about 10.5 clocks at ss. A trial now sets the plate and trim code 3 clocks before az, holds az for 11 clocks and moves plate and ramp 3 and 3.5 clocks after az falls. ``az_start`` holds az for 14 clocks and keeps busy for 2 more, so the next command moves the code 3 clocks after az falls. The logic testbench checks these rules on every clock, and the comparator bench now runs the RTL's own sequence.
+
 **Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
 
 Benches and simulation time
@@ -60,5 +66,7 @@ Benches and simulation time
 **Time points in whole-circuit transients.** The first ramp bench ran at about 275 time points a clock, because every fast standard-cell edge was resolved to a few picoseconds under the default charge tolerance (``chgtol`` 1e-14). Raising ``chgtol`` to 1e-12 halved the time points. The long decks (function, calibration and power) also use ``reltol`` 1e-3, and the outputs of the logic go through an inverting bridge into sg13g2_inv_1 cells instead of buffers.
 
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
+
+**Clock buffer in the comparator bench.** The first comparator bench driven by the RTL took 4 min 42 s at ss_cold, against 73 s for the bench with a voltage-source sequence. Most of it came from an sg13g2_buf_8 on a clock that only the logic reads and from a 1 ns step bound. Without that buffer and with a 2 ns bound, it takes under 2 minutes a corner. A 5 ns bound already agreed with a 1 ns run within 3 µV on the calibration inputs and 2.5 ns on the delays (ss_cold).
 
 **Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.

@@ -119,8 +119,8 @@ module bramp_ctrl #(
                 end
             end
 
-            // busy stays up so that no command moves the ramp or the plate
-            // while the comparator settles after az falls
+            // busy falls one clock before the hold ends, because a command moves the
+            // code on the edge after it is taken, so HOLD_CLOCKS must be at least 2
             AUTO_ZERO_HOLD: begin
                 count_next = count - 10'd1;
                 if (count == 10'd0) begin

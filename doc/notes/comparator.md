@@ -30,14 +30,21 @@ The control inputs are decoded at dvdd with sg13g2 cells and raised to avdd by f
 | cal_sel, cal_low | 1, 1 | plate on avss |
 | cmp | 1 | ramp-side input above pixel-side input, relative to the auto-zero point |
 
-The logic must respect the following timing, which is what comp exercises.
+The logic must respect the following timing. bramp_ctrl meets it with the margins below, and comp runs that sequence.
 
-- The ramp and the plate must be settled when az falls, because the comparator stores whatever difference is on its inputs at that edge. After a code change the ramp needs 8 clocks (0.4 us) at ss.
-- az must be held for at least 10 clocks (0.5 us). The loop settles in 0.2 us at ss_cold after the plate jumps by 0.8 V.
-- The ramp and the plate must not move for 2 clocks (100 ns) after az falls.
-- In calibration, cal_sel must move the plate to vcal at least 2 clocks before az rises. cal_low and the ramp step to code 3 may change in the same clock, and the decision is read 8 clocks later.
+| Rule | Need at ss_cold | bramp_ctrl |
+|---|---|---|
+| plate on its level before az rises (vcal in calibration) | 2 clocks | 3 clocks in a trial, and the plate does not move at `az_start` |
+| az held | 10 clocks | 11 clocks in a trial, 14 after `az_start` |
+| ramp settled when az falls, after a jump from code 0 to 959 | 10.5 clocks from the code change | 14 clocks |
+| neither plate nor ramp moves after az falls | 2 clocks | plate 3 clocks, ramp 3.5 clocks |
+| decision after the step to code 3 | 8 clocks | 8.5 clocks from the ramp's move to the first synchroniser sample |
+
+- The comparator stores whatever difference is on its inputs when az falls, so the ramp and the plate must have settled by then. The ramp follows a code change through the 53 ns output pole at ss, so a jump of 959 codes comes within 0.1 mV after 9.2 time constants plus the half clock of driver retiming.
+- The auto-zero loop settles in 0.2 us at ss_cold after the plate jumps by 0.8 V.
+- cal_low and the ramp step to code 3 may change in the same clock.
 - cmp falls 55 to 75 ns after the input crossing, so on the 50 ns staircase the counter latches one or two codes late. This shift is nearly constant and cancels in the CDS code.
-- The inputs may rise a few tens of millivolts above their auto-zero level (the bench starts a reset conversion 15 mV above it). The tail keeps about 0.25 V of margin at ss_cold at the reset level.
+- The inputs may rise a few tens of millivolts above their auto-zero level (the function bench starts a reset conversion 32 codes above it). The tail keeps about 0.25 V of margin at ss_cold at the reset level.
 
 ## Pixel model
 
@@ -47,33 +54,49 @@ Note that the column bias device is inside the model, so a column with several p
 
 ## Testbench
 
-comp drives the ramp node from a voltage source through rppd w=2u l=30.7u with 10 pF of cap_cmim, so the 44 ns pole (53 ns at ss) and the levels are exact at every corner. Every control comes through an sg13g2_buf_1 at dvdd, and cmp drives an sg13g2_inv_1. One pixel row is converted after a single auto-zero on the low-gain reset level, with the ramp at 0.99 V.
+comp runs bramp_ctrl in d_cosim (image build/rtl/comp.vvp, sequencer mode `BENCH_COMP`), so az, cal_sel, cal_low, the pixel controls and the ramp code all come from the RTL. The controls leave through dac_bridges with 0.2 ns edges into sg13g2_buf_1 cells at dvdd, and cmp drives the logic through an adc_bridge and an sg13g2_inv_1 load. The clock reaches only the logic, from a pulse source through 100 ohm.
 
-1. The ramp falls at 1 mV/us through the auto-zero point. `offset_mv` is the input difference at the flip less the stored difference (it includes about 0.06 mV of lag).
-2. Three staircases of 1 mV every 50 ns cross the low-gain signal (0.31 V below reset), the high-gain reset and the high-gain signal (0.91 V below reset). `delay_ns` is the longest time from the input crossing to the fall of cmp, and `delay_spread_ns` is the range of the three. The spread contains the phase at which each crossing falls within a step, which is not the same for the three crossings.
-3. Two calibration trials auto-zero with the plate on vcal (1.000 V) and the ramp at full scale, then step the ramp to code 3 and the plate to avss. Full scale is set so that the ramp side ends 1.5 mV above (cmp must be 1) or below (cmp must be 0) the pixel side, which is the share of the comparator in the calibration error budget. `cal_decision_ok` is 1 when both are right 8 clocks after the step.
+The ramp side is kept cheap. The 36 select lines are retimed by d_dff on the falling clock edge, as the latch drivers do, and a behavioural source sums them into FS x code / 1023 with 2 ns edges. It drives the ramp node through rppd w=2u l=30.7u with 10 pF of cap_cmim, so the 53 ns pole at ss is that of the real load. FS follows the trim code (below). Every node has a 10 Tohm shunt, because all outputs of d_cosim, az among them, are low at the operating point and the comparator's input gates would float. It droops the pixel's sense node by about 0.1 mV a microsecond.
+
+1. `az_start` at code 959 right after reset, so the ramp jumps from code 0. `az_settle_mv` is the ramp's move over the 2 clocks after az falls.
+2. A bench source adds 3 mV to the ramp 150 ns after az falls and then slopes it down at 2 mV/us through the auto-zero point, fast enough to outrun the column's droop of up to 0.8 mV/us at ff_hot. `offset_mv` is the input difference at the flip less the stored difference.
+3. Three staircases down from codes 991, 681 and 80 cross the low-gain reset, the low-gain signal (0.31 V below reset) and the high-gain signal (0.91 V below reset). `delay_ns` is the longest time from the input crossing to the fall of cmp, and `delay_spread_ns` is the range of the three. The spread contains the phase at which each crossing falls within a step.
+4. The whole trim search. FS is (1.000 V - 1.3 mV) x 1023/1020 for a trim code of 10 or less and (1.000 V + 1.3 mV) x 1023/1020 above it, so each trial ends 1.3 mV above or below the pixel side, and the settling of the ramp adds up to 0.2 mV. The trials try codes 16, 8, 12, 10 and 11, and cmp must read 0, 1, 0, 1 and 0 where the synchroniser samples it. `cal_trialN_mv` is the input at that sample less the input 2 ns before az fell, `cal_above_mv` and `cal_below_mv` are the smallest of each sign, `cal_trim_code` must be 10 and `cal_decision_ok` is 1 when all five decisions and the end code are right.
+5. The sequence's timing as the analog nodes see it: `setup_clocks` from the plate's move to vcal to the rise of az, `plate_error_mv` the plate's distance from vcal as az rises, `az_clocks` and `az_start_clocks` the widths of az, `hold_clocks` from the fall of az to the plate's move to avss, `ramp_hold_clocks` to the ramp's first 5 mV of fall.
 
 Every figure is computed from measures that void the run when they find nothing.
 
 ## Results
 
-Schematic with estimated wire loads, signoff sim at each corner.
+Schematic with estimated wire loads, `signoff sim signoff/bramp.toml comp --corner CORNER` on this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset_mv | 0.125 | 0.127 | 0.006 |
-| delay_ns | 62.5 | 58.9 | 74.4 |
-| delay_spread_ns | 7.1 | 1.0 | 9.9 |
-| cal_above_mv (input at decision) | 1.54 | 1.70 | 1.50 |
-| cal_below_mv (input at decision) | -1.46 | -1.30 | -1.50 |
+| cal_trial1_mv to cal_trial5_mv (input at each decision) | -1.27, +1.33, -1.27, +1.33, -1.27 | -1.14, +1.46, -1.14, +1.46, -1.14 | -1.30, +1.30, -1.30, +1.30, -1.30 |
+| cal_above_mv | 1.33 | 1.46 | 1.30 |
+| cal_below_mv | -1.27 | -1.14 | -1.30 |
+| cal_trim_code | 10 | 10 | 10 |
 | cal_decision_ok | 1 | 1 | 1 |
-| current_ua (avdd) | 24.0 | 23.8 | 24.2 |
-| cm_fall_v (largest input fall) | 0.915 | 0.912 | 0.917 |
+| setup_clocks | 3.00 | 3.00 | 3.00 |
+| plate_error_mv (plate from vcal as az rises) | 0.023 | 0.054 | 0.126 |
+| az_clocks, az_start_clocks | 11.0, 14.0 | 11.0, 14.0 | 11.0, 14.0 |
+| hold_clocks, ramp_hold_clocks | 3.00, 3.53 | 3.00, 3.53 | 3.00, 3.53 |
+| az_settle_mv (ramp move after az_start) | -0.008 | -0.005 | 0.001 |
+| offset_mv | 0.014 | 0.014 | -0.066 |
+| delay_ns | 63.2 | 60.5 | 73.8 |
+| delay_spread_ns | 10.0 | 4.4 | 4.5 |
+| current_ua (avdd) | 23.9 | 23.6 | 24.7 |
+| cm_fall_v (largest input fall) | 0.914 | 0.912 | 0.917 |
+| wall time of the run (min) | 1.6 | 1.9 | 1.7 |
+
+Every decision is right with 1.14 to 1.46 mV at the input, which covers the comparator's ±1.5 mV share of the calibration error budget. The ramp moves by under 10 uV in the two clocks after `az_start` ends, so 14 clocks settle it from code 0. offset_mv includes about 0.12 mV of lag from the 2 mV/us slope.
 
 ## Design failures
 
 - The first auto-zero loop had 300 fF of fixed compensation on `out`, and decisions took 360 to 520 ns. `out` rested near the pixel-side gate plus one threshold, about 0.9 V above its trip level and dependent on the common mode. The compensation is now switched in only during az, and a small diode clamp holds `out` near its trip level, which brought the delay to about 60 ns.
 - With the tail as a plain copy of ibias, the tail had 0.47 V across it at the ss_cold reset level and needs about 0.55 V. A local low-overdrive bias diode now feeds the tail, which leaves 0.51 V across a device that saturates near 0.25 V.
-- The operating point failed with az low at time zero, because the input gates float at DC. Every bench must assert az from time zero, or the failed operating point turns into a transient one with undefined gate charge.
+- The operating point failed with az low at time zero, because the input gates float at DC. A bench must assert az from time zero, or define the gates with a shunt on every node when az comes from the logic, or the failed operating point turns into a transient one with undefined gate charge.
+- With the bench's 1 Tohm shunt on every node, the pixel's sense node drooped by about 1 mV a microsecond and the column followed at 0.76 mV/us. That cancelled most of the 1 mV/us offset slope, and cmp never flipped in its window (comp at ss_cold). The comp bench now uses 10 Tohm, which leaves about 0.1 mV/us. At 100 Tohm the operating point failed at tt and ff_hot. At ff_hot the column still drooped by 0.8 mV/us with 10 Tohm, from the pixel model's own leakage at 85 C, so the slope is now 2 mV/us.
+- The first deck of the RTL-driven bench took 4 min 42 s at ss_cold, against 73 s for the deck with a voltage-source sequence. An sg13g2_buf_8 on a clock that only the logic reads and a 1 ns step bound were most of it. Without the clock buffer and with a 2 ns step bound, a run takes under 2 minutes. A 5 ns bound already agreed with a 1 ns run within 3 uV on the cal inputs and 2.5 ns on the delays (ss_cold).
 - An instance parameter written as `packet_lg={packet_lg}` evaluated to NaN and made the whole operating point fail, with a singular-matrix warning on an unrelated node. Deck parameters now have names of their own.
 - The pixel sense node floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd defines it and moves the node by under 20 uV in a 5 us read.

@@ -6,6 +6,8 @@ bramp_ctrl holds the ramp code, the thermometer decoder and the trim search. Eve
 
 The comparator decision `cmp` is asynchronous and passes through two flip-flops before the search reads it. A command is taken only while `busy` is low, and `cal_start` wins over `az_start`, which wins over `ramp_start`. A ramp stops at code 0 or 1023 instead of wrapping.
 
+The auto-zero sequences follow the comparator's timing rules (Column comparator and pixel model, Control). The plate is on its level before `az` rises, `az` lasts long enough for the ramp and the auto-zero loop to settle, and neither the plate nor the ramp moves for HOLD_CLOCKS after `az` falls. After `az_start`, `busy` stays high through that hold, so no command can move the ramp or the plate early.
+
 | Port | Dir | Width | Use |
 |---|---|---|---|
 | clk, rst_n | in | 1 | 20 MHz clock, asynchronous active-low reset |
@@ -22,9 +24,13 @@ The comparator decision `cmp` is asynchronous and passes through two flip-flops 
 
 | Parameter | Default | Use |
 |---|---|---|
-| AZ_CLOCKS | 8 | length of `az` after `az_start` |
-| TRIM_AZ_CLOCKS | 10 | length of `az` in each trim trial, which also lets the trim DAC settle |
+| AZ_CLOCKS | 14 | length of `az` after `az_start`, which covers the ramp's settling after a jump from code 0 to 959 |
+| HOLD_CLOCKS | 3 | clocks from the fall of `az` to the first move of the ramp or the plate, at least 2 |
+| TRIM_SETUP_CLOCKS | 3 | clocks with the plate on vcal and the new trim code before `az` rises in a trial |
+| TRIM_AZ_CLOCKS | 11 | length of `az` in each trim trial |
 | TRIM_SETTLE_CLOCKS | 8 | ramp settling before the decision, counted from the driver retiming |
+
+The trim DAC settles from the start of a trial to the fall of `az`, which is TRIM_SETUP_CLOCKS + TRIM_AZ_CLOCKS = 14 clocks (700 ns). The vbp time constant is about 120 ns at ss, so the largest step of the search (8 codes, 4.3% of full scale) has settled to about 0.01% when the comparator stores full scale.
 
 After reset the code is 0, `trim` is 16 and `az`, `cal_sel`, `cal_low`, `busy` and `cal_done` are 0.
 
@@ -38,19 +44,37 @@ Clock counts are from the edge E0 that samples the command.
 | | E1 to EN | one step a clock, up or down, N = `ramp_count` |
 | | EN | `busy` = 0, the last code is held |
 | az_start | E0 | `code` = `ramp_from`, `az` = 1, `cal_sel` = 0, `cal_low` = 0, `busy` = 1 |
-| | E8 | `az` = 0, `busy` = 0 |
-| cal_start | E0 + 22k | trial k (0 to 4): `trim` = kept bits with bit 4-k set, `code` = 1023, `cal_sel` = 1, `cal_low` = 0, `az` = 1 |
-| | E10 + 22k | `az` = 0 |
-| | E11 + 22k | `code` = 3, `cal_low` = 1 |
-| | E20 + 22k | first synchroniser flip-flop samples `cmp` |
-| | E22 + 22k | bit 4-k is kept if the sample was 1, and the next trial starts |
-| | E110 | `cal_done` = 1, `busy` = 0, `code` = 1023, `cal_sel` = 0, `cal_low` = 0 |
+| | E14 | `az` = 0 |
+| | E16 | `busy` = 0, the next command can move the code at E17 at the earliest |
+| cal_start | E0 + 28k | trial k (0 to 4): `trim` = kept bits with bit 4-k set, `code` = 1023, `cal_sel` = 1, `cal_low` = 0 |
+| | E3 + 28k | `az` = 1 |
+| | E14 + 28k | `az` = 0 |
+| | E17 + 28k | `code` = 3, `cal_low` = 1 |
+| | E26 + 28k | first synchroniser flip-flop samples `cmp` |
+| | E28 + 28k | bit 4-k is kept if the sample was 1, and the next trial starts |
+| | E140 | `cal_done` = 1, `busy` = 0, `code` = 1023, `cal_sel` = 0, `cal_low` = 0 |
 
-The search samples `cmp` nine clocks after `code` steps to 3, which is 8 clocks (450 ns, more than eight output time constants at ss) after the latch drivers move the ramp. A kept bit means that the ramp fell less than vcal, so full scale was low and the set bit raises it. Because the step ends at code 3 and not 0, the decision threshold lies half a trim step above vcal and the search rounds to the nearest code.
+The ramp needs about 10.5 clocks after a jump from code 0 to 959 to come within 0.1 mV of its level at ss (half a clock of driver retiming and 9.2 time constants of the 53 ns output pole). AZ_CLOCKS of 14 leaves the auto-zero loop 3 more clocks to follow the last of it.
+
+The search samples `cmp` nine clocks after `code` steps to 3, which is 8.5 clocks (425 ns, eight output time constants at ss) after the latch drivers move the ramp. A kept bit means that the ramp fell less than vcal, so full scale was low and the set bit raises it. Because the step ends at code 3 and not 0, the decision threshold lies half a trim step above vcal and the search rounds to the nearest code.
 
 ## Unit testbench
 
-rtl/tb_bramp_ctrl.sv drives bramp_ctrl against a model of the DAC and comparator. The model puts the ramp at FS x code / 1023 one clock after `code`, with FS = 4 / (1 + 0.0054 (16 - trim)) x 0.25 V times a gain error, and compares the ramp and plate movements since the end of auto-zero. It checks the reset values and reports any unknown output, decodes every code of a full ramp up, checks a windowed ramp down and the stop at code 0, and checks `az_start`. It then runs the search for 121 gain errors from 0.85 to 1.15. Each search must end on the code that the code-3 rule gives, with full scale within ±0.3% of vcal inside the trim range, and each trial must hold `az` for 10 clocks and the end code for at least 11 clocks.
+rtl/tb_bramp_ctrl.sv drives bramp_ctrl against a model of the DAC and comparator. The model puts the ramp at FS x code / 1023 one clock after `code`, with FS = 4 / (1 + 0.0054 (16 - trim)) x 0.25 V times a gain error, and compares the ramp and plate movements since the end of auto-zero. FS follows a change of `trim` with a first-order lag of 150 ns, the vbp time constant at ss with some margin, so a trial that stores full scale too early decides on a stale level.
+
+It checks the reset values and reports any unknown output, decodes every code of a full ramp up, checks a windowed ramp down and the stop at code 0, and checks `az_start` with a ramp command already waiting as `az` falls. It then runs the search for 121 gain errors from 0.85 to 1.15, for the same gains in an order that makes every search start from the far end of the trim range, and for gains that put each code's decision 0.15% above and below vcal, each after a search that ended at a rail. Each search must end on the code that the code-3 rule gives, with full scale within ±0.3% of vcal inside the trim range. The one exception is a decision within 0.1% of vcal, where the neighbouring code is accepted and full scale must be within ±0.4%. Each trial must hold `az` for TRIM_AZ_CLOCKS and the end code for at least 11 clocks.
+
+A monitor checks the comparator's timing rules on every clock, whatever the sequence.
+
+| Rule | Minimum (clocks) |
+|---|---|
+| plate unchanged before `az` rises | 2 |
+| `az` high | 10 |
+| from the last code change to the fall of `az` | 11 |
+| neither plate nor code moves while `az` is high, except on its rising edge | |
+| neither plate nor code moves after `az` falls | 2 |
+
+With the trial shortened to 1 clock of setup and 10 of `az` (550 ns from the trim change to the store, against 500 ns in the first cut), the same testbench reports 1812 failures, among them a search that ends on code 16 where 15 is right (full scale 0.45% high).
 
 The testbench prints `failures = N` and `reset_unknowns = N` for the logic rows.
 
@@ -58,51 +82,53 @@ The testbench prints `failures = N` and `reset_unknowns = N` for the logic rows.
 |---|---|
 | failures | 0 |
 | reset_unknowns | 0 |
-| run time | under 1 s |
+| failures with tests/faults/trim_decision_inverted.patch applied | 551 |
+| run time | 2 s |
 
 ## Bench sequencer
 
-benches/sequencer.sv contains the bench-only sequencer, a column counter and the top module `bramp_bench_top` that ngspice loads through d_cosim. The mode is chosen when the image is built (`BENCH_FUNCTION`, `BENCH_CALIBRATION`, `BENCH_RAMP` or `BENCH_POWER`). A power-on counter asserts `rst_n` at 1 ns and releases it on the seventh clock edge.
+benches/sequencer.sv contains the bench-only sequencer, a column counter and the top module `bramp_bench_top` that ngspice loads through d_cosim. The mode is chosen when the image is built (`BENCH_FUNCTION`, `BENCH_CALIBRATION`, `BENCH_RAMP`, `BENCH_POWER` or `BENCH_COMP`). A power-on counter asserts `rst_n` at 1 ns and releases it on the seventh clock edge.
 
 The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
 
-Function mode runs one pixel row in 447 clocks. Clock counts are rising clock edges from the start of the clock.
+Function mode runs one pixel row in 455 clocks. Clock counts are rising clock edges from the start of the clock.
 
 | Edge | Step |
 |---|---|
 | 8 | `pix_sel` = 1, `pix_dcg` = 1, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
-| 17 to 25 | auto-zero at AZ_CODE (959) |
-| 28 to 92 | low-gain reset conversion, 64 codes down from AZ_CODE + 32, window closes at 95 |
-| 95 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 102 to 230 | low-gain signal conversion, 128 codes down from LG_START, window closes at 233 |
-| 233 | `pix_dcg` = 0, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
-| 242 to 306 | high-gain reset conversion, window closes at 309 |
-| 309 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 316 to 444 | high-gain signal conversion, 128 codes down from HG_START, window closes at 447 |
+| 17 to 31 | auto-zero at AZ_CODE (959), `busy` until 33 |
+| 36 to 100 | low-gain reset conversion, 64 codes down from AZ_CODE + 32, window closes at 103 |
+| 103 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
+| 110 to 238 | low-gain signal conversion, 128 codes down from LG_START, window closes at 241 |
+| 241 | `pix_dcg` = 0, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
+| 250 to 314 | high-gain reset conversion, window closes at 317 |
+| 317 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
+| 324 to 452 | high-gain signal conversion, 128 codes down from HG_START, window closes at 455 |
 
 LG_START and HG_START default to 900. They can be set at build time (`-DLG_START=...`) or at run time with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args`.
 
 | Mode | Sequence |
 |---|---|
-| calibration | search from edge 9, `cal_done` and code 1023 at edge 119, code 0 from edge 136 |
+| calibration | code 0 from reset, search from edge 9, `cal_done` at edge 149, then code 1023 is held |
+| comp | auto-zero at 959 from code 0 (edges 17 to 31), 150 quiet clocks for the offset slope, staircases of 64, 80 and 78 codes down from 991, 681 and 80, then the search from edge 446 to `cal_done` at edge 586 |
 | ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then hold at 576 |
 | power | ramps down from 1023 over 1023 codes, restarting every 1025 clocks |
 
 ### Port order
 
-ivlng passes at most 32 bits a port, so the top module has one input vector and four output vectors. ngspice lists the bits of all output ports in port order, MSB first, which gives one 89-node list.
+ivlng passes at most 32 bits a port, so the top module has one input vector and four output vectors. ngspice lists the bits of all output ports in port order, MSB first, which gives one 90-node list.
 
 | Nodes | Port | Signals, MSB first |
 |---|---|---|
 | 1 to 2 (inputs) | inputs[1:0] | clk, cmp |
 | 1 to 31 | therm_out[30:0] | therm30 ... therm0 |
-| 32 to 49 | select_out[17:0] | bin4 ... bin0, trim4 ... trim0, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done |
-| 50 to 69 | lg_codes[19:0] | lg_reset9 ... lg_reset0, lg_signal9 ... lg_signal0 |
-| 70 to 89 | hg_codes[19:0] | hg_reset9 ... hg_reset0, hg_signal9 ... hg_signal0 |
+| 32 to 50 | select_out[18:0] | bin4 ... bin0, trim4 ... trim0, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open |
+| 51 to 70 | lg_codes[19:0] | lg_reset9 ... lg_reset0, lg_signal9 ... lg_signal0 |
+| 71 to 90 | hg_codes[19:0] | hg_reset9 ... hg_reset0, hg_signal9 ... hg_signal0 |
 
 ## Building
 
-`make -f rtl/Makefile.inc rtl` builds build/rtl/function.vvp, calibration.vvp, ramp.vvp, power.vvp and tb_bramp_ctrl.vvp with Icarus. `make -f rtl/Makefile.inc rtl-test` runs the unit testbench and fails on any failure or unknown output. A deck loads an image with
+`make -f rtl/Makefile.inc rtl` builds build/rtl/function.vvp, calibration.vvp, ramp.vvp, power.vvp, comp.vvp and tb_bramp_ctrl.vvp with Icarus. `make -f rtl/Makefile.inc rtl-test` runs the unit testbench and fails on any failure or unknown output. A deck loads an image with
 
     .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp.vvp"] delay=100p
 
