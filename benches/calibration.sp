@@ -30,7 +30,7 @@ xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"] delay=100p
 
-.tran 2n 8.0u
+.tran 2n 8.2u
 .csparam half_dvdd = {dvdd/2}
 
 .control
@@ -38,10 +38,10 @@ save v(ramp) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vref) v(
 run
 wrdata calibration.txt v(xdut.vbp) v(ramp) v(az)
 
-* code 0 is held from reset until the search starts at 0.5 us, and code 1023 from cal_done on,
-* so the last trim step has settled 10 clocks later
+* code 0 is held from reset until the search starts at 0.5 us, and code 1023 from cal_done on.
+* The ramp jumps there from code 3, and 13.5 clocks leave under 1e-5 of it at ss.
 meas tran done when v(cal_done)=0.5 rise=1
-let top_at = done + 9.5 * 50n
+let top_at = done + 13.5 * 50n
 meas tran top find v(ramp) at=$&top_at
 meas tran bottom find v(ramp) at=0.45u
 let full_scale_v = top - bottom

@@ -21,7 +21,7 @@ Array and trim
 
 **Dump level.** The replica in the flipped voltage follower of the dump return ran at a different current from the follower, because their resistor feeds see different voltages. dump sat at 0.26 V instead of 0.5 V (load bench). The level resistor was lengthened, which puts dump at 0.40 to 0.51 V over the corners.
 
-**Trim step stored before it settled.** vbp carries the 2.4 pF filter capacitor and about 14 pF of array gates behind 5.2 kΩ of rppd and the reference diode, so its time constant was about 150 ns at tt and 190 ns at ss. A trial stored full scale 500 ns after its trim bit changed, with 4 to 7% of the step still to come, and at ss_cold the search ended at code 28 with full scale 0.61% high where code 27 is right (sign-off run of the first cut). The filter resistor is now 1.3 kΩ (rppd w=1u l=5u), which moves the ramp noise by under 1 µV (noise bench at tt), and a trial now changes the trim code 14 clocks (700 ns) before az falls. The calibration bench at ss_cold now ends at code 27 with full scale 0.044% from the target, and the largest step still to come at a store is 0.012% of full scale.
+**Trim step stored before it settled.** vbp carries the 2.4 pF filter capacitor and about 14 pF of array gates behind 5.2 kΩ of rppd and the reference diode, so its time constant was about 150 ns at tt and 190 ns at ss. A trial stored full scale 500 ns after its trim bit changed, with 4 to 7% of the step still to come, and at ss_cold the search ended at code 28 with full scale 0.61% high where code 27 is right (sign-off run of the first cut). The filter resistor is now 1.3 kΩ (rppd w=1u l=5u), which moves the ramp noise by under 1 µV (noise bench at tt), and a trial now changes the trim code 14 clocks (700 ns) before az falls. The calibration bench at ss_cold now ends at code 27 with full scale 0.046% from the target, and the largest step still to come at a store is 0.012% of full scale.
 
 Latch driver
 ------------
