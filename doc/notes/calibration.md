@@ -6,7 +6,7 @@ The search tries each trim bit from the MSB down in a trial of 28 clocks. A tria
 
 The trim DAC has 14 clocks (700 ns) from its change to the store at the fall of az. vbp carries the 2.4 pF filter capacitor and about 14 pF of array gates, fed through rppd w=1u l=5u (about 1.3 kohm) and the reference diode, and its time constant is about 120 ns at ss. The largest step of a search is 8 codes (4.3% of full scale), or up to 16 codes (8.6%) in the first trial when the previous frame's code sits at a rail. At the store 0.012% of full scale is left of the 8-code step at ss_cold (below), and the 16-code step leaves about 0.025% by the same time constant.
 
-The filter resistor hardly sets the ramp noise, because most of the filtering comes from the array's gate capacitance against the diode's 1/gm. The noise estimate at tt is 77.8 uV rms with 5.2 kohm, 78.4 uV with 2.6 kohm, 78.7 uV with 1.3 kohm and 78.8 uV with 0.65 kohm (`signoff sim signoff/bramp.toml noise --corner tt`, against the 150 uV stretch goal).
+The filter resistor hardly sets the ramp noise, because most of the filtering comes from the array's gate capacitance against the diode's 1/gm. The noise estimate at tt is 77.8 uV rms with 5.2 kohm, 78.4 uV with 2.6 kohm, 78.7 uV with 1.3 kohm and 78.8 uV with 0.65 kohm (`signoff sim signoff/bramp.toml noise --corner tt`, against the 150 uV stretch goal). With 1.3 kohm it is 75.1 uV at ss_cold and 81.1 uV at ff_hot (`signoff sim signoff/bramp.toml noise -j 1 --corner ss_cold,ff_hot --out build/noise-runs`), where the first cut gave 75.4 and 79.2 uV.
 
 ## Settling at ss_cold
 

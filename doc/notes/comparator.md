@@ -68,7 +68,7 @@ Every figure is computed from measures that void the run when they find nothing.
 
 ## Results
 
-Schematic with estimated wire loads, `signoff sim signoff/bramp.toml comp --corner CORNER` on this revision.
+Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml comp -j 1 --corner ss_cold,tt,ff_hot --out build/comp-runs` on this revision.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
