@@ -53,7 +53,7 @@ The tt and ff_hot rows come from `signoff sim signoff/bramp.toml calibration -j 
     signoff sim signoff/bramp.toml calibration -j 2 --corner ss_cold,ff_hot --at vref_shift=0.05,-0.05 --out build/dr-calibration/vref
     signoff sim signoff/bramp.toml calibration -j 2 --corner ss_cold --samples 4 --out build/dr-calibration/mismatch
 
-Wall times are for one run while one other calibration run shared the machine. The deck simulates 8.2 us, against 7.9 us before the trials grew by 6 clocks each, because the bottom level is now read at code 0 before the search and the top 13.5 clocks after `cal_done`, where the old deck waited 15.5 clocks for the top and 16 more for the bottom.
+Wall times are for one run while one other calibration run shared the machine. The deck simulates 8.2 us, against 7.9 us before the trials grew by 6 clocks each, because the bottom level is now read at code 0 before the search and the top 13.5 clocks after `cal_done`, where the old deck waited 15.5 clocks for the top and 16 more for the bottom. The first cut's deck, run from a copy of the previous revision with `signoff sim signoff/bramp.toml calibration -j 1 --corner ff_hot`, took 7.5 minutes of wall time at ff_hot on the same shared machine. Neither deck stays under 6 minutes at ff_hot.
 
 ## Findings of the first-cut review
 
