@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all function test signoff bench clean dr-calibration layout layout-plot extracted
 
-all: rtl layout
+all: rtl extracted
 
 include rtl/Makefile.inc
 
@@ -25,13 +25,13 @@ layout-plot: layout
 	$(KLAYOUT) -zz -r doc/plots/layout.py
 
 # whole-circuit conversion of one pixel row at typical
-function: rtl
+function: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # one bench at one corner, for example: make bench BENCH=calibration CORNER=ss_cold
 BENCH ?= linearity
 CORNER ?= tt
-bench: rtl
+bench: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
@@ -45,5 +45,5 @@ clean:
 	rm -rf build
 
 # the trim search with the reference 5 % high and 5 % low, at typical
-dr-calibration: rtl
+dr-calibration: rtl extracted
 	for shift in 0.05 -0.05; do $(SIGNOFF) sim $(CONFIG) calibration --corner tt --at vref_shift=$$shift; done
