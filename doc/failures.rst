@@ -70,6 +70,6 @@ Array layout
 
 **Tie strip with too few contacts.** The strip was first contacted only where a riser went up to the avdd rail, about every 35 µm, and LU.d (no tie diffusion more than 6 µm from a contact) failed 383 times. NW.e1 also failed at the strip's end, which had 0.5 µm of NWell beyond it instead of 0.62 µm. Contacts with small Metal1 pads are now placed every 4 µm wherever the risers leave room, and the well extends 1 µm past the strip.
 
-**Finger-by-finger extraction.** Magic extracts each finger as a device of its own, and signoff simulates its netlist as it is: 2494 devices in the array against 144 in the schematic. The power bench at tt took 1707 s with that netlist against 297 s with the schematic array, so every whole-circuit bench would run about six times longer. The array's extracted netlist is now Magic's with parallel fingers merged and shorted dummies dropped (layout/merge_fingers.py), which has every one of Magic's capacitors and took 324 s in the same bench.
+**Finger-by-finger extraction.** Magic extracts each finger as a device of its own, and signoff simulates its netlist as it is: 2494 devices in the array against 144 in the schematic. The power bench at tt took 1707 s with that netlist against 297 s with the schematic array, so every whole-circuit bench would run about six times longer. The array's extracted netlist is now Magic's with parallel fingers merged and shorted dummies dropped (layout/merge_fingers.py), which has every one of Magic's capacitors. It took 311 s in the same bench, and the schematic array 313 s in the run after it. Neither of two linearity runs at tt with the per-finger netlist finished within signoff's 30-minute limit, where the merged netlist takes about 2 minutes a run.
 
 **Gate rail beside the supply rail.** With a row pitch of 7.4 µm the vbp rail of each row ran 0.25 µm from the avdd rail of the row below for 440 µm, and vbp carried 5.3 pF of wiring capacitance, 4.8 pF of it to avdd, against the 0.1 pF estimated before. That capacitance adds to the time constant of the vbp filter. A pitch of 8.0 µm brought vbp down to 3.7 pF.

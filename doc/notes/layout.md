@@ -53,19 +53,21 @@ Every port is labelled in the top cell (Metal3 for avdd, vbp, vcp, out and dump,
 
 ## Extraction
 
-Magic extracts every finger as its own device, and signoff keeps them so in the netlist that it simulates: 2494 devices (1399 source fingers, 376 of them dummies, 1023 cascode fingers and 72 switches) against the schematic's 144. With that netlist the power bench took 1707 s against 297 s with the schematic array. `make extracted` therefore runs `signoff extract` and layout/merge_fingers.py, which merges fingers that share their four nets and length into one device (widths, finger counts, areas and perimeters summed), drops the shorted dummies and keeps every one of Magic's capacitors. Both configurations name the result as the array's extracted netlist, so the benches simulate 144 devices, one instance a cell as in the schematic, and each cell keeps one mismatch draw.
+Magic extracts every finger as its own device, and signoff keeps them so in the netlist that it simulates: 2494 devices (1399 source fingers, 376 of them dummies, 1023 cascode fingers and 72 switches) against the schematic's 144. With that netlist the power bench took 1707 s against 297 s with the schematic array, and neither of two linearity runs at tt finished within signoff's 30-minute limit. `make extracted` therefore runs `signoff extract` and layout/merge_fingers.py, which merges fingers that share their four nets and length into one device (widths, finger counts, areas and perimeters summed), drops the shorted dummies and keeps every one of Magic's capacitors. Both configurations name the result as the array's extracted netlist, so the benches simulate 144 devices, one instance a cell as in the schematic, and each cell keeps one mismatch draw.
 
 ## Results
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC errors (kit deck) | 0 | `signoff run signoff/bramp_array.toml` |
-| LVS | match | same run |
+| LVS | 144 devices and 77 ports match | same run |
 | area | 1.236e5 µm² | same run, bramp_array.area_um2 |
 | devices, Magic per finger / merged | 2494 / 144 | `make extracted` |
 | wiring capacitance, all nets | 7.66 pF in 1477 capacitors | same |
 | wiring capacitance on vbp, vcp, out, dump | 3.66, 0.63, 0.12, 0.16 pF | same |
-| LVS after merging | 144 devices and 77 ports match | same run, pex check |
+| merged netlist, as judged by the pex check | accepted, 7657 fF of wiring | same run |
 | unary current spread, sigma over mean (limit 0.42 %) | 0.135 to 0.200 % over 4 samples at tt | same run, row unary_matching |
+| dnl at tt, 8 samples, extracted / schematic | 0.105 to 0.250 / 0.116 to 0.200 LSB | `signoff sim signoff/bramp.toml linearity --corner tt`, and with `--schematic` |
+| inl at tt, 8 samples, extracted / schematic | 0.230 to 0.365 / 0.166 to 0.427 LSB | same runs |
 
-Every figure comes from the extracted layout. The limit of unary_matching is the one-sigma current mismatch of a unary source that the architecture's matching budget allows at ss_cold (2.3 %·µm over the square root of 30 µm²). The array bench (benches/array.sp) holds out and dump at 0.5 V, drives vbp from a cascoded diode of a quarter unary cell and vcp from a copy of the bias cell's self-cascode, each through 5 kΩ, and steers one unary cell at a time to out in a DC sweep.
+Every figure comes from the extracted layout, with the merged netlist, except the schematic column of the linearity rows. The schematic there no longer carries its estimated wire loads. The limit of unary_matching is the one-sigma current mismatch of a unary source that the architecture's matching budget allows at ss_cold (2.3 %·µm over the square root of 30 µm²). The array bench (benches/array.sp) holds out and dump at 0.5 V, drives vbp from a cascoded diode of a quarter unary cell and vcp from a copy of the bias cell's self-cascode, each through 5 kΩ, and steers one unary cell at a time to out in a DC sweep.
