@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted
 
-all: rtl layout
+all: rtl extracted
 
 include rtl/Makefile.inc
 
