@@ -1,18 +1,109 @@
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.linearity import read_wrdata, sample_staircase, transfer_errors, worst  # noqa: E402
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.linearity import read_sweeps, split_total, sweep_transfer, transfer_errors, worst  # noqa: E402
+
+TROUBLE = re.compile(r"(?im)^(\s*error\b.*|.*error:.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*|.*not available.*)$")
+SELECTS = [f"sw{k}" for k in range(36)] + [f"swb{k}" for k in range(36)]
+STEP = 0.01
+TOP = 1.15
 
 folder = Path(os.environ["SIGNOFF_DIR"])
-time, volts = read_wrdata(folder / "linearity.txt")
-levels = sample_staircase(time, volts)
+header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+netlist = netlist_path.read_text()
+
+
+def fail(message):
+    print(f"linearity: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def output_switches():
+    """ngspice current probes of the 36 switches that steer each cell to out, in select order."""
+    block = re.search(r"(?ims)^\.subckt\s+bramp_array\s.*?^\.ends\b", netlist)
+    if not block:
+        fail("the netlist has no subcircuit bramp_array")
+    probes = {}
+    for line in block[0].splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX":
+            continue
+        name = words[0].lower()
+
+        # drawn array: one flat device whose gate is a select and one of whose channel ends is out
+        if words[5].lower().startswith("sg13_hv_pmos") and words[2] in SELECTS[:36] and "out" in (words[1], words[3]):
+            probes.setdefault(words[2], []).append(f"@n.xarray.{name}.nsg13_hv_pmos[ids]")
+
+        # schematic array: one cell instance, whose own xon switch goes to out
+        elif len(words) >= 9 and words[8].lower() == "bramp_cell" and words[4] in SELECTS[:36]:
+            probes.setdefault(words[4], []).append(f"@n.xarray.{name}.xon.nsg13_hv_pmos[ids]")
+    missing = [select for select in SELECTS[:36] if len(probes.get(select, [])) != 1]
+    if missing:
+        fail(f"no single output switch found for {', '.join(missing)}")
+    return [probes[select][0] for select in SELECTS[:36]]
+
+
+def simulate(deck):
+    path = folder / "cells.sp"
+    path.write_text(deck)
+    log = folder / "cells.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode:
+        fail(f"ngspice exited with {done.returncode} on {path}")
+    if trouble := TROUBLE.search(text):
+        fail(f"{log}: {trouble[0].strip()}")
+
+
+probes = output_switches()
+lines = ["dc output currents of the array, cell by cell", header, f".include {netlist_path}", ""]
+
+lines += ["* supplies and reference, trim at code 16",
+          "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
+          "vref vrefsrc 0 1.0", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",
+          "xbias avdd 0 ibias vcp bramp_bias", "xvtoi avdd 0 vref ibias iref sense sense bramp_vtoi",
+          "vhigh high 0 {dvdd}", "rtrim4 high trim4 1k"]
+lines += [f"rtrim{bit} 0 trim{bit} 1k" for bit in range(4)]
+lines += ["xtrim avdd 0 dvdd vcp iref trim4 trim3 trim2 trim1 trim0 vbp bramp_trim", ""]
+
+# every switch gate behind 500 ohm, on a level that steers all cells to out or all to dump
+lines += ["* switch gates", "von onlevel 0 0", "voff offlevel 0 {vdd}"]
+lines += [f"r{select} onlevel {select} 500" for select in SELECTS[:36]]
+lines += [f"r{select} offlevel {select} 500" for select in SELECTS[36:]]
+lines += ["", "* array with out forced, and the load on a node of its own",
+          "xarray avdd vbp vcp " + " ".join(SELECTS) + " out dump bramp_array",
+          "xload avdd 0 loadout dump bramp_load", "vout out 0 0.5", "vload loadout 0 0.5", ""]
+
+lines += [".control", "save " + " ".join(probes) + " i(vout) i(vload)",
+          f"dc vout 0 {TOP} {STEP}", "wrdata cells.txt " + " ".join(probes), "wrdata total.txt i(vout)",
+          f"dc vload 0 {TOP} {STEP}", "wrdata load.txt i(vload)",
+          "alter von dc=$&vdd_level", "alter voff dc=0",
+          f"dc vout 0 {TOP} {STEP}", "wrdata leak.txt i(vout)", ".endc", ".end", ""]
+lines.insert(lines.index(".control") + 1, f"let vdd_level = {float(os.environ['SIGNOFF_VDD'])}")
+simulate("\n".join(lines))
+
+volts, channels = read_sweeps(folder / "cells.txt", 36)
+_, (total,) = read_sweeps(folder / "total.txt", 1)
+_, (load,) = read_sweeps(folder / "load.txt", 1)
+_, (leak,) = read_sweeps(folder / "leak.txt", 1)
+# a switch's channel current leaves out its junction and impact-ionisation currents, about 26 ppm at
+# 1 V, so the measured current into out is shared among the cells in proportion to their channels
+cells = split_total(np.abs(channels), total)
+levels = sweep_transfer(volts, cells, -load, leak)
 lsb, dnl, inl = transfer_errors(levels)
-np_codes = "\n".join(f"{code} {level:.9e}" for code, level in enumerate(levels))
-(folder / "levels.txt").write_text(np_codes + "\n")
+(folder / "levels.txt").write_text("".join(f"{code} {level:.9e}\n" for code, level in enumerate(levels)))
 
 print(f"dnl_lsb = {worst(dnl):.4f}")
 print(f"inl_lsb = {worst(inl):.4f}")
 print(f"lsb_mv = {lsb * 1e3:.5f}")
 print(f"full_scale_v = {levels[-1] - levels[0]:.6f}")
+print(f"unary_spread_pct = {100 * np.ptp(cells[:31, 50]) / np.mean(cells[:31, 50]):.3f}")

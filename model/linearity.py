@@ -33,13 +33,61 @@ def read_wrdata(path, vectors=1):
     return table[:, 0], [table[:, 2 * k + 1] for k in range(vectors)]
 
 
-def sample_staircase(time, volts, codes=CODES, margin=0.03):
-    """The value at the end of each code's slot; the run holds code k from k*T to (k+1)*T, so T is its length / codes."""
-    period = time[-1] / codes
-    if time[0] > 0 or period <= 0 or len(time) < codes:
-        raise ValueError(f"a staircase of {codes} codes needs a run from 0 with at least {codes} points")
-    instants = (np.arange(codes) + 1 - margin) * period
-    return np.interp(instants, time, volts)
+def read_sweeps(path, vectors):
+    """The swept voltage and a row of values for each vector of an ngspice dc wrdata file."""
+    sweep, values = read_wrdata(path, vectors=vectors)
+    values = np.atleast_2d(np.array(values))
+    if np.any(np.diff(sweep) <= 0):
+        raise ValueError(f"{path}: the sweep does not rise")
+    return sweep, values
+
+
+def selected(code):
+    """1 for each of the 31 thermometer and 5 binary cells that a code steers to out."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"code {code} is out of range")
+    return np.array([code >= 32 * (line + 1) for line in range(31)] + [(code >> bit) & 1 for bit in range(5)], dtype=float)
+
+
+def split_total(channels, total):
+    """Cell currents that add up to the measured total, shared in proportion to each cell's channel current."""
+    channels = np.asarray(channels, dtype=float)
+    total = np.asarray(total, dtype=float)
+    if channels.ndim != 2 or total.shape != (channels.shape[1],):
+        raise ValueError("the total needs one value for each point of the cells' sweep")
+    summed = channels.sum(axis=0)
+    if np.any(summed <= 0) or np.any(np.abs(total / summed - 1) > 1e-3):
+        raise ValueError("the cells' channel currents and the total into out differ by more than 0.1 %")
+    return channels * (total / summed)
+
+
+def sweep_transfer(volts, cells, load, leak):
+    """Output voltage at every code, from each cell's current into out, the load's current and the off-switch leakage.
+
+    The cells share only the output node at dc, so at each code the output settles where the load
+    takes the sum of the selected cells' currents and the leakage of the others."""
+    volts = np.asarray(volts, dtype=float)
+    cells = np.asarray(cells, dtype=float)
+    load = np.asarray(load, dtype=float)
+    leak = np.asarray(leak, dtype=float)
+    if cells.shape != (36, volts.size) or load.shape != volts.shape or leak.shape != volts.shape:
+        raise ValueError("every sweep needs 36 cells and a load and leakage on the same voltages")
+    if not np.all(np.isfinite(cells)) or np.any(cells <= 0):
+        raise ValueError("a cell gives no current into out")
+    levels = np.empty(CODES)
+    for code in range(CODES):
+        chosen = selected(code)
+        surplus = chosen @ cells + leak * (36 - chosen.sum()) / 36 - load
+        below = np.nonzero(surplus <= 0)[0]
+        if below.size == 0:
+            raise ValueError(f"code {code} settles above the top of the sweep, {volts[-1]:.3f} V")
+        index = below[0]
+        if index == 0:
+            levels[code] = volts[0]
+            continue
+        share = surplus[index - 1] / (surplus[index - 1] - surplus[index])
+        levels[code] = volts[index - 1] + share * (volts[index] - volts[index - 1])
+    return levels
 
 
 def transfer_errors(volts):
