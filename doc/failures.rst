@@ -14,6 +14,12 @@ Reference path
 
 **Cascode gate from a single diode.** vcp from one diode (w=2u l=8u at 5 µA) stayed near avdd - 1.85 V at every corner. The drain of the cascode of the trim's reference diode sits one source gate-source voltage below avdd, so that cascode was left only 0.13 V above its saturation voltage at ff_hot. A self-cascode replica stack now tracks the PMOS threshold and keeps at least 0.19 V on every device.
 
+**Dump return current.** The feed and bias resistors of the flipped follower were rppd 1 µm by 90 µm, about 23 kΩ, so the follower carried about 100 µA and its replica about 60 µA, against the 20 µA that the notes gave (load bench, 165 µA at tt). They are now about 120 kΩ and 80 kΩ, with the level resistor at about 25 kΩ, and the return draws 43 µA at tt (41 to 54 µA over the corners and crossings) with dump at 0.43 to 0.57 V.
+
+**Dump return margin.** The stability bench found the flipped follower's loop at 27° of phase margin with all current in dump, with its 0.1 pF feed capacitor against a second pole near 200 MHz at the dump node. 1 pF gave 54°, and 2 pF of cap_cmim gives 67° or more at every corner and crossing.
+
+**Bias loop margin.** The bias cell's own loop (xn1, core, the follower xn2) crossed unity near 90 MHz with 36° of margin, because its dominant pole at core sat close to the pole at gate. 0.5 pF of cap_cmim on core brings the margin to 88°.
+
 Array and trim
 --------------
 
@@ -70,6 +76,10 @@ Benches and simulation time
 **Clock buffer in the comparator bench.** The first comparator bench driven by the RTL took 4 min 42 s at ss_cold, against 73 s for the bench with a voltage-source sequence. Most of it came from an sg13g2_buf_8 on a clock that only the logic reads and from a 1 ns step bound. Without that buffer and with a 2 ns bound, it takes under 2 minutes a corner. A 5 ns bound already agreed with a 1 ns run within 3 µV on the calibration inputs and 2.5 ns on the delays (ss_cold).
 
 **Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.
+
+**Linearity staircase at an lsb edge.** A run of the staircase with one mismatch sample stopped with 'timestep too small' (reported at vref) at an lsb switch edge. The bench drove both switch gates of a cell with equal edges, so they crossed at mid-rail and both switches were off for a moment. The lsb cell's tail then hung on its cascode alone, and with a large time step Newton reached NaN. The same run with slow edges failed at tt on the first lsb edge. Gates that cross low, as the latch drivers make them, let every run finish, and the staircase levels moved by under 0.01 LSB.
+
+**Linearity with the drawn array.** The staircase took 3 to 5 minutes a run with the extracted array (about 17 time points a code, set by the step restarts after each gate breakpoint), which put the 24 linearity runs alone near 100 core-minutes. A dc sweep of the code still failed at about half the codes, and no change of gmin, rshunt, pivot tolerance or solver helped. The cells share only the output node at dc, so the bench now forces the output from 0 to 1.15 V with every cell steered to it and solves the transfer at each code from the cells' currents, the load and the leakage. On the same sample at tt it agrees with the staircase within 0.005 LSB in level and 0.003 LSB in DNL, and a run takes about 10 s. The channel currents alone came 26 ppm short of the current into out at 1 V, which moved the top codes by 0.03 LSB, so the measured total is shared among the cells in proportion to their channels.
 
 Array layout
 ------------
