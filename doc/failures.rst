@@ -77,7 +77,7 @@ Benches and simulation time
 
 **Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.
 
-**Linearity staircase at an lsb edge.** A run of the staircase with one mismatch sample stopped with 'timestep too small' (reported at vref) at an lsb switch edge. The bench drove both switch gates of a cell with equal edges, so they crossed at mid-rail and both switches were off for a moment. The lsb cell's tail then hung on its cascode alone, and with a large time step Newton reached NaN. The same run with slow edges failed at tt on the first lsb edge. Gates that cross low, as the latch drivers make them, let every run finish, and the staircase levels moved by under 0.01 LSB.
+**Linearity staircase at an lsb edge.** A run of the staircase with one mismatch sample stopped with 'timestep too small' (reported at vref) at an lsb switch edge. The bench drove both switch gates of a cell with equal edges, so they crossed at mid-rail and both switches were off for a moment. The lsb cell's tail then hung on its cascode alone, and with a large time step Newton reached NaN. The same run with slow edges failed at tt on the first lsb edge. With gates that cross low, as the latch drivers make them, the staircase finished both samples run at tt and all seven runs at ss, -40 C and 3.6 V that were made before the bench changed, and its levels moved by under 0.01 LSB. The linearity bench that replaced it (below) has no switch edge at all.
 
 **Linearity with the drawn array.** The staircase took 3 to 5 minutes a run with the extracted array (about 17 time points a code, set by the step restarts after each gate breakpoint), which put the 24 linearity runs alone near 100 core-minutes. A dc sweep of the code still failed at about half the codes, and no change of gmin, rshunt, pivot tolerance or solver helped. The cells share only the output node at dc, so the bench now forces the output from 0 to 1.15 V with every cell steered to it and solves the transfer at each code from the cells' currents, the load and the leakage. On the same sample at tt it agrees with the staircase within 0.005 LSB in level and 0.003 LSB in DNL, and a run takes about 10 s. The channel currents alone came 26 ppm short of the current into out at 1 V, which moved the top codes by 0.03 LSB, so the measured total is shared among the cells in proportion to their channels.
 
