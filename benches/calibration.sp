@@ -1,32 +1,17 @@
 start-of-frame trim search through the column comparator
 .include ../spice/bramp.sp
-.include logic_io.sp
+.include harness.sp
 
 * a looser tolerance than the configuration's, so that the whole row runs within its time budget
 .option reltol=1e-3
-.param dvdd=1.2
 
 * the reference is moved away from nominal by a different amount at each corner, so that the
 * search has to reach codes near 22, 27 and 5 rather than the 16 that a perfect part needs
 .param vref_shift = {vdd < 3.15 ? -0.06 : (vdd > 3.45 ? 0.06 : -0.03)}
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-vref vrefsrc 0 {1.0 * (1 + vref_shift)}
-rref vrefsrc vref 1k
-xcref vref 0 cap_cmim w=20u l=20u
-vcal vcalsrc 0 1.0
-rcal vcalsrc vcal 1k
+* resting pixel column
 vpix pixsrc 0 2.1
 rpix pixsrc pix 10k
-
-xdut avdd dvdd 0 vref clk
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
-+ therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
-+ therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4
-+ trim0 trim1 trim2 trim3 trim4 az cal_sel cal_low pix vcal ramp cmp bramp
-xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"] delay=100p
 

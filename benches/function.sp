@@ -1,42 +1,24 @@
-one pixel row, four conversions
+one pixel row, one exposure read at low and high gain
 .include ../spice/bramp.sp
 .include pixel.sp
-.include logic_io.sp
+.include harness.sp
 
 * looser tolerances than the configuration's, so that the whole row runs within its time budget
 .option reltol=1e-3 chgtol=1e-11
-.param dvdd=1.2
 
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-
-* bench reference and calibration level
-vref vrefsrc 0 1.0
-rref vrefsrc vref 1k
-xcref vref 0 cap_cmim w=20u l=20u
-vcal vcalsrc 0 1.0
-rcal vcalsrc vcal 1k
-
-* pixel, 5000 electrons at low gain and 1000 at high gain, with its column bias
-xpixel avdd 0 col pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet_lg=5000 packet_hg=1000 cgate=0.82f
+* pixel with 3000 electrons, and its column bias
+xpixel avdd 0 pix pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet=3000 cgate=0.82f
 xcolref vbn vbn 0 0 sg13_hv_nmos w=2u l=2u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 icolref avdd vbn 4u
-xwcol col 0 cparasitic c=200f
+xwcol pix 0 cparasitic c=200f
 
-xdut avdd dvdd 0 vref clk
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
-+ therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
-+ therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4
-+ trim0 trim1 trim2 trim3 trim4 az cal_sel cal_low col vcal ramp cmp bramp
-xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
+* signal windows start 32 codes above the expected crossing
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=954" "+hg_start=880"] delay=100p
 
-* signal windows start 64 codes above the expected crossing
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=963" "+hg_start=987"] delay=100p
-
-.tran 2n 22.6u
+.tran 2n 13.2u 0 10n
 
 .control
-save v(ramp) v(col) v(clk) v(cmp) v(window)
+save v(ramp) v(pix) v(clk) v(cmp) v(window) v(xpixel.sense)
 + v(lg_reset9) v(lg_reset8) v(lg_reset7) v(lg_reset6) v(lg_reset5) v(lg_reset4) v(lg_reset3) v(lg_reset2) v(lg_reset1) v(lg_reset0)
 + v(lg_signal9) v(lg_signal8) v(lg_signal7) v(lg_signal6) v(lg_signal5) v(lg_signal4) v(lg_signal3) v(lg_signal2) v(lg_signal1) v(lg_signal0)
 + v(hg_reset9) v(hg_reset8) v(hg_reset7) v(hg_reset6) v(hg_reset5) v(hg_reset4) v(hg_reset3) v(hg_reset2) v(hg_reset1) v(hg_reset0)
@@ -50,6 +32,6 @@ let lg_signal_code = 512*v(lg_signal9)[last] + 256*v(lg_signal8)[last] + 128*v(l
 let hg_reset_code = 512*v(hg_reset9)[last] + 256*v(hg_reset8)[last] + 128*v(hg_reset7)[last] + 64*v(hg_reset6)[last] + 32*v(hg_reset5)[last] + 16*v(hg_reset4)[last] + 8*v(hg_reset3)[last] + 4*v(hg_reset2)[last] + 2*v(hg_reset1)[last] + v(hg_reset0)[last]
 let hg_signal_code = 512*v(hg_signal9)[last] + 256*v(hg_signal8)[last] + 128*v(hg_signal7)[last] + 64*v(hg_signal6)[last] + 32*v(hg_signal5)[last] + 16*v(hg_signal4)[last] + 8*v(hg_signal3)[last] + 4*v(hg_signal2)[last] + 2*v(hg_signal1)[last] + v(hg_signal0)[last]
 print lg_reset_code lg_signal_code hg_reset_code hg_signal_code
-wrdata function.txt v(clk) v(window) v(col) v(ramp) v(cmp)
+wrdata function.txt v(clk) v(window) v(pix) v(ramp) v(cmp) v(xpixel.sense)
 .endc
 .end

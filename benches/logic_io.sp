@@ -1,7 +1,7 @@
-* every logic output is low at the operating point, az too, so the comparator's input gates
-* float there, and a 1 tohm shunt on every node defines them. It also droops the pixel's sense node
-* by about 1 mv a microsecond, so the function bench takes its input where the comparator decides
-.option rshunt=1e12
+* every logic output is low at the operating point, az too, so the comparator's input gates float
+* there. They start at the comparator's reset level instead, which leaves charge-holding nodes such
+* as the pixel's sense node free of any shunt.
+.ic v(xdut.xcomp.gate_ramp)=1.6 v(xdut.xcomp.gate_pix)=1.6
 
 * clock and comparator into the logic
 vclk clk_source 0 pulse(0 {dvdd} 100n 0.2n 0.2n 24.8n 50n)

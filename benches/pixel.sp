@@ -1,4 +1,4 @@
-.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet_lg=10000 packet_hg=10000 cgate=0.82f
+.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f
 .param ktc_lg = agauss(0, 0.63m, 1)
 .param ktc_hg = agauss(0, 1.1m, 1)
 .param electron = 1.602e-19
@@ -9,25 +9,30 @@ brst on_rst avss v = min(max((v(rst)-0.3)/0.4, 0), 1)
 btx on_tx avss v = min(max((v(tx)-0.3)/0.4, 0), 1)
 bdcg on_dcg avss v = min(max((v(dcg)-0.3)/0.4, 0), 1)
 
-* sense node
-* cgate is the follower's own share of the 3.42 ff
-* the 10 fs leaks keep both nodes defined at dc and lose under 20 uv in a 5 us read
+* sense node and floating sense gate
+* dcg joins them for the low-gain read (10.3 ff) and leaves the sense node alone for the high-gain read
+* (3.42 ff, of which cgate is the follower's own gate). The 10 fs leaks keep both nodes defined at dc.
 csense sense avss {3.42f - cgate}
-cextra extra avss 6.88f
-bgain sense extra i = (v(sense)-v(extra)) * 20u * v(on_dcg)
-breset sense avss i = (v(sense) - v(avdd) - (v(on_dcg) > 0.5 ? ktc_lg : ktc_hg)) * (20u * v(on_rst) + 10f)
-bleak extra avss i = (v(extra) - v(avdd)) * 10f
+cfloat gate avss 6.88f
+bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
+bleak sense avss i = (v(sense) - v(avdd)) * 10f
 
-* photodiode wells, in units of 10k electrons on 1 f
-* they fill while the row is not selected, and each empties through tx into the sense node
-* when dcg matches its read
-cwelllg welllg avss 1
-cwellhg wellhg avss 1
-bfilllg welllg avss i = (v(welllg) - packet_lg/1e4) * 1e8 * (1 - v(on_sel))
-bfillhg wellhg avss i = (v(wellhg) - packet_hg/1e4) * 1e8 * (1 - v(on_sel))
-bdrainlg welllg avss i = v(welllg) * 5e7 * v(on_tx) * v(on_dcg)
-bdrainhg wellhg avss i = v(wellhg) * 5e7 * v(on_tx) * (1 - v(on_dcg))
-btransfer sense avss i = electron * 1e4 * 5e7 * v(on_tx) * (v(welllg) * v(on_dcg) + v(wellhg) * (1 - v(on_dcg)))
+* reset of the sense gate to avdd, with the kTC offset of whichever capacitance it leaves floating
+breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + 10f)
+
+* charge, in units of 10k electrons on 1 f
+* the photodiode fills while the row is not selected. The first transfer (tx with dcg) moves the
+* packet under the sense gate, where it couples onto the joined node without being destroyed.
+* The second (tx without dcg) moves the same packet on to the sense node.
+cdiode diode avss 1
+cheld held avss 1
+cread read avss 1
+bfill diode avss i = (v(diode) - packet/1e4) * 1e8 * (1 - v(on_sel))
+btransfer diode held i = v(diode) * 1e8 * v(on_tx) * v(on_dcg)
+bheld held avss i = v(held) * (1e8 * v(on_tx) * (1 - v(on_dcg)) + 1e-12)
+bread read avss i = v(read) * 1e-12 - (1 - v(read)) * 1e8 * v(on_tx) * v(on_dcg)
+bcouple gate avss i = electron * 1e4 * 1e8 * v(diode) * v(on_tx) * v(on_dcg)
+bsignal sense avss i = electron * 1e4 * 1e8 * v(held) * v(on_tx) * (1 - v(on_dcg))
 
 * follower, row select, column bias
 brow row avss v = v(on_sel) * v(avdd)

@@ -46,11 +46,12 @@ module bramp_sequencer
 #(
     parameter mode_t MODE = MODE_FUNCTION,
     parameter int AZ_CODE = 959,
-    parameter int RESET_WINDOW = 64,
-    parameter int SIGNAL_WINDOW = 128,
+    parameter int RESET_WINDOW = 32,
+    parameter int SIGNAL_WINDOW = 64,
     parameter int WINDOW_TAIL = 3,
     parameter int RAMP_FROM = 448,
-    parameter int RAMP_COUNT = 128
+    parameter int RAMP_COUNT = 128,
+    parameter int RAMP_SETTLE = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -83,7 +84,7 @@ module bramp_sequencer
     step_t now, next, chosen;
     logic load, waiting;
 
-    localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + 32);
+    localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + RESET_WINDOW / 2);
 
     function automatic step_t make_step(input command_t command, input int from, input int count,
                                         input logic down, input logic [3:0] pixel,
@@ -110,6 +111,9 @@ module bramp_sequencer
         step_t s;
         s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 0, 1'b1);
         case (MODE)
+            // one exposure read twice: low gain on the joined sense gate and sense node, then the
+            // sense node reset with the packet held under the sense gate, and high gain after the
+            // second transfer
             MODE_FUNCTION:
                 case (position)
                     5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
@@ -121,15 +125,15 @@ module bramp_sequencer
                     5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
                     5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
                                           1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1000,
+                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1100,
                                           1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 2, 1'b0);
-                    5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1000,
+                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1100,
                                           1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
-                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
+                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
                 endcase
 
             MODE_CALIBRATION:
@@ -139,10 +143,13 @@ module bramp_sequencer
                     default: ;
                 endcase
 
+            // rising across midscale, then straight back down over the same codes
             MODE_RAMP:
                 case (position)
-                    5'd0: s = make_step(COMMAND_RAMP, RAMP_FROM, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 16, 1'b0);
+                    5'd0: s = make_step(COMMAND_RAMP, RAMP_FROM, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, RAMP_SETTLE, 1'b0);
                     5'd1: s = make_step(COMMAND_RAMP, RAMP_FROM, RAMP_COUNT, 1'b0, 4'b0000,
+                                         1'b0, 0, 1'b1, 0, 1'b0);
+                    5'd2: s = make_step(COMMAND_RAMP, RAMP_FROM + RAMP_COUNT, RAMP_COUNT, 1'b1, 4'b0000,
                                          1'b0, 0, 1'b1, 0, 1'b0);
                     default: ;
                 endcase

@@ -79,3 +79,47 @@ def cds_errors(time, clock, window, column, ramp, decision, codes, threshold):
         wanted = (reset - signal) / step
         results[read] = {"code": code, "input": wanted, "error": code - wanted, "step": step}
     return results
+
+
+def worst_error(results):
+    """The CDS error of largest magnitude over the reads, with its read."""
+    missing = [read for read in READS if read not in results]
+    if missing:
+        raise ValueError(f"no CDS result for {', '.join(missing)}")
+    for read in READS:
+        if not np.isfinite(results[read]["error"]):
+            raise ValueError(f"the {read} CDS error is not finite")
+    read = max(READS, key=lambda name: abs(results[name]["error"]))
+    return abs(results[read]["error"]), read
+
+
+def gain_ratio(results):
+    """High-gain CDS code over low-gain CDS code, both from one exposure."""
+    low, high = results["lg"]["code"], results["hg"]["code"]
+    if low <= 0 or high <= 0:
+        raise ValueError(f"a CDS code is not positive (lg {low}, hg {high})")
+    return high / low
+
+
+def sense_hold(time, sense, window, guard):
+    """Worst net change of the sense node across a conversion window, and its worst excursion there, in volts.
+
+    No charge moves during a window, so a net change is charge lost or gained, while an excursion that
+    comes back is coupling from the column. The pixel's next step starts on the clock that closes a
+    window, and the ramp jumps on the clock that opens it, so guard seconds at each end are left out.
+    """
+    spans = windows(time, window)
+    if len(spans) != 4:
+        raise ValueError(f"the row has {len(spans)} conversion windows, not 4")
+    sense = np.asarray(sense, dtype=float)
+    if not np.all(np.isfinite(sense)):
+        raise ValueError("the sense node holds a value that is not finite")
+    droop = excursion = 0.0
+    for start, end in spans:
+        if end - start < 4 * guard:
+            raise ValueError("a conversion window is too short for its guards")
+        first = np.interp(start + guard, time, sense)
+        inside = (time >= start + guard) & (time <= end - guard)
+        droop = max(droop, abs(float(np.interp(end - guard, time, sense) - first)))
+        excursion = max(excursion, float(np.max(np.abs(sense[inside] - first))))
+    return droop, excursion

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.cds import cds_errors, printed_codes, windows
+from model.cds import cds_errors, gain_ratio, printed_codes, sense_hold, windows, worst_error
 
 PERIOD = 50e-9
 STEP = 0.978e-3
@@ -90,3 +90,81 @@ def test_printed_codes_are_read_and_garbage_fails():
         printed_codes(text.replace("hg_signal_code = 954", "hg_signal_code = 95.4"))
     with pytest.raises(ValueError):
         printed_codes(text.replace("hg_reset_code = 991\n", ""))
+
+
+def result(lg_code=30, lg_error=0.4, hg_code=90, hg_error=-1.2):
+    return {"lg": {"code": lg_code, "error": lg_error}, "hg": {"code": hg_code, "error": hg_error}}
+
+
+def test_worst_error_is_picked_in_both_orders():
+    assert worst_error(result(lg_error=0.4, hg_error=-1.2)) == (pytest.approx(1.2), "hg")
+    assert worst_error(result(lg_error=-1.5, hg_error=0.3)) == (pytest.approx(1.5), "lg")
+
+
+def test_worst_error_of_a_missing_or_garbled_read_fails():
+    with pytest.raises(ValueError):
+        worst_error({"lg": {"code": 30, "error": 0.1}})
+    with pytest.raises(ValueError):
+        worst_error(result(hg_error=float("nan")))
+
+
+def test_gain_ratio_is_high_over_low():
+    assert gain_ratio(result(lg_code=34, hg_code=105)) == pytest.approx(105 / 34)
+    assert gain_ratio(result(lg_code=105, hg_code=34)) == pytest.approx(34 / 105)
+
+
+def test_gain_ratio_of_a_reversed_read_fails():
+    with pytest.raises(ValueError):
+        gain_ratio(result(lg_code=-34, hg_code=105))
+    with pytest.raises(ValueError):
+        gain_ratio(result(lg_code=0, hg_code=105))
+
+
+def test_one_exposure_read_twice_gives_its_gain_ratio():
+    time, clock, window, column, ramp, decision = synthetic_row(signal_drops=(0.034, 0.102), crossings=(38, 70, 38, 40))
+    both = cds_errors(time, clock, window, column, ramp, decision, codes(lg=(991, 956), hg=(991, 887)), 0.5)
+    assert both["hg"]["input"] / both["lg"]["input"] == pytest.approx(3.0, rel=1e-3)
+    assert gain_ratio(both) == pytest.approx(104 / 35)
+
+
+def test_droop_inside_a_window_is_measured():
+    time, clock, window, column, ramp, decision = synthetic_row()
+    start, end = windows(time, window)[2]
+    sense = np.full_like(time, 3.3)
+    inside = (time >= start) & (time <= end)
+    sense[inside] -= 0.2e-3 * (time[inside] - start) / (end - start)
+    sense[time > end] -= 0.2e-3
+    droop, excursion = sense_hold(time, sense, window, PERIOD)
+    assert droop == pytest.approx(0.2e-3 * (1 - 2 * PERIOD / (end - start)), rel=0.02)
+    assert excursion == pytest.approx(droop, rel=0.02)
+
+
+def test_coupling_that_comes_back_is_no_droop():
+    time, clock, window, column, ramp, decision = synthetic_row()
+    start, end = windows(time, window)[1]
+    sense = np.full_like(time, 3.3)
+    sense[(time > start + 20 * PERIOD) & (time < start + 22 * PERIOD)] += 0.15e-3
+    droop, excursion = sense_hold(time, sense, window, PERIOD)
+    assert droop < 1e-12
+    assert excursion == pytest.approx(0.15e-3)
+
+
+def test_steps_at_the_ends_of_a_window_are_left_out():
+    time, clock, window, column, ramp, decision = synthetic_row()
+    sense = np.full_like(time, 3.3)
+    for start, end in windows(time, window):
+        sense[time > start - PERIOD / 2] += 0.03
+        sense[time > end - PERIOD / 2] -= 0.05
+    assert sense_hold(time, sense, window, PERIOD) == (pytest.approx(0), pytest.approx(0))
+
+
+def test_droop_with_a_missing_window_or_garbled_node_fails():
+    time, clock, window, column, ramp, decision = synthetic_row()
+    sense = np.full_like(time, 3.3)
+    cut = window.copy()
+    cut[time > 250 * PERIOD] = 0
+    with pytest.raises(ValueError):
+        sense_hold(time, sense, cut, PERIOD)
+    sense[5] = np.inf
+    with pytest.raises(ValueError):
+        sense_hold(time, sense, window, PERIOD)

@@ -41,7 +41,21 @@ The logic must respect the following timing, which is what comp exercises.
 
 ## Pixel model
 
-bramp_pixel (benches/pixel.sp) is a bench model with ports `avdd avss col rst tx dcg sel vbn` and parameters `packet_lg` and `packet_hg` in electrons. The sense node has 3.42 fF in total, of which `cgate` (0.82 fF) is the follower's own gate, and dcg = 1 adds 6.88 fF for 10.3 fF in low gain. The reset is an ideal conductance to avdd plus a kTC offset drawn once by `agauss` (0.63 mV in low gain, 1.1 mV in high gain), chosen by the state of dcg. Two ideal wells fill to their packets while sel is low. A tx pulse empties the low-gain well into the sense node when dcg = 1 and the high-gain well when dcg = 0, with a 20 ns time constant, so a pulse of 200 ns moves the whole packet. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd. The follower gain is about 0.76 at tt, and the column sits near 2.14 V after reset at tt (1.82 V at ss_cold, 2.47 V at ff_hot).
+bramp_pixel (benches/pixel.sp) is a bench model of the floating-gate pixel, with ports `avdd avss col rst tx dcg sel vbn` and the parameter `packet`, the electrons of one exposure. It reads that exposure twice, in the order of High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain (section II).
+
+| Node | Capacitance | Role |
+|---|---|---|
+| sense | 3.42 fF, of which `cgate` (0.82 fF) is the follower's own gate | sense node, follower gate |
+| gate | 6.88 fF | floating sense gate, joined to sense by dcg for 10.3 fF |
+
+rst resets the sense gate to avdd, and dcg joins the sense node to it, both through ideal conductances. The reset level carries a kTC offset drawn once by `agauss` from the fixed seed: 0.63 mV for the first reset, which leaves 10.3 fF floating, and 1.1 mV once the packet has been read at low gain, when the sense node is left alone. The photodiode fills to `packet` while sel is low. A tx pulse with dcg high moves the packet under the sense gate, where it couples onto the joined node without being destroyed (15.5 uV/e-). A tx pulse with dcg low moves the same packet on to the sense node (46.8 uV/e-). Transfers have a 10 ns time constant, so a 100 ns pulse moves the whole packet. Both nodes carry a 10 fS leak to avdd, which defines them at DC. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd.
+
+| Read | rst, tx, dcg | Step |
+|---|---|---|
+| low gain | 1, 0, 1 then 0, 0, 1 | reset of both nodes, reset conversion |
+| | 0, 1, 1 | packet under the sense gate, signal conversion |
+| high gain | 1, 0, 1 then 1, 0, 0 | sense node reset with the packet held, reset conversion |
+| | 1, 1, 0 | packet on to the sense node, signal conversion |
 
 Note that the column bias device is inside the model, so a column with several pixel instances would carry several bias devices.
 
