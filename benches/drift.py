@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +23,11 @@ def calibration_deck():
     body, found = re.subn(r"(?im)^(\.param\s+vref_shift\s*=\s*\{.*)$", r"\1\n.param vref_shift=0", deck_body("calibration.sp"))
     if found != 1:
         fail("calibration.sp has no corner shift of the reference to override")
+
+    # a 10 ns step ceiling, which moved no clocked ramp sample by more than 0.004 lsb in the ramp bench
+    body, found = re.subn(r"(?im)^\.tran\s+(\S+)\s+(\S+)\s*$", r".tran \1 \2 0 10n", body)
+    if found != 1:
+        fail("calibration.sp has no plain .tran line")
     return command_deck("trim search at 27 C with a nominal reference", header, netlist, folder, body)
 
 
@@ -49,8 +55,11 @@ def full_scale_deck(code):
     return command_deck("full scale with the trim code held", header, netlist, folder, "\n".join(lines))
 
 
+started = time.monotonic()
 code, calibrated = read_calibration(simulate(folder, "calibration", calibration_deck()))
+searched = time.monotonic()
 scales = read_full_scales(simulate(folder, "full_scale", full_scale_deck(code)), CONDITIONS)
+print(f"drift: trim search {searched - started:.0f} s, full scales {time.monotonic() - searched:.0f} s", file=sys.stderr)
 drift, (temp, avdd, dvdd), base = worst_drift(scales, REFERENCE)
 
 print(f"trim_code = {code}")

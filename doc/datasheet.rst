@@ -98,7 +98,7 @@ Blocks
 Operation
 ---------
 
-A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The function bench auto-zeroes at code 959 and starts each reset conversion 32 codes above it (64 codes), and each signal conversion 64 codes above its expected crossing (128 codes).
+A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 32 codes above its expected crossing (64 codes), so a row takes 255 clocks.
 
 At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
 
@@ -182,9 +182,19 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - a plain gate-drain short left the pair in triode at the bottom of the input range, and fixed compensation made decisions take up to 520 ns
    * - bramp_ctrl has the command az_start, and ramp_start never touches az
      - a row needs one auto-zero on the pixel's reset level before its four conversions
-   * - the function bench auto-zeroes at code 959 and starts its resets at 991
+   * - the function bench auto-zeroes at code 959 and starts its resets at 975
      - a reset conversion that starts at its own auto-zero code crosses at step 0, and the high-gain reset's kTC offset would put the crossing before the start in about half of the rows
    * - the calibration bench moves vref by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot
      - with tracking resistors and no mismatch the search would end at code 16 at every corner and could not show a broken trim bit
    * - the CDS input of the function bench is the column voltage at each decision
      - a mean over the window ignored a column that still moves during a conversion
+   * - the pixel model holds one packet, read at low gain under the floating sense gate and at high gain after a second transfer
+     - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
+   * - the function bench's resets use 32 codes and its signal conversions 64, started 32 codes above the expected crossing
+     - a row takes 255 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
+   * - the logic's operating point is set by an initial condition on the comparator's two input gates instead of a shunt on every node
+     - the shunt drooped the pixel's sense node by about 1 mV a µs
+   * - the ramp bench runs the ramp up from 448 to 576 and back down
+     - conversions use the falling direction
+   * - the power bench feeds each block's avdd pin through its own meter, in the bench's copy of the top cell
+     - the block currents in this datasheet are measured, and their sum is checked against the avdd total

@@ -39,6 +39,10 @@ Comparator and pixel model
 
 **Floating sense node.** The sense node of the pixel floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd now defines it and moves the node by less than 20 µV in a 5 µs read.
 
+**Two packets instead of one exposure.** The first pixel model filled two wells (5000 and 1000 electrons) and emptied each into the sense node at its own read, so no run converted one charge at both gains and the gain ratio could not be measured. From the model's own capacitances the ratio would have been 3.42, against 46.8/15.5 = 3.02. The model now holds one packet. The first transfer moves it under the floating sense gate, the sense node is then reset with the packet held, and the second transfer moves the same packet on to the sense node. On its own, with ideal controls at tt, the model gives 15.56 and 46.88 uV/e- on the sense node and a ratio of 3.14 at the column, because the follower's gain is 0.725 on the 47 mV low-gain step and 0.762 on the 141 mV high-gain step.
+
+**Droop measured across the next step.** The first droop figure of the function bench was 2.5 mV at tt, because each conversion window closes on the clock that starts the next pixel step (a reset or a transfer), and the ramp jumps on the clock that opens it. The figure now leaves one clock out at each end of a window and gives the net change across it, 0.004 mV on the same waveforms. Coupling from the column that comes back within a window (up to 0.19 mV, at the ramp's jump to the start of the high-gain reset conversion) is printed apart as the excursion.
+
 Logic and co-simulation
 -----------------------
 
@@ -51,6 +55,8 @@ Logic and co-simulation
 **Bridge delays.** d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock (cosim bench). The decks set ``delay=100p`` on d_cosim and 10 ps on the adc_bridge.
 
 **Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
+
+**Shunt removed from the logic's operating point.** The 1 TΩ shunt of the previous note is gone. Without it, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp now gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. The first auto-zero of a row sets the gates again. With no shunt the pixel's sense node changes by at most 0.004 mV across a conversion window (function bench at tt, about 3.4 µs), against about 1 mV a µs before.
 
 Benches and simulation time
 ---------------------------

@@ -66,26 +66,28 @@ benches/sequencer.sv contains the bench-only sequencer, a column counter and the
 
 The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
 
-Function mode runs one pixel row in 447 clocks. Clock counts are rising clock edges from the start of the clock.
+Function mode reads one exposure at both gains in 255 clocks. Clock counts are rising clock edges from the start of the clock.
 
 | Edge | Step |
 |---|---|
-| 8 | `pix_sel` = 1, `pix_dcg` = 1, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
+| 8 | `pix_sel`, `pix_dcg` and `pix_rst` = 1 for 4 clocks, then `pix_rst` = 0 for 4 clocks of settling |
 | 17 to 25 | auto-zero at AZ_CODE (959) |
-| 28 to 92 | low-gain reset conversion, 64 codes down from AZ_CODE + 32, window closes at 95 |
-| 95 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 102 to 230 | low-gain signal conversion, 128 codes down from LG_START, window closes at 233 |
-| 233 | `pix_dcg` = 0, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
-| 242 to 306 | high-gain reset conversion, window closes at 309 |
-| 309 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 316 to 444 | high-gain signal conversion, 128 codes down from HG_START, window closes at 447 |
+| 27 to 63 | low-gain reset conversion, 32 codes down from AZ_CODE + 16 |
+| 63 | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling |
+| 69 to 137 | low-gain signal conversion, 64 codes down from LG_START |
+| 137 | `pix_rst` = 1 for 4 clocks, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 |
+| 145 to 181 | high-gain reset conversion |
+| 181 | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling |
+| 187 to 255 | high-gain signal conversion, 64 codes down from HG_START |
+
+Each conversion window closes 3 clocks after its ramp ends, on the clock that starts the next pixel step.
 
 LG_START and HG_START default to 900. They can be set at build time (`-DLG_START=...`) or at run time with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args`.
 
 | Mode | Sequence |
 |---|---|
 | calibration | search from edge 9, `cal_done` and code 1023 at edge 119, code 0 from edge 136 |
-| ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then hold at 576 |
+| ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then down 128 codes from 576 to 448 |
 | power | ramps down from 1023 over 1023 codes, restarting every 1025 clocks |
 
 ### Port order
