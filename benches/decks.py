@@ -118,3 +118,33 @@ def measured(log, name):
     if value != value or abs(value) == float("inf"):
         fail(f"{name} is not finite: {found[0]}")
     return value
+
+
+def metered(top, groups):
+    """The top cell with each block's avdd pin on a net of its own group, fed from avdd through a 0 V
+    meter vmeter_GROUP. groups maps an instance name's stem (xdriver12 -> driver) to its group."""
+    lines, used = [], []
+    for line in top.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and "avdd" in words[1:]:
+            match = re.fullmatch(r"x([a-z]+?)\d*", words[0].lower())
+            if not match or match[1] not in groups:
+                raise ValueError(f"{words[0]} is on avdd and in no group")
+            group = groups[match[1]]
+            if group not in used:
+                used.append(group)
+            line = " ".join(f"avdd_{group}" if word == "avdd" else word for word in words)
+        elif words and words[0].lower() == ".ends":
+            lines += [f"vmeter_{group} avdd avdd_{group} 0" for group in used]
+        lines.append(line)
+    if not used:
+        raise ValueError("no block of the top cell is on avdd")
+    return "\n".join(lines), used
+
+
+def unmetered(total, blocks, limit):
+    """Supply current that no block meter saw; more than limit means a path around the meters."""
+    rest = total - sum(blocks.values())
+    if abs(rest) > limit:
+        raise ValueError(f"the blocks draw {sum(blocks.values()):.3f} and the supply {total:.3f}")
+    return rest

@@ -20,6 +20,7 @@ for read, result in results.items():
     print(f"{read}_cds_input_lsb = {result['input']:.3f}")
     print(f"{read}_step_mv = {result['step'] * 1e3:.4f}")
 print(f"gain_ratio = {gain_ratio(results):.4f}")
+print(f"gain_ratio_input = {gain_ratio(results, 'input'):.4f}")
 droop, excursion = sense_hold(time, sense, window, CLOCK)
 print(f"sense_droop_mv = {droop * 1e3:.4f}")
 print(f"sense_excursion_mv = {excursion * 1e3:.4f}")

@@ -3,19 +3,20 @@ one pixel row, one exposure read at low and high gain
 .include pixel.sp
 .include harness.sp
 
-* looser tolerances than the configuration's, so that the whole row runs within its time budget
-.option reltol=1e-3 chgtol=1e-11
+* reltol 1e-3 and a 10 ns step ceiling, as in the ramp bench. chgtol stays at the configuration's,
+* because 1e-11 moved two codes of the row by one lsb.
+.option reltol=1e-3
 
-* pixel with 3000 electrons, and its column bias
-xpixel avdd 0 pix pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet=3000 cgate=0.82f
+* pixel with 8000 electrons, and its column bias
+xpixel avdd 0 pix pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet=8000 cgate=0.82f
 xcolref vbn vbn 0 0 sg13_hv_nmos w=2u l=2u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 icolref avdd vbn 4u
 xwcol pix 0 cparasitic c=200f
 
-* signal windows start 32 codes above the expected crossing
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=954" "+hg_start=880"] delay=100p
+* signal windows start 24 codes above the expected crossing
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=882" "+hg_start=671"] delay=100p
 
-.tran 2n 13.2u 0 10n
+.tran 2n 11.4u 0 10n
 
 .control
 save v(ramp) v(pix) v(clk) v(cmp) v(window) v(xpixel.sense)

@@ -47,7 +47,7 @@ module bramp_sequencer
     parameter mode_t MODE = MODE_FUNCTION,
     parameter int AZ_CODE = 959,
     parameter int RESET_WINDOW = 32,
-    parameter int SIGNAL_WINDOW = 64,
+    parameter int SIGNAL_WINDOW = 48,
     parameter int WINDOW_TAIL = 3,
     parameter int RAMP_FROM = 448,
     parameter int RAMP_COUNT = 128,

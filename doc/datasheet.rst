@@ -98,7 +98,7 @@ Blocks
 Operation
 ---------
 
-A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 32 codes above its expected crossing (64 codes), so a row takes 255 clocks.
+A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 24 codes above its expected crossing (48 codes), so a row takes 223 clocks.
 
 At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
 
@@ -190,8 +190,8 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - a mean over the window ignored a column that still moves during a conversion
    * - the pixel model holds one packet, read at low gain under the floating sense gate and at high gain after a second transfer
      - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
-   * - the function bench's resets use 32 codes and its signal conversions 64, started 32 codes above the expected crossing
-     - a row takes 255 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
+   * - the function bench's resets use 32 codes and its signal conversions 48, started 24 codes above the expected crossing
+     - a row takes 223 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
    * - the logic's operating point is set by an initial condition on the comparator's two input gates instead of a shunt on every node
      - the shunt drooped the pixel's sense node by about 1 mV a µs
    * - the ramp bench runs the ramp up from 448 to 576 and back down

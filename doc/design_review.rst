@@ -70,7 +70,7 @@ DR1 to DR10 come from the review of the plan. R2-1 to R2-3 come from a second re
    * - R2-1
      - An auto-zero at ramp code A followed by a reset conversion from A puts the crossing at step 0. The high-gain reset shares that auto-zero and carries about 1.1 mV rms of kTC offset, so in about half of the rows the comparator had flipped before the ramp started.
      - high
-     - The auto-zero is taken at code 959, and reset conversions start 32 codes above it (991) with 64-code windows. The crossing then lies inside the window with room on both sides.
+     - The auto-zero is taken at code 959, and reset conversions start 16 codes above it (975) with 32-code windows. The crossing then lies inside the window with room on both sides, 15 mV above it against 1.1 mV rms of kTC offset.
      - function bench
    * - R2-2
      - The calibration bench could pass with a search that only ever returns code 16, because R_L and R_vi track and the runs have no mismatch.
@@ -82,6 +82,31 @@ DR1 to DR10 come from the review of the plan. R2-1 to R2-3 come from a second re
      - medium
      - The az_start command holds the ramp at ramp_from with the plate on pix and pulses az for 8 clocks, and ramp_start never changes az. The sequencer of the function bench uses az_start.
      - function bench and logic bench
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by one reader who had the specification, the plan, the netlists, the benches and the design notes, and who worked cases by reading and arithmetic. The findings below are the two that concern the benches around the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR3
+     - The dump return draws about 160 µA, not the 20 to 40 µA that its notes gave, and the power bench printed only the total.
+     - medium
+     - The power bench feeds each block's avdd pin through its own meter in its copy of the top cell and prints each block's current beside the total, whose sum it checks. The dump return itself is resized separately.
+     - power bench at tt (load_ua = 165.0 µA on this revision)
+   * - AR4
+     - The pixel model filled two wells and read each at one gain, so no run converted one charge at both gains, and the 1 TΩ shunt of the logic's operating point drooped the 3.42 fF sense node by about 1 mV a µs.
+     - medium
+     - One packet is read at low gain under the floating sense gate and, after a reset of the sense node with the packet held, at high gain on the sense node. The shunt is replaced by an initial condition on the comparator's two input gates. The function bench prints gain_ratio and sense_droop_mv.
+     - function bench (gain_ratio, sense_droop_mv)
 
 Calibration coverage
 --------------------

@@ -65,6 +65,72 @@ Benches and simulation time
 
 **Time points in whole-circuit transients.** The first ramp bench ran at about 275 time points a clock, because every fast standard-cell edge was resolved to a few picoseconds under the default charge tolerance (``chgtol`` 1e-14). Raising ``chgtol`` to 1e-12 halved the time points. The long decks (function, calibration and power) also use ``reltol`` 1e-3, and the outputs of the logic go through an inverting bridge into sg13g2_inv_1 cells instead of buffers.
 
+**Cost of the whole-circuit benches.** The sign-off run used about 236 core-minutes, with the function bench at 16 minutes a corner and the ramp bench at 15. A profile of 3 µs of the ramp deck at tt (ngspice ``rusage all``) gave 120 accepted time points a clock, a fifth as many rejected ones, 3.4 Newton iterations a point, and 82 % of the time in device evaluation. About 50 points a clock fall in the 2.5 ns after the rising clock edge, where the pulse source, the logic's bridges and the select inverters each set a breakpoint from which the step grows again from under a picosecond. About 45 fall in the 4 ns after the falling edge, where the latch drivers and the array switch. The rest are held at 2 ns by the step ceiling that ``.tran 2n`` implies. Note that ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, so chgtol is close to the charge error that each step may make, and 1e-12 C is 0.1 mV on the 10 pF ramp node.
+
+Each run in the table is the same 3 µs of the ramp deck at tt, whose ramp starts at 1.3 µs. Points are counted over 32 ramp clocks, and the sample shift and fit error are taken over the first 27 ramp samples against the first row. The machine was shared with other runs, so the times are only a guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Points a clock
+     - Accepted, rejected
+     - Newton iterations
+     - Analysis (s)
+     - Sample shift (LSB)
+     - Fit error (LSB)
+   * - gear, reltol 1e-4, chgtol 1e-12 (the configuration's), 2 ns ceiling
+     - 120
+     - 6774, 1683
+     - 29054
+     - 255
+     -
+     - 0.0173
+   * - 10 ns ceiling
+     - 108
+     - 6051, 1658
+     - 27404
+     - 248
+     - 0.002
+     - 0.0174
+   * - reltol 1e-3
+     - 70
+     - 4032, 429
+     - 14797
+     - 145
+     - 0.003
+     - 0.0156
+   * - reltol 1e-3, 10 ns ceiling
+     - 56.5
+     - 3232, 425
+     - 12958
+     - 140
+     - 0.003
+     - 0.0154
+   * - reltol 1e-3, chgtol 1e-11, 10 ns ceiling
+     - 39
+     - 2201, 102
+     - 9029
+     - 88
+     - 0.20
+     - 0.159
+   * - trap, reltol 1e-3, 10 ns ceiling
+     - 47
+     - 2680, 328
+     - 11381
+     - 130
+     - 0.008
+     - 0.0121
+   * - the 48 logic-output inverters replaced by 1 ohm (cost only)
+     - 115
+     - 6588, 1488
+     - 27962
+     - 213
+     - 0.001
+     - 0.0178
+
+The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the configuration's chgtol, because 1e-11 moved clocked samples by 0.2 LSB. trap was not taken, because the configuration uses gear against the 'timestep too small' stops that trap met on this kit, and it saves only a sixth. The standard cells cost in proportion to their devices: the 48 inverters are 96 of about 740 transistors and 12 % of the time of a point (26.4 against 30.1 ms), and the design needs them. With the shunt removed, the ramp samples moved by a constant 0.0025 LSB and their fit error by under 0.0001 LSB (same 27 samples).
+
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
 
 **Plot name in the loop bench.** The loop bench referred to the voltage-injection results by the plot name ``ac1``, which broke as soon as another analysis ran first. The bench now takes the plot name from ``$curplot``.

@@ -93,11 +93,12 @@ def worst_error(results):
     return abs(results[read]["error"]), read
 
 
-def gain_ratio(results):
-    """High-gain CDS code over low-gain CDS code, both from one exposure."""
-    low, high = results["lg"]["code"], results["hg"]["code"]
-    if low <= 0 or high <= 0:
-        raise ValueError(f"a CDS code is not positive (lg {low}, hg {high})")
+def gain_ratio(results, key="code"):
+    """High-gain over low-gain CDS result of one exposure: the codes, or with key="input" the column
+    steps in LSB, which carry no quantisation."""
+    low, high = results["lg"][key], results["hg"][key]
+    if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= 0:
+        raise ValueError(f"a CDS {key} is not positive (lg {low}, hg {high})")
     return high / low
 
 

@@ -113,6 +113,14 @@ def test_gain_ratio_is_high_over_low():
     assert gain_ratio(result(lg_code=105, hg_code=34)) == pytest.approx(34 / 105)
 
 
+def test_gain_ratio_of_the_inputs():
+    both = {"lg": {"code": 97, "input": 96.4}, "hg": {"code": 308, "input": 307.9}}
+    assert gain_ratio(both, "input") == pytest.approx(307.9 / 96.4)
+    both["lg"]["input"] = float("nan")
+    with pytest.raises(ValueError):
+        gain_ratio(both, "input")
+
+
 def test_gain_ratio_of_a_reversed_read_fails():
     with pytest.raises(ValueError):
         gain_ratio(result(lg_code=-34, hg_code=105))

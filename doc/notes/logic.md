@@ -66,7 +66,7 @@ benches/sequencer.sv contains the bench-only sequencer, a column counter and the
 
 The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
 
-Function mode reads one exposure at both gains in 255 clocks. Clock counts are rising clock edges from the start of the clock.
+Function mode reads one exposure at both gains in 223 clocks. Clock counts are rising clock edges from the start of the clock.
 
 | Edge | Step |
 |---|---|
@@ -74,11 +74,11 @@ Function mode reads one exposure at both gains in 255 clocks. Clock counts are r
 | 17 to 25 | auto-zero at AZ_CODE (959) |
 | 27 to 63 | low-gain reset conversion, 32 codes down from AZ_CODE + 16 |
 | 63 | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling |
-| 69 to 137 | low-gain signal conversion, 64 codes down from LG_START |
-| 137 | `pix_rst` = 1 for 4 clocks, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 |
-| 145 to 181 | high-gain reset conversion |
-| 181 | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling |
-| 187 to 255 | high-gain signal conversion, 64 codes down from HG_START |
+| 69 to 121 | low-gain signal conversion, 48 codes down from LG_START |
+| 121 | `pix_rst` = 1 for 4 clocks, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 |
+| 129 to 165 | high-gain reset conversion |
+| 165 | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling |
+| 171 to 223 | high-gain signal conversion, 48 codes down from HG_START |
 
 Each conversion window closes 3 clocks after its ramp ends, on the clock that starts the next pixel step.
 
