@@ -38,7 +38,7 @@ except ValueError as error:
 
 for group, current in blocks.items():
     print(f"{group}_ua = {current:.3f}")
-print(f"unmetered_ua = {rest:.4f}")
+print(f"unmetered_ua = {round(rest, 4) or 0.0:.4f}")
 print(f"avdd_ua = {avdd_ua:.3f}")
 print(f"dvdd_ua = {dvdd_ua:.3f}")
 print(f"total_mw = {measured(log, 'total_mw'):.5f}")

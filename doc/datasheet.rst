@@ -75,25 +75,27 @@ Blocks
      - avdd current at tt
    * - bramp_bias
      - threshold-referenced bias (current = Vgs / R across 103 kohm of rppd) with a start-up device, giving ibias (10 uA in a w=4u l=4u PMOS) and the cascode gate vcp near avdd - 1.69 V from a replica stack
-     - about 15 uA
+     - 25.7 uA
    * - bramp_vtoi
      - two-stage Miller op-amp (20 uA PMOS pair, 30 uA second stage, 1 pF and 5 kohm compensation) driving an NMOS follower onto R_vi, 62.5 uA sunk at iref
-     - 62.5 uA plus 60 uA
+     - 113.0 uA with bramp_trim
    * - bramp_trim
      - cascoded PMOS reference diode of 235 fingers of 0.5 um by 8 um, five binary branches of 0.69 um fingers switched out by their set bits, static level shifters, and a 5 kohm rppd and 2.4 pF cap_cmim filter on vbp
-     - (62.5 uA, counted above)
+     - (counted with bramp_vtoi)
    * - bramp_array
      - 31 unary cells of 32 fingers and binary cells of 16 to 1 fingers, each finger a 0.5 um by 8 um source under a 0.5 um by 1 um cascode, and a PMOS switch pair per cell; every cell is its own instance
-     - 250 uA
+     - 250.9 uA
    * - bramp_driver (36)
      - clocked cross-coupled level-shifting latch with hv NMOS pull-downs from dvdd inputs; falling edges lead, so both switches of a pair are on during a change and never both off
-     - dynamic
+     - 3.1 uA
    * - bramp_load
      - R_L = 4.00 kohm rppd on ramp, and a flipped voltage follower that holds dump at 0.40 to 0.51 V
-     - about 40 uA
+     - 165.0 uA
    * - bramp_comp
      - auto-zeroed column comparator: PMOS hv input pair behind 200 fF cap_cmim input capacitors, auto-zero through PMOS source followers (inputs reset near 1.6 V), switched compensation, second stage and a shift to dvdd
-     - 24 uA
+     - 25.6 uA
+
+The currents are measured by the power bench at tt, averaged over 32 clocks of a running ramp.
 
 Operation
 ---------
@@ -130,18 +132,74 @@ The figures come from the schematic with estimated wire loads, because no block 
      - 15
      - 16
      - 15
-   * - low-gain CDS code against its input (LSB)
-     - 62 against 62.50
-     - 62 against 61.85
-     - 63 against 63.14
-   * - high-gain CDS code against its input (LSB)
-     - 43 against 42.80
-     - 42 against 41.70
-     - 45 against 44.02
    * - supply current at 20 MHz, avdd and dvdd (uA)
      - 583 and 21.6
      -
      -
+
+The benches below changed after that sign-off run, and their figures come from single runs of ``signoff sim signoff/bramp.toml BENCH --corner C`` on this revision. The function bench converts one exposure of 8000 electrons at both gains. gain_ratio is the high-gain CDS code over the low-gain one, and gain_ratio_input the same ratio of the column steps, which carries no quantisation. sense_droop_mv is the worst net change of the pixel's sense node across a conversion window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function.cds_error_lsb
+     - 0.297
+     - 0.473
+     - 0.717
+   * - low-gain CDS code against its input (LSB)
+     - 96 against 96.05
+     - 96 against 95.89
+     - 97 against 96.28
+   * - high-gain CDS code against its input (LSB)
+     - 307 against 306.70
+     - 307 against 306.53
+     - 307 against 306.92
+   * - function.gain_ratio, function.gain_ratio_input
+     - 3.198, 3.193
+     - 3.198, 3.197
+     - 3.165, 3.188
+   * - function.sense_droop_mv
+     - 0.0038
+     - 0.0042
+     - 0.0025
+   * - ramp.fit_error_rising_lsb, ramp.fit_error_falling_lsb
+     - 0.0146, 0.0122
+     - RAMPSS
+     -
+   * - drift.fs_drift_pct
+     - 0.155
+     -
+     -
+   * - calibration.fs_error_pct (trim code)
+     - 0.061 (21)
+     -
+     -
+
+The power bench meters each block's avdd pin in its own copy of the top cell. At tt the avdd current, averaged over 32 clocks of a running ramp, divides as below, and the meters add up to the avdd total within 0.0001 uA. dvdd draws 21.6 uA, and the total is 1.951 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - avdd current at tt (uA)
+   * - bramp_array
+     - 250.85
+   * - bramp_vtoi and bramp_trim
+     - 112.96
+   * - bramp_bias
+     - 25.67
+   * - bramp_load (load and dump return)
+     - 165.04
+   * - bramp_comp
+     - 25.56
+   * - bramp_driver (36), latch drivers and level shifters
+     - 3.14
+   * - total (avdd_ua)
+     - 583.23
 
 The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.004 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
 

@@ -39,7 +39,9 @@ Comparator and pixel model
 
 **Floating sense node.** The sense node of the pixel floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd now defines it and moves the node by less than 20 µV in a 5 µs read.
 
-**Two packets instead of one exposure.** The first pixel model filled two wells (5000 and 1000 electrons) and emptied each into the sense node at its own read, so no run converted one charge at both gains and the gain ratio could not be measured. From the model's own capacitances the ratio would have been 3.42, against 46.8/15.5 = 3.02. The model now holds one packet. The first transfer moves it under the floating sense gate, the sense node is then reset with the packet held, and the second transfer moves the same packet on to the sense node. On its own, with ideal controls at tt, the model gives 15.56 and 46.88 uV/e- on the sense node and a ratio of 3.14 at the column, because the follower's gain is 0.725 on the 47 mV low-gain step and 0.762 on the 141 mV high-gain step.
+**Two packets instead of one exposure.** The first pixel model filled two wells (5000 and 1000 electrons) and emptied each into the sense node at its own read, so no run converted one charge at both gains and the gain ratio could not be measured. From the model's own capacitances the ratio would have been 3.42, against 46.8/15.5 = 3.02. The model now holds one packet. The first transfer moves it under the floating sense gate, the sense node is then reset with the packet held, and the second transfer moves the same packet on to the sense node. With ideal controls and 8000 electrons at tt, the model alone gives 15.56 and 46.88 uV/e- on the sense node, 3.01 apart, and 94.2 and 300.9 mV at the column, 3.19 apart, because the follower's gain is 0.757 on the 124 mV low-gain step and 0.802 on the 375 mV high-gain step. The function bench at tt measured 3.193 from the same two steps (gain_ratio_input) and 3.198 from the codes 96 and 307.
+
+**Tolerance of the function bench.** The function deck had run at chgtol 1e-11, ten times the configuration's value. At tt with the 3000-electron packet of the first run of the new model, going back to 1e-12 moved two of the four codes by one LSB (CDS codes 35 and 109 against 34 and 110), the CDS error from 0.525 to 0.777 LSB and the code ratio from 3.114 to 3.235, while the column steps in LSB moved by under 0.05. The deck now keeps the configuration's chgtol. The packet was also raised to 8000 electrons, so that one LSB of quantisation moves the code ratio by about 1 % instead of 3 %.
 
 **Droop measured across the next step.** The first droop figure of the function bench was 2.5 mV at tt, because each conversion window closes on the clock that starts the next pixel step (a reset or a transfer), and the ramp jumps on the clock that opens it. The figure now leaves one clock out at each end of a window and gives the net change across it, 0.004 mV on the same waveforms. Coupling from the column that comes back within a window (up to 0.19 mV, at the ramp's jump to the start of the high-gain reset conversion) is printed apart as the excursion.
 
@@ -130,6 +132,8 @@ Each run in the table is the same 3 µs of the ramp deck at tt, whose ramp start
      - 0.0178
 
 The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the configuration's chgtol, because 1e-11 moved clocked samples by 0.2 LSB. trap was not taken, because the configuration uses gear against the 'timestep too small' stops that trap met on this kit, and it saves only a sixth. The standard cells cost in proportion to their devices: the 48 inverters are 96 of about 740 transistors and 12 % of the time of a point (26.4 against 30.1 ms), and the design needs them. With the shunt removed, the ramp samples moved by a constant 0.0025 LSB and their fit error by under 0.0001 LSB (same 27 samples).
+
+**Slow corner.** At ss_cold the function bench took 1528 s against 510 s at tt with the same deck, although it accepted fewer time points (12215 against 12756 over 228 clocks). Each point there costs three times as much, so the extra time goes into Newton iterations and rejected points, which the bench does not count. This run is over the 15 minutes that a CI run may take, and its cause has not been found yet.
 
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
 
