@@ -1,7 +1,9 @@
 * every logic output is low at the operating point, az too, so the comparator's input gates float
-* there. They start at the comparator's reset level instead, which leaves charge-holding nodes such
-* as the pixel's sense node free of any shunt.
+* there, and they start at the comparator's reset level instead. A 1 tohm shunt on every node is
+* still needed in the transient, because at -40 c each time point cost three times as much with a
+* shunt of 1e14 ohm or none. The pixel model cancels it on the nodes that hold its charge.
 .ic v(xdut.xcomp.gate_ramp)=1.6 v(xdut.xcomp.gate_pix)=1.6
+.option rshunt=1e12
 
 * clock and comparator into the logic
 vclk clk_source 0 pulse(0 {dvdd} 100n 0.2n 0.2n 24.8n 50n)

@@ -250,8 +250,8 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
    * - the function bench's resets use 32 codes and its signal conversions 48, started 24 codes above the expected crossing
      - a row takes 223 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
-   * - the logic's operating point is set by an initial condition on the comparator's two input gates instead of a shunt on every node
-     - the shunt drooped the pixel's sense node by about 1 mV a µs
+   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the pixel model cancels the 1 TΩ shunt on its sense node and floating sense gate
+     - the shunt drooped the pixel's sense node by about 1 mV a µs, and it is still needed elsewhere to keep runs at ss_cold within their time
    * - the ramp bench runs the ramp up from 448 to 576 and back down
      - conversions use the falling direction
    * - the power bench feeds each block's avdd pin through its own meter, in the bench's copy of the top cell

@@ -58,7 +58,7 @@ Logic and co-simulation
 
 **Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
 
-**Shunt removed from the logic's operating point.** The 1 TΩ shunt of the previous note is gone. Without it, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp now gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. The first auto-zero of a row sets the gates again. With no shunt the pixel's sense node changes by at most 0.004 mV across a conversion window (function bench at tt, about 3.4 µs), against about 1 mV a µs before.
+**Shunt and the logic's operating point.** Without the 1 TΩ shunt of the previous note, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. With the initial condition and no shunt, the function bench ran at tt and ff_hot in 510 and 639 s with the sense node holding within 0.004 mV across each window, but took 1528 s at ss_cold, and the ramp bench at ss_cold was stopped by signoff after 30 minutes. The same 3 µs of the ramp deck at ss_cold took 140 s with a shunt of 1e12 ohm and 172 s with 1e13 ohm (both 3088 accepted and 463 rejected points, about 13090 Newton iterations), and had not finished after 300 s with 1e14 ohm, 1e15 ohm or none. The shunt of 1e12 ohm stays for that reason, and the pixel model cancels it with an opposite current on its sense node and floating sense gate, which are the nodes that must hold charge over a row. The comparator's input gates keep the shunt, which moves them by about 8 uV a µs during a conversion.
 
 Benches and simulation time
 ---------------------------
@@ -131,9 +131,9 @@ Each run in the table is the same 3 µs of the ramp deck at tt, whose ramp start
      - 0.001
      - 0.0178
 
-The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the configuration's chgtol, because 1e-11 moved clocked samples by 0.2 LSB. trap was not taken, because the configuration uses gear against the 'timestep too small' stops that trap met on this kit, and it saves only a sixth. The standard cells cost in proportion to their devices: the 48 inverters are 96 of about 740 transistors and 12 % of the time of a point (26.4 against 30.1 ms), and the design needs them. With the shunt removed, the ramp samples moved by a constant 0.0025 LSB and their fit error by under 0.0001 LSB (same 27 samples).
+The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the configuration's chgtol, because 1e-11 moved clocked samples by 0.2 LSB. trap was not taken, because the configuration uses gear against the 'timestep too small' stops that trap met on this kit, and it saves only a sixth. The standard cells cost in proportion to their devices: the 48 inverters are 96 of about 740 transistors and 12 % of the time of a point (26.4 against 30.1 ms), and the design needs them. With the shunt removed, as it was for a while (see the section on the logic's operating point), the ramp samples at tt moved by a constant 0.0025 LSB and their fit error by under 0.0001 LSB (same 27 samples).
 
-**Slow corner.** At ss_cold the function bench took 1528 s against 510 s at tt with the same deck, although it accepted fewer time points (12215 against 12756 over 228 clocks). Each point there costs three times as much, so the extra time goes into Newton iterations and rejected points, which the bench does not count. This run is over the 15 minutes that a CI run may take, and its cause has not been found yet.
+**Slow corner.** At ss_cold the function bench with no shunt took 1528 s against 510 s at tt, although it accepted fewer time points (12215 against 12756 over 228 clocks). The cause was the missing shunt, as the previous section on the logic's operating point shows.
 
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
 

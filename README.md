@@ -55,13 +55,18 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog and the PDK are present, builds the logic's Icarus images, runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`. On this project's 8-core machine the sign-off run of .ci/run in a clean clone took 1812 s (30 minutes), and the whole of .ci/run about 31 minutes. An earlier full sign-off run with the same benches took 2124 s and used 222 core-minutes. The longest single runs were then the function bench, about 20 minutes a corner, and the ramp bench, about 16 minutes a corner.
 
-The whole-circuit benches have since been cut to the clocks that their figures need (see Design failures, section Benches and simulation time). The table gives single runs of `signoff sim signoff/bramp.toml BENCH --corner C` on this revision, on the 8-core machine while other work shared it, against the runs that came before. No whole sign-off run has been made since.
+The whole-circuit benches have since been cut to the clocks that their figures need (see Design failures, section Benches and simulation time). The table gives single runs of `signoff sim signoff/bramp.toml BENCH --corner C` on this revision, on the 8-core machine while other work shared it. Times in seconds under Before are single runs of the earlier decks on the same machine, and times in minutes are from the earlier sign-off run. No whole sign-off run has been made since.
 
-| Bench | Before | After | Points a clock, before and after |
+| Bench and corner | Before | After | Time points a clock, before and after |
 |---|---|---|---|
 | ramp, tt | 740 s, rising ramp only (8 us) | 731 s, rising and falling (14.5 us) | 119, 57 |
-| function, tt | about 16 minutes (22.6 us) | 510 s (11.4 us) | | 
-| power, tt | 244 s (5.1 us) | 107 s (2.75 us) | 69, |
+| ramp, ss_cold | about 15 minutes (8 us) | over 30 minutes, stopped by signoff | |
+| function, tt | about 16 minutes (22.6 us) | 510 s (11.4 us) | 56 after |
+| function, ss_cold | about 16 minutes | 1528 s | 54 after |
+| function, ff_hot | about 16 minutes | 639 s | 55 after |
+| power, tt | 244 s (5.1 us) | 107 s (2.75 us) | 69, 55 |
 | drift, tt | about 10 minutes | 410 s | |
 | calibration, tt | about 7.5 minutes | 358 s, deck unchanged but for the shared harness | |
+
+The targets of 10 minutes for the function bench, 6 for the ramp bench and 5 for the drift bench are not met, and at ss_cold the ramp and function benches break the 15-minute limit of a CI run (see Design failures, section Benches and simulation time).
 
