@@ -1,7 +1,7 @@
 * every logic output is low at the operating point, az too, so the comparator's input gates float
 * there, and they start at the comparator's reset level instead. A 1 tohm shunt on every node is
 * still needed in the transient, because at -40 c each time point cost three times as much with a
-* shunt of 1e14 ohm or none. The pixel model cancels it on the nodes that hold its charge.
+* shunt of 1e14 ohm or none.
 .ic v(xdut.xcomp.gate_ramp)=1.6 v(xdut.xcomp.gate_pix)=1.6
 .option rshunt=1e12
 

@@ -1,4 +1,4 @@
-.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f shunt=1e12
+.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f
 .param ktc_lg = agauss(0, 0.63m, 1)
 .param ktc_hg = agauss(0, 1.1m, 1)
 .param electron = 1.602e-19
@@ -16,10 +16,6 @@ csense sense avss {3.42f - cgate}
 cfloat gate avss 6.88f
 bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
 bleak sense avss i = (v(sense) - v(avdd)) * 10f
-
-* the deck's rshunt, a numerical aid on every node, is cancelled on the two charge-holding nodes
-bunshunt sense avss i = -v(sense) / shunt
-bunshuntgate gate avss i = -v(gate) / shunt
 
 * reset of the sense gate to avdd, with the kTC offset of whichever capacitance it leaves floating
 breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + 10f)

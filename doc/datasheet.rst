@@ -168,7 +168,7 @@ The benches below changed after that sign-off run, and their figures come from s
      - 0.0025
    * - ramp.fit_error_rising_lsb, ramp.fit_error_falling_lsb
      - 0.0146, 0.0122
-     - RAMPSS
+     - 0.0175, 0.0114
      -
    * - drift.fs_drift_pct
      - 0.155
@@ -178,6 +178,8 @@ The benches below changed after that sign-off run, and their figures come from s
      - 0.061 (21)
      -
      -
+
+The function figures above come from runs with no shunt on the deck's nodes. The ramp figures at ss_cold, and the function figures in the Design failures at ss_cold, come from runs with the 1 TΩ shunt that the decks keep now.
 
 The power bench meters each block's avdd pin in its own copy of the top cell. At tt the avdd current, averaged over 32 clocks of a running ramp, divides as below, and the meters add up to the avdd total within 0.0001 uA. dvdd draws 21.6 uA, and the total is 1.951 mW.
 
@@ -250,8 +252,8 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
    * - the function bench's resets use 32 codes and its signal conversions 48, started 24 codes above the expected crossing
      - a row takes 223 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
-   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the pixel model cancels the 1 TΩ shunt on its sense node and floating sense gate
-     - the shunt drooped the pixel's sense node by about 1 mV a µs, and it is still needed elsewhere to keep runs at ss_cold within their time
+   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the 1 TΩ shunt is kept for the transient
+     - without the shunt the benches cost three times as much a time point at ss_cold
    * - the ramp bench runs the ramp up from 448 to 576 and back down
      - conversions use the falling direction
    * - the power bench feeds each block's avdd pin through its own meter, in the bench's copy of the top cell

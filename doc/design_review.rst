@@ -105,8 +105,8 @@ The first cut was reviewed by one reader who had the specification, the plan, th
    * - AR4
      - The pixel model filled two wells and read each at one gain, so no run converted one charge at both gains, and the 1 TΩ shunt of the logic's operating point drooped the 3.42 fF sense node by about 1 mV a µs.
      - medium
-     - One packet is read at low gain under the floating sense gate and, after a reset of the sense node with the packet held, at high gain on the sense node. The comparator's two input gates get an initial condition for the operating point, and the pixel model cancels the shunt on its sense node and floating sense gate. The function bench prints gain_ratio and sense_droop_mv.
-     - function bench (gain_ratio, sense_droop_mv)
+     - One packet is read at low gain under the floating sense gate and, after a reset of the sense node with the packet held, at high gain on the sense node. The comparator's two input gates get an initial condition for the operating point. The shunt is still needed in the transient at ss_cold, so the sense node's hold is shown by the function bench's sense_droop_mv at each corner.
+     - function bench (gain_ratio, sense_droop_mv). Open: with the shunt kept, sense_droop_mv is 4.27 at tt against 0.1, see Design failures, section Logic and co-simulation
 
 Calibration coverage
 --------------------

@@ -58,7 +58,7 @@ Logic and co-simulation
 
 **Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
 
-**Shunt and the logic's operating point.** Without the 1 TΩ shunt of the previous note, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. With the initial condition and no shunt, the function bench ran at tt and ff_hot in 510 and 639 s with the sense node holding within 0.004 mV across each window, but took 1528 s at ss_cold, and the ramp bench at ss_cold was stopped by signoff after 30 minutes. The same 3 µs of the ramp deck at ss_cold took 140 s with a shunt of 1e12 ohm and 172 s with 1e13 ohm (both 3088 accepted and 463 rejected points, about 13090 Newton iterations), and had not finished after 300 s with 1e14 ohm, 1e15 ohm or none. The shunt of 1e12 ohm stays for that reason, and the pixel model cancels it with an opposite current on its sense node and floating sense gate, which are the nodes that must hold charge over a row. The comparator's input gates keep the shunt, which moves them by about 8 uV a µs during a conversion.
+**Shunt and the logic's operating point.** Without the 1 TΩ shunt of the previous note, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. With the initial condition and no shunt, the function bench ran at tt and ff_hot in 510 and 639 s with the sense node holding within 0.004 mV across each window, but took 1528 s at ss_cold, and the ramp bench at ss_cold was stopped by signoff after 30 minutes. The same 3 µs of the ramp deck at ss_cold took 140 s with a shunt of 1e12 ohm and 172 s with 1e13 ohm (both 3088 accepted and 463 rejected points, about 13090 Newton iterations), and had not finished after 300 s with 1e14 ohm, 1e15 ohm or none. The shunt of 1e12 ohm stays for that reason, together with the initial condition. A current of v/1e12 ohm fed into the pixel's sense node and floating sense gate, to cancel the shunt there, made the sense node rise by 1.92 mV across a window at ss_cold (function bench, CDS error 0.528 LSB, gain ratio 3.175 from the codes 97 and 308), about what that current alone gives on 3.42 fF, so the shunt does not act on those nodes as assumed and the cancellation was taken out again. With the shunt and no cancellation, the function bench at tt gave a sense-node droop of 4.27 mV across a window (CDS error 0.773 LSB, gain ratio 3.163 from the codes 98 and 310, 3.171 from the inputs), so the sense node does not hold its charge within 0.1 mV in the decks as they stand. A shunt that keeps ss_cold fast and leaves the sense node alone has not been found yet.
 
 Benches and simulation time
 ---------------------------

@@ -60,13 +60,13 @@ The whole-circuit benches have since been cut to the clocks that their figures n
 | Bench and corner | Before | After | Time points a clock, before and after |
 |---|---|---|---|
 | ramp, tt | 740 s, rising ramp only (8 us) | 731 s, rising and falling (14.5 us) | 119, 57 |
-| ramp, ss_cold | about 15 minutes (8 us) | over 30 minutes, stopped by signoff | |
+| ramp, ss_cold | about 15 minutes (8 us) | 725 s, rising and falling (14.5 us) | 54 after |
 | function, tt | about 16 minutes (22.6 us) | 510 s (11.4 us) | 56 after |
-| function, ss_cold | about 16 minutes | 1528 s | 54 after |
+| function, ss_cold | about 16 minutes | 1528 s with no shunt, about 650 s with it | 54 after |
 | function, ff_hot | about 16 minutes | 639 s | 55 after |
 | power, tt | 244 s (5.1 us) | 107 s (2.75 us) | 69, 55 |
 | drift, tt | about 10 minutes | 410 s | |
 | calibration, tt | about 7.5 minutes | 358 s, deck unchanged but for the shared harness | |
 
-The targets of 10 minutes for the function bench, 6 for the ramp bench and 5 for the drift bench are not met, and at ss_cold the ramp and function benches break the 15-minute limit of a CI run (see Design failures, section Benches and simulation time).
+The function, power and drift runs at tt and ff_hot were made while the decks had no shunt at all, and the ramp and function runs at ss_cold with the 1 TΩ shunt that the decks now keep (see Design failures, section Logic and co-simulation). The targets of 10 minutes for the function bench, 6 for the ramp bench and 5 for the drift bench are not met on this machine.
 
