@@ -75,30 +75,32 @@ Blocks
      - avdd current at tt
    * - bramp_bias
      - threshold-referenced bias (current = Vgs / R across 103 kohm of rppd) with a start-up device, giving ibias (10 uA in a w=4u l=4u PMOS) and the cascode gate vcp near avdd - 1.69 V from a replica stack
-     - about 15 uA
+     - 25.7 uA
    * - bramp_vtoi
      - two-stage Miller op-amp (20 uA PMOS pair, 30 uA second stage, 1 pF and 5 kohm compensation) driving an NMOS follower onto R_vi, 62.5 uA sunk at iref
-     - 62.5 uA plus 60 uA
+     - 113.0 uA with bramp_trim
    * - bramp_trim
      - cascoded PMOS reference diode of 235 fingers of 0.5 um by 8 um, five binary branches of 0.69 um fingers switched out by their set bits, static level shifters, and a 5 kohm rppd and 2.4 pF cap_cmim filter on vbp
-     - (62.5 uA, counted above)
+     - (counted with bramp_vtoi)
    * - bramp_array
      - 31 unary cells of 32 fingers and binary cells of 16 to 1 fingers, each finger a 0.5 um by 8 um source under a 0.5 um by 1 um cascode, and a PMOS switch pair per cell; every cell is its own instance
-     - 250 uA
+     - 250.9 uA
    * - bramp_driver (36)
      - clocked cross-coupled level-shifting latch with hv NMOS pull-downs from dvdd inputs; falling edges lead, so both switches of a pair are on during a change and never both off
-     - dynamic
+     - 3.1 uA
    * - bramp_load
      - R_L = 4.00 kohm rppd on ramp, and a flipped voltage follower that holds dump at 0.40 to 0.51 V
-     - about 40 uA
+     - 165.0 uA
    * - bramp_comp
      - auto-zeroed column comparator: PMOS hv input pair behind 200 fF cap_cmim input capacitors, auto-zero through PMOS source followers (inputs reset near 1.6 V), switched compensation, second stage and a shift to dvdd
-     - 24 uA
+     - 25.6 uA
+
+The currents are measured by the power bench at tt, averaged over 32 clocks of a running ramp.
 
 Operation
 ---------
 
-A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The function bench auto-zeroes at code 959 and starts each reset conversion 32 codes above it (64 codes), and each signal conversion 64 codes above its expected crossing (128 codes).
+A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 24 codes above its expected crossing (48 codes), so a row takes 223 clocks.
 
 At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
 
@@ -130,18 +132,76 @@ The figures come from the schematic with estimated wire loads, because no block 
      - 15
      - 16
      - 15
-   * - low-gain CDS code against its input (LSB)
-     - 62 against 62.50
-     - 62 against 61.85
-     - 63 against 63.14
-   * - high-gain CDS code against its input (LSB)
-     - 43 against 42.80
-     - 42 against 41.70
-     - 45 against 44.02
    * - supply current at 20 MHz, avdd and dvdd (uA)
      - 583 and 21.6
      -
      -
+
+The benches below changed after that sign-off run, and their figures come from single runs of ``signoff sim signoff/bramp.toml BENCH --corner C`` on this revision. The function bench converts one exposure of 8000 electrons at both gains. gain_ratio is the high-gain CDS code over the low-gain one, and gain_ratio_input the same ratio of the column steps, which carries no quantisation. sense_droop_mv is the worst net change of the pixel's sense node across a conversion window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function.cds_error_lsb
+     - 0.297
+     - 0.473
+     - 0.717
+   * - low-gain CDS code against its input (LSB)
+     - 96 against 96.05
+     - 96 against 95.89
+     - 97 against 96.28
+   * - high-gain CDS code against its input (LSB)
+     - 307 against 306.70
+     - 307 against 306.53
+     - 307 against 306.92
+   * - function.gain_ratio, function.gain_ratio_input
+     - 3.198, 3.193
+     - 3.198, 3.197
+     - 3.165, 3.188
+   * - function.sense_droop_mv
+     - 0.0038
+     - 0.0042
+     - 0.0025
+   * - ramp.fit_error_rising_lsb, ramp.fit_error_falling_lsb
+     - 0.0146, 0.0122
+     - 0.0175, 0.0114
+     -
+   * - drift.fs_drift_pct
+     - 0.155
+     -
+     -
+   * - calibration.fs_error_pct (trim code)
+     - 0.061 (21)
+     -
+     -
+
+The function figures above come from runs with no shunt on the deck's nodes. The ramp figures at ss_cold, and the function figures in the Design failures at ss_cold, come from runs with the 1 TΩ shunt that the decks keep now.
+
+The power bench meters each block's avdd pin in its own copy of the top cell. At tt the avdd current, averaged over 32 clocks of a running ramp, divides as below, and the meters add up to the avdd total within 0.0001 uA. dvdd draws 21.6 uA, and the total is 1.951 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - avdd current at tt (uA)
+   * - bramp_array
+     - 250.85
+   * - bramp_vtoi and bramp_trim
+     - 112.96
+   * - bramp_bias
+     - 25.67
+   * - bramp_load (load and dump return)
+     - 165.04
+   * - bramp_comp
+     - 25.56
+   * - bramp_driver (36), latch drivers and level shifters
+     - 3.14
+   * - total (avdd_ua)
+     - 583.23
 
 The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.004 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
 
@@ -182,9 +242,19 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - a plain gate-drain short left the pair in triode at the bottom of the input range, and fixed compensation made decisions take up to 520 ns
    * - bramp_ctrl has the command az_start, and ramp_start never touches az
      - a row needs one auto-zero on the pixel's reset level before its four conversions
-   * - the function bench auto-zeroes at code 959 and starts its resets at 991
+   * - the function bench auto-zeroes at code 959 and starts its resets at 975
      - a reset conversion that starts at its own auto-zero code crosses at step 0, and the high-gain reset's kTC offset would put the crossing before the start in about half of the rows
    * - the calibration bench moves vref by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot
      - with tracking resistors and no mismatch the search would end at code 16 at every corner and could not show a broken trim bit
    * - the CDS input of the function bench is the column voltage at each decision
      - a mean over the window ignored a column that still moves during a conversion
+   * - the pixel model holds one packet, read at low gain under the floating sense gate and at high gain after a second transfer
+     - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
+   * - the function bench's resets use 32 codes and its signal conversions 48, started 24 codes above the expected crossing
+     - a row takes 223 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
+   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the 1 TΩ shunt is kept for the transient
+     - without the shunt the benches cost three times as much a time point at ss_cold
+   * - the ramp bench runs the ramp up from 448 to 576 and back down
+     - conversions use the falling direction
+   * - the power bench feeds each block's avdd pin through its own meter, in the bench's copy of the top cell
+     - the block currents in this datasheet are measured, and their sum is checked against the avdd total

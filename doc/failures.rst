@@ -49,6 +49,12 @@ Comparator and pixel model
 
 **Floating sense node.** The sense node of the pixel floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd now defines it and moves the node by less than 20 µV in a 5 µs read.
 
+**Two packets instead of one exposure.** The first pixel model filled two wells (5000 and 1000 electrons) and emptied each into the sense node at its own read, so no run converted one charge at both gains and the gain ratio could not be measured. From the model's own capacitances the ratio would have been 3.42, against 46.8/15.5 = 3.02. The model now holds one packet. The first transfer moves it under the floating sense gate, the sense node is then reset with the packet held, and the second transfer moves the same packet on to the sense node. With ideal controls and 8000 electrons at tt, the model alone gives 15.56 and 46.88 uV/e- on the sense node, 3.01 apart, and 94.2 and 300.9 mV at the column, 3.19 apart, because the follower's gain is 0.757 on the 124 mV low-gain step and 0.802 on the 375 mV high-gain step. The function bench at tt measured 3.193 from the same two steps (gain_ratio_input) and 3.198 from the codes 96 and 307.
+
+**Tolerance of the function bench.** The function deck had run at chgtol 1e-11, ten times the configuration's value. At tt with the 3000-electron packet of the first run of the new model, going back to 1e-12 moved two of the four codes by one LSB (CDS codes 35 and 109 against 34 and 110), the CDS error from 0.525 to 0.777 LSB and the code ratio from 3.114 to 3.235, while the column steps in LSB moved by under 0.05. The deck now keeps the configuration's chgtol. The packet was also raised to 8000 electrons, so that one LSB of quantisation moves the code ratio by about 1 % instead of 3 %.
+
+**Droop measured across the next step.** The first droop figure of the function bench was 2.5 mV at tt, because each conversion window closes on the clock that starts the next pixel step (a reset or a transfer), and the ramp jumps on the clock that opens it. The figure now leaves one clock out at each end of a window and gives the net change across it, 0.004 mV on the same waveforms. Coupling from the column that comes back within a window (up to 0.19 mV, at the ramp's jump to the start of the high-gain reset conversion) is printed apart as the excursion.
+
 Logic and co-simulation
 -----------------------
 
@@ -64,12 +70,82 @@ Logic and co-simulation
 
 **Operating point with the logic.** Every d_cosim output is low at the operating point, az included, so the input gates of the comparator floated and the operating point failed and fell back to a transient one. Every bench with the logic now sets ``rshunt`` to 1 TΩ on every node, which defines the gates at DC. With the 3.42 fF sense node of the pixel model that shunt makes a time constant of 3.4 ms, so the node droops by about 1 mV a microsecond during a row. The function bench first took each read's input as the column's mean over its window, and that droop put the high-gain CDS code 0.7 to 1.7 LSB above its input (sign-off run, all three corners). The input is now the column voltage where the comparator decides, which gave 0.3 to 1.0 LSB on the same waveforms. A shunt of 1 PΩ removed the droop but left the operating point of the function bench unsolved at ff_hot.
 
+**Shunt and the logic's operating point.** Without the 1 TΩ shunt of the previous note, and without anything in its place, the operating point of the ramp deck failed (dynamic gmin, true gmin and source stepping all failed) and left the comparator's input gates at 0.10 and 1.93 V. Those two gates are the only nodes that float while az is low, so benches/logic_io.sp gives both an initial condition of 1.6 V, the comparator's reset level, and the operating point then converges by dynamic gmin stepping. With the initial condition and no shunt, the function bench ran at tt and ff_hot in 510 and 639 s with the sense node holding within 0.004 mV across each window, but took 1528 s at ss_cold, and the ramp bench at ss_cold was stopped by signoff after 30 minutes. The same 3 µs of the ramp deck at ss_cold took 140 s with a shunt of 1e12 ohm and 172 s with 1e13 ohm (both 3088 accepted and 463 rejected points, about 13090 Newton iterations), and had not finished after 300 s with 1e14 ohm, 1e15 ohm or none. The shunt of 1e12 ohm stays for that reason, together with the initial condition. A current of v/1e12 ohm fed into the pixel's sense node and floating sense gate, to cancel the shunt there, made the sense node rise by 1.92 mV across a window at ss_cold (function bench, CDS error 0.528 LSB, gain ratio 3.175 from the codes 97 and 308), about what that current alone gives on 3.42 fF, so the shunt does not act on those nodes as assumed and the cancellation was taken out again. With the shunt and no cancellation, the function bench at tt gave a sense-node droop of 4.27 mV across a window (CDS error 0.773 LSB, gain ratio 3.163 from the codes 98 and 310, 3.171 from the inputs), so the sense node does not hold its charge within 0.1 mV in the decks as they stand. A shunt that keeps ss_cold fast and leaves the sense node alone has not been found yet.
+
 Benches and simulation time
 ---------------------------
 
 **Linearity sweep.** A DC sweep of the 1024 codes with behavioural sources on the switch gates took about 0.7 s a code (linearity bench). Each code step moves the gates by the full supply, and the operating point needs about 200 Newton iterations. A smoothed sweep was slower still. The bench now holds each code for 150 ns in a transient staircase (3.4 output time constants) and samples the end of each slot, which takes about 2 minutes for all codes.
 
 **Time points in whole-circuit transients.** The first ramp bench ran at about 275 time points a clock, because every fast standard-cell edge was resolved to a few picoseconds under the default charge tolerance (``chgtol`` 1e-14). Raising ``chgtol`` to 1e-12 halved the time points. The long decks (function, calibration and power) also use ``reltol`` 1e-3, and the outputs of the logic go through an inverting bridge into sg13g2_inv_1 cells instead of buffers.
+
+**Cost of the whole-circuit benches.** The sign-off run used about 236 core-minutes, with the function bench at 16 minutes a corner and the ramp bench at 15. A profile of 3 µs of the ramp deck at tt (ngspice ``rusage all``) gave 120 accepted time points a clock, a fifth as many rejected ones, 3.4 Newton iterations a point, and 82 % of the time in device evaluation. About 50 points a clock fall in the 2.5 ns after the rising clock edge, where the pulse source, the logic's bridges and the select inverters each set a breakpoint from which the step grows again from under a picosecond. About 45 fall in the 4 ns after the falling edge, where the latch drivers and the array switch. The rest are held at 2 ns by the step ceiling that ``.tran 2n`` implies. Note that ngspice lowers trtol from 7 to 1 whenever an XSPICE device is present, so chgtol is close to the charge error that each step may make, and 1e-12 C is 0.1 mV on the 10 pF ramp node.
+
+Each run in the table is the same 3 µs of the ramp deck at tt, whose ramp starts at 1.3 µs. Points are counted over 32 ramp clocks, and the sample shift and fit error are taken over the first 27 ramp samples against the first row. The machine was shared with other runs, so the times are only a guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Points a clock
+     - Accepted, rejected
+     - Newton iterations
+     - Analysis (s)
+     - Sample shift (LSB)
+     - Fit error (LSB)
+   * - gear, reltol 1e-4, chgtol 1e-12 (the configuration's), 2 ns ceiling
+     - 120
+     - 6774, 1683
+     - 29054
+     - 255
+     -
+     - 0.0173
+   * - 10 ns ceiling
+     - 108
+     - 6051, 1658
+     - 27404
+     - 248
+     - 0.002
+     - 0.0174
+   * - reltol 1e-3
+     - 70
+     - 4032, 429
+     - 14797
+     - 145
+     - 0.003
+     - 0.0156
+   * - reltol 1e-3, 10 ns ceiling
+     - 56.5
+     - 3232, 425
+     - 12958
+     - 140
+     - 0.003
+     - 0.0154
+   * - reltol 1e-3, chgtol 1e-11, 10 ns ceiling
+     - 39
+     - 2201, 102
+     - 9029
+     - 88
+     - 0.20
+     - 0.159
+   * - trap, reltol 1e-3, 10 ns ceiling
+     - 47
+     - 2680, 328
+     - 11381
+     - 130
+     - 0.008
+     - 0.0121
+   * - the 48 logic-output inverters replaced by 1 ohm (cost only)
+     - 115
+     - 6588, 1488
+     - 27962
+     - 213
+     - 0.001
+     - 0.0178
+
+The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the configuration's chgtol, because 1e-11 moved clocked samples by 0.2 LSB. trap was not taken, because the configuration uses gear against the 'timestep too small' stops that trap met on this kit, and it saves only a sixth. The standard cells cost in proportion to their devices: the 48 inverters are 96 of about 740 transistors and 12 % of the time of a point (26.4 against 30.1 ms), and the design needs them. With the shunt removed, as it was for a while (see the section on the logic's operating point), the ramp samples at tt moved by a constant 0.0025 LSB and their fit error by under 0.0001 LSB (same 27 samples).
+
+**Slow corner.** At ss_cold the function bench with no shunt took 1528 s against 510 s at tt, although it accepted fewer time points (12215 against 12756 over 228 clocks). The cause was the missing shunt, as the previous section on the logic's operating point shows.
 
 **Co-simulation run time.** The first cosim deck buffered all 44 selects and ran ``tran 0.2n 8.2u``, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells set the run time, since d_cosim alone runs the same 8.2 µs in under a second.
 

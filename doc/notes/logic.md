@@ -91,19 +91,21 @@ benches/sequencer.sv contains the bench-only sequencer, a column counter and the
 
 The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
 
-Function mode runs one pixel row in 455 clocks. Clock counts are rising clock edges from the start of the clock.
+Function mode reads one exposure at both gains. The steps follow each other as the sequencer sees `busy` fall, so their clock counts follow the timing of `az_start` in bramp_ctrl.
 
-| Edge | Step |
+| Step | Content |
 |---|---|
-| 8 | `pix_sel` = 1, `pix_dcg` = 1, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
-| 17 to 31 | auto-zero at AZ_CODE (959), `busy` until 33 |
-| 36 to 100 | low-gain reset conversion, 64 codes down from AZ_CODE + 32, window closes at 103 |
-| 103 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 110 to 238 | low-gain signal conversion, 128 codes down from LG_START, window closes at 241 |
-| 241 | `pix_dcg` = 0, `pix_rst` = 1 for 4 clocks, then 4 clocks of settling |
-| 250 to 314 | high-gain reset conversion, window closes at 317 |
-| 317 | `pix_tx` = 1 for 2 clocks, then 4 clocks of settling |
-| 324 to 452 | high-gain signal conversion, 128 codes down from HG_START, window closes at 455 |
+| reset | `pix_sel`, `pix_dcg` and `pix_rst` = 1 for 4 clocks, then `pix_rst` = 0 for 4 clocks of settling |
+| auto-zero | `az_start` at AZ_CODE (959), az held 14 clocks |
+| low-gain reset | 32 codes down from AZ_CODE + 16 |
+| low-gain transfer | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling |
+| low-gain signal | 48 codes down from LG_START |
+| sense-node reset | `pix_rst` = 1 for 4 clocks, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 |
+| high-gain reset | 32 codes down |
+| high-gain transfer | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling |
+| high-gain signal | 48 codes down from HG_START |
+
+Each conversion window closes 3 clocks after its ramp ends, on the clock that starts the next pixel step.
 
 LG_START and HG_START default to 900. They can be set at build time (`-DLG_START=...`) or at run time with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args`.
 
@@ -111,7 +113,7 @@ LG_START and HG_START default to 900. They can be set at build time (`-DLG_START
 |---|---|
 | calibration | code 0 from reset, search from edge 9, `cal_done` at edge 149, then code 1023 is held |
 | comp | auto-zero at 959 from code 0 (edges 17 to 31), 150 quiet clocks for the offset slope, staircases of 64, 80 and 78 codes down from 991, 681 and 80, then the search from edge 446 to `cal_done` at edge 586 |
-| ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then hold at 576 |
+| ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then down 128 codes from 576 to 448 |
 | power | ramps down from 1023 over 1023 codes, restarting every 1025 clocks |
 
 ### Port order
