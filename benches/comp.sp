@@ -8,8 +8,7 @@ column comparator with the pixel model, driven by the bramp_ctrl sequence
 * operating point fails at tt and ff_hot.
 .option rshunt=1e13
 
-.param charge_lg = 25000
-.param charge_hg = 23500
+.param charge = 23500
 .param vcal_level = 1.000
 
 * trim code that the search must end on, and the bench's full scale on either side of it, so
@@ -121,7 +120,7 @@ xbuftx tx tx_source dvdd 0 sg13g2_buf_1
 xbufdcg dcg dcg_source dvdd 0 sg13g2_buf_1
 
 * pixel row
-xpixel avdd 0 col rst tx dcg sel vbn bramp_pixel packet_lg={charge_lg} packet_hg={charge_hg} cgate=0.82f
+xpixel avdd 0 col rst tx dcg sel vbn bramp_pixel packet={charge} cgate=0.82f shunt=1e13
 ccolumn col 0 1p
 
 * comparator and its synchroniser input

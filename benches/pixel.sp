@@ -1,4 +1,4 @@
-.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f
+.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f shunt=1e12
 .param ktc_lg = agauss(0, 0.63m, 1)
 .param ktc_hg = agauss(0, 1.1m, 1)
 .param electron = 1.602e-19
@@ -11,14 +11,17 @@ bdcg on_dcg avss v = min(max((v(dcg)-0.3)/0.4, 0), 1)
 
 * sense node and floating sense gate
 * dcg joins them for the low-gain read (10.3 ff) and leaves the sense node alone for the high-gain read
-* (3.42 ff, of which cgate is the follower's own gate). The 10 fs leaks keep both nodes defined at dc.
+* (3.42 ff, of which cgate is the follower's own gate). Both hold charge through the row, so the 10 fs
+* leaks that define them at the operating point are switched off once the transient starts, and the
+* bench's rshunt (the shunt parameter) is taken back off them from then on.
 csense sense avss {3.42f - cgate}
 cfloat gate avss 6.88f
 bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
-bleak sense avss i = (v(sense) - v(avdd)) * 10f
+bleak sense avss i = time > 0 ? -v(sense) / shunt : (v(sense) - v(avdd)) * 10f
 
 * reset of the sense gate to avdd, with the kTC offset of whichever capacitance it leaves floating
-breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + 10f)
+breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))
+bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
 
 * charge, in units of 10k electrons on 1 f
 * the photodiode fills while the row is not selected. The first transfer (tx with dcg) moves the

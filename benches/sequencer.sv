@@ -54,7 +54,7 @@ module bramp_sequencer
     parameter int RAMP_COUNT = 128,
     parameter int RAMP_SETTLE = 16,
     parameter int OFFSET_CLOCKS = 150,
-    parameter int COMP_LG_FROM = 681,
+    parameter int COMP_LG_FROM = 700,
     parameter int COMP_HG_FROM = 80
 ) (
     input  logic       clk,
@@ -161,7 +161,8 @@ module bramp_sequencer
                 s = make_step(COMMAND_RAMP, 1023, 1023, 1'b1, 4'b0000, 1'b0, 0, 1'b1, 0, 1'b0);
 
             // comparator bench: auto-zero after the jump from code 0, a quiet stretch for the
-            // offset slope that the deck adds, three staircases and then the trim search
+            // offset slope that the deck adds, three staircases and then the trim search. The pixel
+            // steps are those of the function mode, so one packet is read at both gains.
             MODE_COMP:
                 case (position)
                     5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
@@ -173,14 +174,14 @@ module bramp_sequencer
                     5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
                     5'd6:  s = make_step(COMMAND_RAMP, COMP_LG_FROM, 80, 1'b1, 4'b1001,
                                           1'b0, 0, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd9:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1010, 1'b0, 0, 1'b0, 6, 1'b0);
-                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd11: s = make_step(COMMAND_RAMP, COMP_HG_FROM, 78, 1'b1, 4'b1000,
+                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd9:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd11: s = make_step(COMMAND_RAMP, COMP_HG_FROM, 78, 1'b1, 4'b1100,
                                           1'b0, 0, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd12: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b1, 4, 1'b0);
-                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1000, 1'b0, 0, 1'b0, 0, 1'b1);
+                    5'd12: s = make_step(COMMAND_CAL, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b1, 4, 1'b0);
+                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
                 endcase
 
             default: ;

@@ -86,7 +86,7 @@ DR1 to DR10 come from the review of the plan. R2-1 to R2-3 come from a second re
 Review of the first cut
 -----------------------
 
-The first cut was reviewed by one reader who had the specification, the plan, the netlists, the benches and the design notes, and who worked cases by reading and arithmetic. The findings below are the two that concern the benches around the circuit.
+The first cut, as built, was reviewed by one reader who had the specification, the plan, the netlists, the benches and the design notes, and who worked cases by reading and arithmetic. N1 and N2 are the further notes of the same review, which it gave without an ID. Figures in the last column are from single runs of ``signoff sim signoff/bramp.toml BENCH --corner C`` with the extracted array unless the sign-off run is named.
 
 .. list-table::
    :header-rows: 1
@@ -97,23 +97,48 @@ The first cut was reviewed by one reader who had the specification, the plan, th
      - Severity
      - Fix
      - Covered by
-   * - AR3
-     - The dump return draws about 160 µA, not the 20 to 40 µA that its notes gave, and the power bench printed only the total.
+   * - AR1
+     - vbp carries the filter capacitor and the array's gates behind 5.2 kΩ of rppd, a time constant of about 190 ns at ss, and a trial stored full scale 500 ns after its trim bit changed with 4 to 7% of the step still to come. At ss_cold the search ended at code 28 with full scale 0.61% high, where code 27 is right.
      - medium
-     - The power bench feeds each block's avdd pin through its own meter in its copy of the top cell and prints each block's current beside the total, whose sum it checks. The dump return itself is resized separately.
-     - power bench at tt (load_ua = 165.0 µA on this revision)
+     - The filter resistor is 1.3 kΩ (about 120 ns at ss on the schematic), and a trial changes the trim code 14 clocks before the auto-zero stores full scale. The calibration bench prints vbp and the ramp top at each store and the part of full scale still to come, at most 0.012% at ss_cold. The logic testbench models the vbp lag and fails a search that stores too early.
+     - calibration bench (fs_calibrated): code 27 and 0.042% at ss_cold with the extracted array. ``make dr-calibration`` on the schematic array: vref ±5% at ss_cold and ff_hot within 0.21%, four mismatch samples at ss_cold within 0.30% (Calibration notes)
+   * - AR2
+     - The comparator needs the plate on its level 2 clocks before az rises, az held 10 clocks and nothing moving for 2 clocks after az falls. bramp_ctrl moved the plate on the az edge, moved the plate 50 ns and the ramp 75 ns after az fell, and held az 8 clocks after the 0-to-959 jump of az_start. The comp bench checked a sequence of its own from an ideal ramp.
+     - medium
+     - A trim trial puts the plate on vcal 3 clocks before az, holds az 11 clocks and moves plate and ramp 3 and 3.5 clocks after az falls. az_start holds az 14 clocks and keeps busy 2 clocks longer. The logic testbench checks these rules on every clock, and the comp bench runs bramp_ctrl in d_cosim with the pixel model.
+     - comp bench at every corner: decisions at -1.27/+1.33 mV (tt), -1.14/+1.46 mV (ss_cold) and -1.30/+1.30 mV (ff_hot), all right; logic bench (logic_bench)
+   * - AR3
+     - The dump return drew about 165 µA through 23 kΩ feed and bias resistors, not the 20 µA of its notes, and the power bench printed only the total.
+     - medium
+     - The feed, bias and level resistors are about 120, 80 and 25 kΩ, so follower and replica carry 20 µA each. The power bench meters each block's avdd pin in its copy of the top cell and checks that the meters add up to the total.
+     - power bench at tt: load and dump return 42.6 µA, total 1.547 mW (was 165 µA and 1.950 mW); load bench (return_ua) at every corner and crossing
    * - AR4
      - The pixel model filled two wells and read each at one gain, so no run converted one charge at both gains, and the 1 TΩ shunt of the logic's operating point drooped the 3.42 fF sense node by about 1 mV a µs.
      - medium
-     - One packet is read at low gain under the floating sense gate and, after a reset of the sense node with the packet held, at high gain on the sense node. The comparator's two input gates get an initial condition for the operating point. The shunt is still needed in the transient at ss_cold, so the sense node's hold is shown by the function bench's sense_droop_mv at each corner.
-     - function bench (gain_ratio, sense_droop_mv). Open: with the shunt kept, sense_droop_mv is 4.27 at tt against 0.1, see Design failures, section Logic and co-simulation
+     - One packet is read at low gain under the floating sense gate and, after a reset of the sense node with the packet held, at high gain on the sense node. The model's own 10 fS leaks and the bench's shunt are taken off its two charge-holding nodes once the transient starts, so they define the nodes at the operating point only. The function bench prints the gain ratio and the sense node's droop over each window.
+     - function bench (gain_ratio, sense_droop_mv)
+   * - AR5
+     - The startup figure was v(ramp), which the V-to-I loop holds almost whatever ibias is, so a start-up device that never lets go passed while the comparator and op-amp ran at several times their current.
+     - medium
+     - The figure is the latest time at which full scale, the bias current, the op-amp's supply current or the comparator's supply current leaves 0.1% of its final value. The bench fails when those currents settle outside 6 to 15 µA, 30 to 75 µA and 15 to 40 µA.
+     - startup bench (startup) at every corner and crossing: bias 10.1 µA, op-amp 50.5 µA, comparator 25.6 µA at tt, all settled before the 50 µs avdd ramp ends
+   * - N1
+     - Only the V-to-I loop had a stability run. The dump return's flipped follower, the comparator's auto-zero loop and the bias cell's own loop had none.
+     - medium
+     - The stability bench cuts each loop in a copy of the netlist and injects voltage and current there. It found the flipped follower at 27° and the bias loop at 36°. The follower's feed capacitor is now 2 pF and the bias core has 0.5 pF, which give 67° and 88° or more.
+     - stability bench (loop_stability, and the project's row bias_stability) at every corner and crossing
+   * - N2
+     - The loop bench loaded iref with a stand-in diode and an ideal 10 pF, the noise bench integrated over 1 kHz to 10 MHz without a reason, and the ramp bench ran only upward while conversions run down.
+     - low
+     - The loop bench loads iref with bramp_trim and the array. The noise bench measures the comparator's first-stage corner in conversion (its gates held at their auto-zero levels through 1 TΩ) and integrates up to pi/2 times that corner, about 1.3 MHz. The ramp bench runs up and straight back down and holds the worse fit to the ramp_midscale row.
+     - loop (phase_margin), noise (noise, stretch) and ramp (ramp_midscale) benches
 
 Calibration coverage
 --------------------
 
 The calibration bench moves the bench reference by -3% at tt, -6% at ss_cold and +6% at ff_hot. The search must then reach codes near 22, 27 and 5 instead of the 16 that a part without error needs, and the result is held to the fs_calibrated row. The make target ``dr-calibration`` runs the calibration bench twice more, with vref 5% high and 5% low, and each search must end with full scale within 0.3% of the target. These two runs are not part of CI, and their results are recorded in the datasheet.
 
-The dnl row is judged on the schematic array until the array is drawn and extracted.
+The dnl, inl and ramp_midscale rows and every whole-circuit bench simulate the extracted array, with its parallel fingers merged (Array layout notes).
 
 Changes to the plan
 -------------------
@@ -148,3 +173,21 @@ The departures below were made during design. They have not had a review of thei
    * - The comparator auto-zeroes through PMOS source followers on its drains, which sets the reset level near 1.6 V.
      - A direct gate-drain short would leave the drains at the reset level, and the pair would enter triode near the bottom of the input range. See the notes on the column comparator and pixel model, section Comparator.
      - comp and function benches
+   * - The trim DAC's vbp filter resistor is 1.3 kΩ instead of 5.2 kΩ, and a trim trial lasts 28 clocks (140 clocks for the search) instead of 22.
+     - The trim step must settle to under 0.1% of full scale before the auto-zero stores it (AR1). The ramp noise moved from 77.8 to 78.7 µV at tt over the former band.
+     - calibration and noise benches
+   * - az_start holds az 14 clocks, and every sequence keeps the plate and ramp still for 3 clocks after az falls.
+     - The comparator's timing needs, with margin at ss_cold (AR2).
+     - comp bench, logic bench
+   * - The dump return runs at 20 µA with a 2 pF feed capacitor, and the bias cell's core node carries 0.5 pF.
+     - The return drew 165 µA (AR3), and the two loops had 27° and 36° of phase margin (N1).
+     - load, power and stability benches
+   * - The function bench reads one 8000-electron exposure at both gains, with 32-code resets and 48-code signal conversions, each started 32 codes above its expected crossing.
+     - One charge read twice is what the sensor does (AR4), and the shorter windows keep each run under 15 minutes on a shared machine. A conversion whose crossing falls outside its window reads its last code and fails the row.
+     - function bench (function, function_typical)
+   * - The array is simulated from Magic's extraction with the parallel fingers of each device merged into one, and shorted dummies dropped, keeping all of Magic's wiring capacitors.
+     - Magic extracts every 0.5 µm finger as a device, 2494 against 144, which made whole-circuit transients about 5.7 times slower and linearity runs time out. The merged netlist matches the schematic, and signoff's pex check accepts it.
+     - every bench that uses the array, and the array's own configuration
+   * - The linearity bench solves the dc transfer at every code from each cell's current into out against the output voltage, instead of a staircase transient.
+     - A dc sweep of the code fails to converge and the staircase cost 3 to 5 minutes a run with the extracted array. The cells share only the output node at dc, and the result agrees with the staircase within 0.005 LSB.
+     - linearity bench (dnl, inl)
