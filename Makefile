@@ -53,4 +53,4 @@ dr-calibration: rtl extracted
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 crossings: rtl extracted
-	$(SIGNOFF) sim signoff/crossings/bramp_crossings.toml load driver loop stability startup comp linearity --corner $(CROSSINGS) --samples 8 -j 4 --out build/crossings
+	$(SIGNOFF) sim signoff/crossings/bramp_crossings.toml load driver loop stability startup comp linearity --corner $(CROSSINGS) -j 4 --out build/crossings

@@ -16,7 +16,7 @@ xwcol pix 0 cparasitic c=200f
 * signal windows start 24 codes above the expected crossing
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=882" "+hg_start=671"] delay=100p
 
-.tran 2n 11.4u 0 10n
+.tran 2n 11.8u 0 10n
 
 .control
 save v(ramp) v(pix) v(clk) v(cmp) v(window) v(xpixel.sense)

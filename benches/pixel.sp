@@ -13,11 +13,13 @@ bdcg on_dcg avss v = min(max((v(dcg)-0.3)/0.4, 0), 1)
 * dcg joins them for the low-gain read (10.3 ff) and leaves the sense node alone for the high-gain read
 * (3.42 ff, of which cgate is the follower's own gate). Both hold charge through the row, so the 10 fs
 * leaks that define them at the operating point are switched off once the transient starts, and the
-* bench's rshunt (the shunt parameter) is taken back off them from then on.
+* current that the bench's rshunt (the shunt parameter) draws from them is returned from then on. On
+* the sense node that current is twice v/shunt, because the follower's own inner nodes carry a shunt
+* too (measured with the follower alone, where the node then holds to the microvolt).
 csense sense avss {3.42f - cgate}
 cfloat gate avss 6.88f
 bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
-bleak sense avss i = time > 0 ? -v(sense) / shunt : (v(sense) - v(avdd)) * 10f
+bleak sense avss i = time > 0 ? -2 * v(sense) / shunt : (v(sense) - v(avdd)) * 10f
 
 * reset of the sense gate to avdd, with the kTC offset of whichever capacitance it leaves floating
 breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))

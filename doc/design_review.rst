@@ -125,7 +125,7 @@ The first cut, as built, was reviewed by one reader who had the specification, t
    * - N1
      - Only the V-to-I loop had a stability run. The dump return's flipped follower, the comparator's auto-zero loop and the bias cell's own loop had none.
      - medium
-     - The stability bench cuts each loop in a copy of the netlist and injects voltage and current there. It found the flipped follower at 27° and the bias loop at 36°. The follower's feed capacitor is now 2 pF and the bias core has 0.5 pF, which give 67° and 88° or more.
+     - The stability bench cuts each loop in a copy of the netlist and injects voltage and current there. It found the flipped follower at 27° and the bias loop at 36°. The follower's feed capacitor is now 3 pF and the bias core has 0.5 pF, which give 66° and 88° or more with the extracted array.
      - stability bench (loop_stability, and the project's row bias_stability) at every corner and crossing
    * - N2
      - The loop bench loaded iref with a stand-in diode and an ideal 10 pF, the noise bench integrated over 1 kHz to 10 MHz without a reason, and the ramp bench ran only upward while conversions run down.
@@ -179,7 +179,7 @@ The departures below were made during design. They have not had a review of thei
    * - az_start holds az 14 clocks, and every sequence keeps the plate and ramp still for 3 clocks after az falls.
      - The comparator's timing needs, with margin at ss_cold (AR2).
      - comp bench, logic bench
-   * - The dump return runs at 20 µA with a 2 pF feed capacitor, and the bias cell's core node carries 0.5 pF.
+   * - The dump return runs at 20 µA with a 3 pF feed capacitor, and the bias cell's core node carries 0.5 pF.
      - The return drew 165 µA (AR3), and the two loops had 27° and 36° of phase margin (N1).
      - load, power and stability benches
    * - The function bench reads one 8000-electron exposure at both gains, with 32-code resets and 48-code signal conversions, each started 32 codes above its expected crossing.

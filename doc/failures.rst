@@ -16,7 +16,7 @@ Reference path
 
 **Dump return current.** The feed and bias resistors of the flipped follower were rppd 1 µm by 90 µm, about 23 kΩ, so the follower carried about 100 µA and its replica about 60 µA, against the 20 µA that the notes gave (load bench, 165 µA at tt). They are now about 120 kΩ and 80 kΩ, with the level resistor at about 25 kΩ, and the return draws 43 µA at tt (41 to 54 µA over the corners and crossings) with dump at 0.43 to 0.57 V.
 
-**Dump return margin.** The stability bench found the flipped follower's loop at 27° of phase margin with all current in dump, with its 0.1 pF feed capacitor against a second pole near 200 MHz at the dump node. 1 pF gave 54°, and 2 pF of cap_cmim gives 67° or more at every corner and crossing.
+**Dump return margin.** The stability bench found the flipped follower's loop at 27° of phase margin with all current in dump, with its 0.1 pF feed capacitor against a second pole near 200 MHz at the dump node. 1 pF gave 54° and 2 pF 67° on the schematic array, but the drawn array's capacitance on dump brought 2 pF down to 57° at ss_cold with bcs passives. 3 pF of cap_cmim gives 66° or more at every corner and crossing with the extracted array.
 
 **Bias loop margin.** The bias cell's own loop (xn1, core, the follower xn2) crossed unity near 90 MHz with 36° of margin, because its dominant pole at core sat close to the pole at gate. 0.5 pF of cap_cmim on core brings the margin to 88°.
 

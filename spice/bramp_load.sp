@@ -12,6 +12,6 @@ xsink dump feed avss avss sg13_hv_nmos w=20u l=0.5u as=7.6p ad=7.6p ps=40.76u pd
 xrbias avdd bias avss rppd w=1u l=310u $ about 80 kohm, 20 ua like the follower
 xreplica bias bias level avss sg13_hv_nmos w=4u l=1u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ matches xfollow, so dump sits at the level node
 xrlevel level avss avss rppd w=1u l=97u $ about 25 kohm, 0.5 v at 20 ua, which dump follows
-xcfeed feed avss cap_cmim w=36.5u l=36.5u $ 2 pf, dominant pole of the follower loop, keeps the crossing near 70 mhz, under half the dump node pole
+xcfeed feed avss cap_cmim w=44.7u l=44.7u $ 3 pf, dominant pole of the follower loop, keeps the crossing well under the dump node pole with the drawn array on dump
 xwdump dump avss cparasitic c=40f
 .ends bramp_load
