@@ -7,6 +7,7 @@ column comparator with the pixel model, driven by the bramp_ctrl sequence
 * 0.1 mv a microsecond, which the offset slope tolerates and 1 tohm does not. At 100 tohm the
 * operating point fails at tt and ff_hot.
 .option rshunt=1e13
+.ic v(xdut.gate_ramp)=1.6 v(xdut.gate_pix)=1.6
 
 .param charge = 23500
 .param vcal_level = 1.000
