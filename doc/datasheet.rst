@@ -80,29 +80,29 @@ Blocks
      - two-stage Miller op-amp (20 uA PMOS pair, 30 uA second stage, 1 pF and 5 kohm compensation) driving an NMOS follower onto R_vi, 62.5 uA sunk at iref
      - 113.0 uA with bramp_trim
    * - bramp_trim
-     - cascoded PMOS reference diode of 235 fingers of 0.5 um by 8 um, five binary branches of 0.69 um fingers switched out by their set bits, static level shifters, and a 5 kohm rppd and 2.4 pF cap_cmim filter on vbp
+     - cascoded PMOS reference diode of 235 fingers of 0.5 um by 8 um, five binary branches of 0.69 um fingers switched out by their set bits, static level shifters, and a 1.3 kohm rppd and 2.4 pF cap_cmim filter on vbp
      - (counted with bramp_vtoi)
    * - bramp_array
-     - 31 unary cells of 32 fingers and binary cells of 16 to 1 fingers, each finger a 0.5 um by 8 um source under a 0.5 um by 1 um cascode, and a PMOS switch pair per cell; every cell is its own instance
+     - 31 unary cells of 32 fingers and binary cells of 16 to 1 fingers, each finger a 0.5 um by 8 um source under a 0.5 um by 1 um cascode, and a PMOS switch pair per cell; every cell is its own instance. Drawn common-centroid (see Layout)
      - 250.9 uA
    * - bramp_driver (36)
      - clocked cross-coupled level-shifting latch with hv NMOS pull-downs from dvdd inputs; falling edges lead, so both switches of a pair are on during a change and never both off
      - 3.1 uA
    * - bramp_load
-     - R_L = 4.00 kohm rppd on ramp, and a flipped voltage follower that holds dump at 0.40 to 0.51 V
-     - 165.0 uA
+     - R_L = 4.00 kohm rppd on ramp, and a flipped voltage follower at 20 uA, with a 3 pF feed capacitor, that holds dump at 0.43 to 0.57 V
+     - 42.6 uA
    * - bramp_comp
      - auto-zeroed column comparator: PMOS hv input pair behind 200 fF cap_cmim input capacitors, auto-zero through PMOS source followers (inputs reset near 1.6 V), switched compensation, second stage and a shift to dvdd
      - 25.6 uA
 
-The currents are measured by the power bench at tt, averaged over 32 clocks of a running ramp.
+The currents are measured by the power bench at tt on the extracted array, each block's avdd pin through its own meter, averaged over 32 clocks of a running ramp (``signoff sim signoff/bramp.toml power --corner tt``). They add up to the avdd total of 460.8 uA, and dvdd draws 21.6 uA.
 
 Operation
 ---------
 
-A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 8 clocks. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 24 codes above its expected crossing (48 codes), so a row takes 223 clocks.
+A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp at the auto-zero code with the plate on pix and asserts az for 14 clocks, long enough for the ramp to settle after a jump from code 0, and keeps busy 2 clocks longer so that nothing moves just after az falls. Conversions then run the ramp down, one code a clock, and the column counter latches the code at which cmp falls. The CDS code of a read is the reset code less the signal code. The pixel's one exposure is read twice: at low gain with the packet under the floating sense gate, then at high gain after the sense node has been reset and the packet moved on to it. The function bench auto-zeroes at code 959 and starts each reset conversion 16 codes above it (32 codes), and each signal conversion 24 codes above its expected crossing (48 codes), so a row takes about 11.7 us.
 
-At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, holds the ramp at code 1023 with the plate on vcal and az asserted for 10 clocks, then steps the ramp to code 3 and the plate to avss, and reads the synchronised comparator 8 clocks later. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 22 clocks and the search 110.
+At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, the ramp at code 1023 and the plate on vcal, asserts az 3 clocks later for 11 clocks, and 3 clocks after az falls steps the ramp to code 3 and the plate to avss. The synchronised comparator is read 8.5 clocks after the ramp moves. The trim DAC has 14 clocks to settle before the auto-zero stores full scale. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 28 clocks and the search 140.
 
 Results
 -------

@@ -1,0 +1,39 @@
+# Crossings of the specification's ranges
+
+The sign-off corners put slow process with cold and low supply, and fast process with hot and high supply. Each block's shortest bench was also run once, outside CI, at the four crossings that those corners leave out. They are the corners of signoff/crossings/bramp_crossings.toml, which includes the project's configuration, and `make crossings` runs them.
+
+| Crossing | Process | Temperature | avdd, dvdd | Passives |
+|---|---|---|---|---|
+| ss_cold_high | ss | -40 C | 3.6 V, 1.32 V | wcs |
+| ff_hot_low | ff | 85 C | 3.0 V, 1.08 V | bcs |
+| ss_cold_bcs | ss | -40 C | 3.0 V, 1.08 V | bcs |
+| ff_hot_wcs | ff | 85 C | 3.6 V, 1.32 V | wcs |
+
+## Results
+
+Every block ran at every crossing. The array is the extracted one with its fingers merged. Linearity is the worst of eight fixed-seed mismatch samples at each crossing, and every one of the 32 runs finished. The other benches ran once at each crossing.
+
+| Bench, figure | ss_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs | Limit |
+|---|---|---|---|---|---|
+| linearity, dnl (LSB) | 0.262 | 0.186 | 0.237 | 0.205 | 0.8 |
+| linearity, inl (LSB) | 0.557 | 0.418 | 0.510 | 0.455 | 2 (stretch 1) |
+| loop, phase margin (deg) | 85.8 | 77.9 | 83.1 | 80.2 | 55 |
+| stability, worst other loop (deg) | 66.1 | 69.7 | 65.9 | 69.1 | 55 |
+| stability, bias loop (deg) | 88.5 | 89.3 | 91.4 | 90.0 | 55 (project's row) |
+| startup (us after the avdd ramp) | 0 | 0 | 0 | 0 | 20 |
+| startup, bias current (uA) | 9.79 | 10.54 | 12.50 | 8.08 | 6 to 15 |
+| load, dump at rest (V) | 0.573 | 0.430 | 0.447 | 0.494 | |
+| load, dump return current (uA) | 42.8 | 42.9 | 40.7 | 44.4 | |
+| driver, crossing level (share of avdd) | 0.007 | 0.010 | 0.022 | 0.008 | |
+| comp, calibration decisions at ±1.3 mV | right | right | right | right | |
+| comp, delay (ns) | 59.3 | 57.9 | 56.1 | 68.2 | |
+
+## Runs
+
+The runs are `signoff sim signoff/crossings/bramp_crossings.toml BENCH --corner CROSSING` on the revisions named below.
+
+- linearity, loop, load and driver: `make crossings` on the revision that added the crossings configuration and the dc linearity bench, with the dump return's 2 pF feed capacitor. Neither of these benches depends on that capacitor.
+- stability: rerun after the feed capacitor became 3 pF, which is the figure above. With 2 pF the dump return had 57.4 deg at ss_cold_bcs.
+- startup and comp: one run each at the same revision. The comparator bench's operating point failed at ff_hot_low ('timestep too small' in the transient operating point), because its input gates had only its 10 TOhm shunt to define them. The bench now starts them at the reset level (1.6 V), as the whole-circuit benches do, and the ff_hot_low figures come from that run.
+
+No block stopped working or missed a row at a crossing, so no crossing was added as a row of the project's configuration.
