@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.linearity import read_sweeps, split_total, sweep_transfer, transfer_errors, worst  # noqa: E402
 
-TROUBLE = re.compile(r"(?im)^(\s*error\b.*|.*error:.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*|.*not available.*)$")
+sys.path.insert(0, str(ROOT / "benches"))
+from decks import fail, simulate  # noqa: E402
+
 SELECTS = [f"sw{k}" for k in range(36)] + [f"swb{k}" for k in range(36)]
 STEP = 0.01
 TOP = 1.15
@@ -21,9 +22,6 @@ netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
 netlist = netlist_path.read_text()
 
 
-def fail(message):
-    print(f"linearity: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def output_switches():
@@ -51,17 +49,6 @@ def output_switches():
     return [probes[select][0] for select in SELECTS[:36]]
 
 
-def simulate(deck):
-    path = folder / "cells.sp"
-    path.write_text(deck)
-    log = folder / "cells.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode:
-        fail(f"ngspice exited with {done.returncode} on {path}")
-    if trouble := TROUBLE.search(text):
-        fail(f"{log}: {trouble[0].strip()}")
 
 
 probes = output_switches()
@@ -89,7 +76,7 @@ lines += [".control", "save " + " ".join(probes) + " i(vout) i(vload)",
           "alter von dc=$&vdd_level", "alter voff dc=0",
           f"dc vout 0 {TOP} {STEP}", "wrdata leak.txt i(vout)", ".endc", ".end", ""]
 lines.insert(lines.index(".control") + 1, f"let vdd_level = {float(os.environ['SIGNOFF_VDD'])}")
-simulate("\n".join(lines))
+simulate(folder, "cells", "\n".join(lines))
 
 volts, channels = read_sweeps(folder / "cells.txt", 36)
 _, (total,) = read_sweeps(folder / "total.txt", 1)

@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.loopgain import phase_margin, read_loop_gain  # noqa: E402
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-TROUBLE = re.compile(r"(?im)^(\s*error\b.*|.*error:.*|.*transient op.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*)$")
+sys.path.insert(0, str(ROOT / "benches"))
+from decks import fail, kit_cells, simulate as run_deck  # noqa: E402
+
 SELECTS = [f"sw{k}" for k in range(36)] + [f"swb{k}" for k in range(36)]
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -19,10 +19,6 @@ header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
 netlist = netlist_path.read_text()
 
-
-def fail(message):
-    print(f"stability: {message}", file=sys.stderr)
-    sys.exit(1)
 
 
 def probed(cell, device, terminal):
@@ -49,18 +45,6 @@ def probed(cell, device, terminal):
     return "\n".join(lines)
 
 
-def kit_cells(text):
-    """Standard cells that the netlist uses and does not define, from the kit."""
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    used = {name.lower() for name in re.findall(r"(?im)^x.*\s(sg13g2_\w+)\s*$", text)} - defined
-    library = STDCELLS.read_text()
-    blocks = []
-    for name in sorted(used):
-        block = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", library)
-        if not block:
-            fail(f"the kit has no standard cell {name}")
-        blocks.append(block[0])
-    return "\n".join(blocks)
 
 
 def middlebrook(label, runs):
@@ -78,16 +62,7 @@ def middlebrook(label, runs):
 
 
 def simulate(name, lines):
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode:
-        fail(f"ngspice exited with {done.returncode} on {path}")
-    if trouble := TROUBLE.search(text):
-        fail(f"{log}: {trouble[0].strip()}")
+    run_deck(folder, name, "\n".join(lines) + "\n.end\n")
 
 
 def start(title, probe):
@@ -118,7 +93,7 @@ def steer(unary):
 
 
 vdd = float(os.environ["SIGNOFF_VDD"])
-(folder / "kit_cells.spice").write_text(kit_cells(netlist) + "\n")
+(folder / "kit_cells.spice").write_text(kit_cells(netlist, netlist_path) + "\n")
 margins = {}
 
 # dump return, loop cut at the sink gate, with 0, 16 and 31 unary cells on out

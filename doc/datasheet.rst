@@ -251,10 +251,22 @@ Each change to the plan is listed with its reason. The Design review, section Ch
    * - the pixel model holds one packet, read at low gain under the floating sense gate and at high gain after a second transfer
      - the specification reads one exposure twice, and the stitching of the two reads needs a gain ratio measured on one charge
    * - the function bench's resets use 32 codes and its signal conversions 48, started 24 codes above the expected crossing
-     - a row takes 223 clocks instead of 447, which keeps the bench within its share of CI time, and every crossing still falls at least 12 codes inside its window (function bench at tt)
-   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the 1 TΩ shunt is kept for the transient
-     - without the shunt the benches cost three times as much a time point at ss_cold
+     - a row takes about 230 clocks instead of 455, which keeps the bench within its share of CI time
+   * - the logic's operating point is set by an initial condition on the comparator's two input gates, and the 1 TΩ shunt is kept for the transient, while the pixel model returns the shunt's current on its two charge-holding nodes and switches its own 10 fS leaks off once the transient starts
+     - without the shunt the benches cost three times as much a time point at ss_cold, and the sense node must hold its charge within 0.1 LSB over a row
    * - the ramp bench runs the ramp up from 448 to 576 and back down
      - conversions use the falling direction
    * - the power bench feeds each block's avdd pin through its own meter, in the bench's copy of the top cell
      - the block currents in this datasheet are measured, and their sum is checked against the avdd total
+   * - vbp filter resistor 1.3 kohm instead of 5.2 kohm, and a trim trial of 28 clocks with 14 clocks from the trim change to the store
+     - the trim step was 4 to 7 % unsettled when full scale was stored, and the search ended one code high at ss_cold
+   * - az_start holds az 14 clocks, and the plate moves 3 clocks before az rises and 3 clocks after it falls
+     - the comparator's own timing needs, with margin at ss_cold
+   * - dump return at 20 uA with a 3 pF feed capacitor, and 0.5 pF on the bias cell's core node
+     - the return drew 165 uA, and the two loops had 27 and 36 degrees of phase margin
+   * - the array is drawn, and simulated from Magic's extraction with the parallel fingers of each device merged and shorted dummies dropped
+     - Magic's netlist has a device for every finger, 2494 against 144, which made whole-circuit runs about 5.7 times slower
+   * - the linearity bench solves the dc transfer from each cell's current against the output voltage
+     - a dc sweep of the code does not converge, and the staircase transient cost 3 to 5 minutes a run
+   * - the noise bench integrates up to the comparator's measured noise bandwidth instead of 10 MHz
+     - the band is the comparator's own, pi/2 times the corner of its first stage in conversion
