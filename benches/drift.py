@@ -1,88 +1,76 @@
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches.decks import TOP, command_deck, deck_body, fail, nominal_header, simulate, written_out  # noqa: E402
+from benches.decks import fail, kit_cells, nominal_header, simulate  # noqa: E402
 from model.drift import REFERENCE, read_full_scales, read_value, worst_drift  # noqa: E402
 
 TEMPERATURES = (-40, 27, 85)
 SUPPLIES = ((3.0, 1.08), (3.3, 1.2), (3.6, 1.32))
 CONDITIONS = [(temp, avdd, dvdd) for temp in TEMPERATURES for avdd, dvdd in SUPPLIES]
-SELECTS = [f"therm{k}" for k in range(31)] + [f"bin{k}" for k in range(5)]
-HALF_DVDD = 0.6
+SWITCHES = [f"sw{k}" for k in range(36)]
+VCAL = 1.0
+END_CODE = 3
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 header = nominal_header(Path(os.environ["SIGNOFF_HEADER"]).read_text())
 netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
 
-def calibration_deck():
-    """The trim search of calibration.sp at 27 C with vref at 1.000 V, run until cal_done and two clocks on."""
-    body, found = re.subn(r"(?im)^(\.param\s+vref_shift\s*=\s*\{.*)$", r"\1\n.param vref_shift=0", deck_body("calibration.sp"))
-    if found != 1:
-        fail("calibration.sp has no corner shift of the reference to override")
-
-    # a 10 ns step ceiling, which moved no clocked ramp sample by more than 0.003 lsb in the ramp bench
-    body, found = re.subn(r"(?im)^\.tran\s+(\S+)\s+(\S+)\s*$", r".tran \1 \2 0 10n", body)
-    if found != 1:
-        fail("calibration.sp has no plain .tran line")
-
-    trims = " + ".join(f"{1 << bit} * (v(trim{bit})[last] gt {HALF_DVDD})" for bit in range(4, -1, -1))
-    control = "\n".join([
-        ".control", "save v(cal_done) " + " ".join(f"v(trim{bit})" for bit in range(4, -1, -1)),
-        "stop when v(cal_done) > 0.5", "run", "delete all",
-        "let settled = time[length(time) - 1] + 100n", "stop when time > $&settled", "resume",
-        "let last = length(time) - 1", "let cal_done_level = v(cal_done)[last]", f"let trim_code = {trims}",
-        "print cal_done_level trim_code", ".endc"])
-    body, found = re.subn(r"(?ims)^\.control\b.*?^\.endc\s*$", control, body)
-    if found != 1:
-        fail("calibration.sp has no control section to replace")
-    return command_deck("trim search at 27 C with a nominal reference", header, netlist, folder, body)
+def circuit(code):
+    """Reference path with a trim code, and the array steered by two gate levels and their complements:
+    one for the unary and upper binary cells, one for the two lowest binary cells."""
+    lines = ["* supplies and reference", "vavdd avdd 0 3.3", "vdvdd dvdd 0 1.2", "vhigh high 0 1.2",
+             "vref vrefsrc 0 1.0", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",
+             "xbias avdd 0 ibias vcp bramp_bias", "xvtoi avdd 0 vref ibias iref sense sense bramp_vtoi"]
+    lines += [f"rtrim{bit} {'high' if (code >> bit) & 1 else '0'} trim{bit} 1k" for bit in range(5)]
+    lines += ["xtrim avdd 0 dvdd vcp iref trim4 trim3 trim2 trim1 trim0 vbp bramp_trim", "",
+              "* switch gates, at avdd for off and 0 for on, as the latch drivers leave them",
+              "vupper upper 0 3.3", "vlower lower 0 3.3",
+              "bupperb upperb 0 v = v(avdd) - v(upper)", "blowerb lowerb 0 v = v(avdd) - v(lower)"]
+    for k, switch in enumerate(SWITCHES):
+        group = "lower" if k in (31, 32) else "upper"
+        lines += [f"r{switch} {group} {switch} 500", f"rswb{k} {group}b swb{k} 500"]
+    lines += ["xarray avdd vbp vcp " + " ".join(SWITCHES) + " " + " ".join(f"swb{k}" for k in range(36)) + " ramp dump bramp_array",
+              "xload avdd 0 ramp dump bramp_load", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u", ""]
+    return lines
 
 
-def searched_code(log):
-    if read_value(log, "cal_done_level") < 0.5:
-        fail("the trim search never asserted cal_done")
-    code = read_value(log, "trim_code")
-    if code != int(code) or not 0 <= code <= 31:
-        fail(f"trim_code {code:g} is not a 5-bit code")
-    return int(code)
+def deck(title, code, control):
+    body = "\n".join(circuit(code) + [".control"] + control + [".endc", ".end", ""])
+    (folder / "kit_cells.spice").write_text(kit_cells(body, netlist) + "\n")
+    return "\n".join([title, header, f".include {netlist}", ".include kit_cells.spice", body])
 
 
-def static_levels(code):
-    """Every logic input on a dvdd or ground level behind 200 ohm, as from a standard cell."""
-    trims = {f"trim{bit}": (code >> bit) & 1 for bit in range(5)}
-    lines = ["vhigh high 0 1.2", "vselect select 0 1.2"]
-    lines += [f"r{name} select {name} 200" for name in SELECTS]
-    lines += [f"r{name} {'high' if level else '0'} {name} 200" for name, level in trims.items()]
-    lines += ["raz high az 200", "rcal_sel 0 cal_sel 200", "rcal_low 0 cal_low 200", "rclk 0 clk 200"]
-    return "\n".join(lines)
+def levels(name, code, settings):
+    """The ramp at code 1023, code 3 and code 0 under each setting of the supplies and temperature."""
+    control = ["save v(ramp)"]
+    for index, (temp, avdd, dvdd) in enumerate(settings):
+        control += [f"option temp={temp}", f"alter vavdd dc={avdd}", f"alter vdvdd dc={dvdd}", f"alter vhigh dc={dvdd}"]
+        for level, (upper, lower) in (("top", (0, 0)), ("end", (avdd, 0)), ("bottom", (avdd, avdd))):
+            control += [f"alter vupper dc={upper}", f"alter vlower dc={lower}", "destroy all", "op",
+                        f"let ramp_{level}_{index} = v(ramp)", f"print ramp_{level}_{index}"]
+    return simulate(folder, name, deck(name.replace("_", " "), code, control))
 
 
-def full_scale_deck(code):
-    lines = [TOP.read_text(), written_out("harness.sp", {"logic_io.sp": static_levels(code)}), ""]
-    lines += ["* resting pixel column", "vpix pixsrc 0 2.1", "rpix pixsrc pix 10k", ""]
-
-    # each condition is one dc sweep of the selects from bottom to top, so that the top level starts
-    # from the bottom one, and the plots are destroyed first so that a failure leaves no stale v(ramp)
-    lines += [".control", "save v(ramp)"]
-    for index, (temp, avdd, dvdd) in enumerate(CONDITIONS):
-        lines += [f"option temp={temp}", f"alter vavdd dc={avdd}", f"alter vdvdd dc={dvdd}", f"alter vhigh dc={dvdd}",
-                  "destroy all", f"dc vselect 0 {dvdd} {dvdd}",
-                  f"let ramp_bottom_{index} = v(ramp)[0]", f"let ramp_top_{index} = v(ramp)[1]",
-                  f"print ramp_bottom_{index} ramp_top_{index}"]
-    lines += [".endc", ".end", ""]
-    return command_deck("full scale with the trim code held", header, netlist, folder, "\n".join(lines))
-
-
+# the trim search, with the rule of bramp_ctrl: a trial keeps its bit when the ramp falls less than
+# vcal from code 1023 to code 3, here taken from dc levels on the transistors at 27 C and 3.3 V
 started = time.monotonic()
-code = searched_code(simulate(folder, "calibration", calibration_deck()))
+code = 0
+for bit in range(4, -1, -1):
+    trial = code | (1 << bit)
+    text = levels(f"trial_{bit}", trial, [REFERENCE])
+    fall = read_value(text, "ramp_top_0") - read_value(text, "ramp_end_0")
+    if not 0.8 < fall < 1.2:
+        fail(f"the ramp falls {fall:.4f} V from code 1023 to code {END_CODE} with trim code {trial}")
+    if fall < VCAL:
+        code = trial
 searched = time.monotonic()
-scales = read_full_scales(simulate(folder, "full_scale", full_scale_deck(code)), CONDITIONS)
+
+scales = read_full_scales(levels("full_scale", code, CONDITIONS), CONDITIONS)
 print(f"drift: trim search {searched - started:.0f} s, full scales {time.monotonic() - searched:.0f} s", file=sys.stderr)
 drift, (temp, avdd, dvdd), base = worst_drift(scales, REFERENCE)
 

@@ -15,11 +15,6 @@ def read_value(text, name):
     return float(found[0])
 
 
-def read_calibration(text):
-    code = read_value(text, "trim_code")
-    if code != int(code) or not 0 <= code <= 31:
-        raise ValueError(f"trim_code {code:g} is not a 5-bit code")
-    return int(code), read_value(text, "full_scale_v")
 
 
 def read_full_scales(text, conditions):

@@ -1,6 +1,6 @@
 import pytest
 
-from model.drift import REFERENCE, read_calibration, read_full_scales, worst_drift
+from model.drift import REFERENCE, read_full_scales, worst_drift
 
 CONDITIONS = [REFERENCE, (-40, 3.0, 1.08), (85, 3.6, 1.32)]
 
@@ -61,21 +61,3 @@ def test_missing_or_garbled_levels_fail(damage):
     text = damage(printed([(1.001, 0.001), (1.0045, 0.0005), (0.998, 0.0)]))
     with pytest.raises(ValueError):
         read_full_scales(text, CONDITIONS)
-
-
-def test_calibration_is_read():
-    text = "full_scale_v = 9.987654321e-01\nfs_error_pct = 1.2e-01\ntrim_code = 1.700000000e+01\nvref_v = 1.0e+00\n"
-    assert read_calibration(text) == (17, pytest.approx(0.9987654321))
-
-
-@pytest.mark.parametrize("text", [
-    "full_scale_v = 9.98e-01\n",
-    "trim_code = 17\n",
-    "trim_code = 16.5\nfull_scale_v = 1.0\n",
-    "trim_code = 32\nfull_scale_v = 1.0\n",
-    "trim_code = 17\nfull_scale_v = inf\n",
-    "trim_code = 17\nfull_scale_v = 1.0\nfull_scale_v = 0.9\n",
-])
-def test_missing_or_garbled_calibration_fails(text):
-    with pytest.raises(ValueError):
-        read_calibration(text)

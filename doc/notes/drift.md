@@ -2,11 +2,11 @@
 
 ## Method
 
-Full scale is trimmed once at start of frame and must then hold within 0.75% of its 27 C value over temperature and supply. The drift bench (benches/drift.py) measures this on the whole top cell bramp, as transistors, at each process corner. It is a command bench that builds two decks from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` (the leaf blocks), spice/bramp.sp and the shared bench harness benches/harness.sp, and runs them in `$SIGNOFF_DIR`.
+Full scale is trimmed once at start of frame and must then hold within 0.75% of its 27 C value over temperature and supply. The drift bench (benches/drift.py) is a command bench that measures this at each process corner on the reference path, the extracted array and the load as transistors (bramp_bias, bramp_vtoi, bramp_trim, bramp_array, bramp_load), at dc. The switch gates sit at avdd or 0 behind 500 ohm, as the latch drivers leave them between clock edges.
 
-The first deck is the trim search of benches/calibration.sp at 27 C, avdd 3.3 V and dvdd 1.2 V, with the reference at exactly 1.000 V (`vref_shift` is set to 0). The corner's process, resistor and capacitor models are kept, and its own temperature and supplies are replaced. The step ceiling is 10 ns, and the run stops two clocks after cal_done rises, because the full-scale measure that follows in benches/calibration.sp is that bench's own figure. The bench reads `trim_code` and requires cal_done to be high.
+The trim code is found first, at 27 C, avdd 3.3 V and dvdd 1.2 V with the reference at 1.000 V, by the rule of bramp_ctrl's search: from bit 4 down, a trial keeps its bit when the ramp falls less than vcal (1.000 V) from code 1023 to code 3. Each trial takes the two levels from operating points. The logic itself, with the comparator, runs in the calibration bench (fs_calibrated). Where full scale lies within the comparator's residual of a decision, the two searches can end one code apart (code 15 here and 16 in the calibration logic at ss_cold with a nominal reference), and since drift is taken against the code's own 27 C value, such a difference moves the figure by under 0.01%.
 
-The second deck holds that code on static trim inputs and finds full scale at DC. Every select line (therm0 to therm30, bin0 to bin4) is driven high for the top level and low for the bottom level, and full scale is the difference of the two values of `ramp`. At each of the nine conditions below both levels come from one `dc` sweep of the select level from 0 to dvdd, so the top level starts from the bottom one. Drift is the worst |FS - FS(27 C, 3.3 V)| in percent of FS(27 C, 3.3 V).
+With that code held, full scale is the ramp at code 1023 less the ramp at code 0, at each of the nine conditions below. The first version ran the logic's trim search as a transient in this bench too, which cost about 7 minutes a corner and, with a 10 ns step ceiling, stopped with 'timestep too small' at ff_hot.
 
 | Temperature (C) | avdd (V) | dvdd (V) |
 |---|---|---|
