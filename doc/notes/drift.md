@@ -18,15 +18,11 @@ With that code held, full scale is the ramp at code 1023 less the ramp at code 0
 
 | Input | Level | Source |
 |---|---|---|
-| therm0 to therm30, bin0 to bin4 | dvdd (top), 0 (bottom) | 200 ohm |
-| trim0 to trim4 | from the trim code, dvdd or 0 | 200 ohm |
-| az | dvdd | 200 ohm |
-| cal_sel, cal_low, clk | 0 | 200 ohm |
-| vref, vcal | 1.000 V | 1 kohm |
-| pix | 2.1 V | 10 kohm |
-| ramp load | cap_cmim w=81.65u l=81.65u (10 pF) | |
-
-The supplies, reference sources, top instance and ramp load are those of the harness, with its logic I/O replaced by the static levels above. With clk held low the drivers' clocked pull-downs stay on, so every switch latch follows its select at DC. The plots are destroyed before each sweep, so a failed solution leaves no stale `v(ramp)` to be read. The bench exits non-zero on any ngspice error, on a transient operating point, on a missing or non-finite value and on a trim code outside 0 to 31.
+| switch gates sw0 to sw35 | 0 (on) or avdd (off) | 500 ohm |
+| switch gates swb0 to swb35 | the complement of their sw | 500 ohm |
+| trim0 to trim4 | from the trim code, dvdd or 0 | 1 kohm |
+| vref | 1.000 V | 1 kohm |
+| ramp load | bramp_load and cap_cmim w=81.65u l=81.65u (10 pF) | |
 
 ## Figures
 
@@ -39,17 +35,17 @@ The supplies, reference sources, top instance and ramp load are those of the har
 
 ## Results
 
-Figures are from the schematic. A run at tt took 410 s of one core on a shared machine (`signoff sim signoff/bramp.toml drift --corner tt` on this revision), of which the trim search took 251 s and the nine sweeps 158 s. The earlier bench, which ran the whole calibration deck with a 2 ns ceiling and solved 18 operating points, took about 10 minutes, 7 for the search and 3 for the operating points.
+Figures are from the extracted array, single runs of `signoff sim signoff/bramp.toml drift --corner C` on this revision, about 2 minutes each (the search 44 s and the nine conditions 81 s at tt).
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| fs_drift_pct | 0.155 | | 0.152 | at most 0.75 |
-| trim_code | 15 | | 15 | |
-| fs_27c_v | 0.99855 | | 0.99847 | |
-| worst condition | -40 C, 3.6 V | | -40 C, 3.6 V | |
+| fs_drift_pct | 0.1549 | 0.1563 | 0.1524 | at most 0.75 |
+| trim_code | 15 | 15 | 15 | |
+| fs_27c_v | 0.99855 | 0.99858 | 0.99847 | |
+| worst condition | -40 C, 3.6 V | -40 C, 3.6 V | -40 C, 3.6 V | |
 
 ## Design failures
 
-- The drift bench lists only bramp among its cells, so its netlist lacks the sg13g2_buf_8 that benches/logic_io.sp uses for the clock, and the trim search deck could not be elaborated. The bench now copies any standard cell that the search deck uses and the netlist lacks from the kit's sg13g2_stdcell.spice into the run folder.
+- The earlier bench, which ran the logic's search as a transient, listed only bramp among its cells, so its netlist lacks the sg13g2_buf_8 that benches/logic_io.sp uses for the clock, and the trim search deck could not be elaborated. The bench now copies any standard cell that the search deck uses and the netlist lacks from the kit's sg13g2_stdcell.spice into the run folder.
 - The first trim search ran with the earlier measure windows of benches/calibration.sp, whose code-0 sample at 41.5 clocks after cal_done fell beyond the 7.9 us run. The bench failed as intended on the failed measure. The windows have since moved to 15.5 and 31.5 clocks.
 - At tt with code 15, one operating point printed a singular matrix warning on the V-to-I resistor string before gmin stepping converged. A bare match on that warning failed a sound run, so the bench now fails only on errors and on the transient fallback that follows a real non-convergence.
