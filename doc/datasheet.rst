@@ -104,6 +104,38 @@ A row is converted with one ramp. bramp_ctrl's az_start command holds the ramp a
 
 At the start of a frame cal_start runs the trim search from bit 4 down. Each trial sets its bit, the ramp at code 1023 and the plate on vcal, asserts az 3 clocks later for 11 clocks, and 3 clocks after az falls steps the ramp to code 3 and the plate to avss. The synchronised comparator is read 8.5 clocks after the ramp moves. The trim DAC has 14 clocks to settle before the auto-zero stores full scale. The bit is kept when the ramp fell less than vcal. Ending at code 3 instead of 0 moves the decision by half a trim step, so the search rounds. A trial takes 28 clocks and the search 140.
 
+Layout
+------
+
+The array is drawn by layout/bramp_array.py in KLayout Python from the kit's pmosHV PCells, with the fingers of the schematic (0.5 um by 8 um sources, 0.5 um by 1 um cascodes). The sources are split into units of four fingers on a grid of 8 columns by 33 rows, and a unit at column c and row r has its twin at column 7 - c and row -r, so every cell's fingers share the array's centre as their centroid. The binary cells of 4, 2 and 1 LSB sit in the centre. A ring of shorted dummy units surrounds the grid, every row has an n-tap strip along its length, and vbp, vcp, avdd, out and dump run on Metal3 straps. Every port is labelled in the top cell.
+
+.. image:: plots/layout_array.png
+   :width: 600
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - area
+     - 1.236e5 um2 (442.4 um by 279.4 um)
+     - ``signoff run signoff/bramp_array.toml`` (bramp_array.area_um2)
+   * - DRC errors, LVS
+     - 0, match (144 devices, 77 ports)
+     - same run
+   * - unary current spread, sigma over mean, 4 samples at tt
+     - 0.135 to 0.200 % (row unary_matching, at most 0.42 %)
+     - same run, extracted
+   * - devices, Magic's netlist and merged
+     - 2494 and 144
+     - ``make extracted``
+   * - wiring capacitance, all nets and vbp
+     - 7.66 pF and 3.66 pF
+     - same
+
+Magic extracts every finger as a device. The benches simulate a copy of its netlist in which the parallel fingers of each device are merged into one device with their widths, areas and perimeters summed, and the shorted dummies are dropped, keeping all of Magic's wiring capacitors. signoff's pex check accepts that netlist against Magic's. The notes on the array layout give the floorplan and straps in full.
+
 Results
 -------
 
