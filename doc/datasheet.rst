@@ -139,7 +139,7 @@ Magic extracts every finger as a device. The benches simulate a copy of its netl
 Results
 -------
 
-The figures come from the schematic with estimated wire loads, because no block is drawn yet. The specification's rows, per corner, are in the README's table, from the sign-off run that CI makes (``signoff run signoff/bramp.toml``). The table below adds the figures that the benches print beside their rows, from the same run.
+The specification's rows, per corner, are in the README's table, from the sign-off run of .ci/run in a clean clone of this revision (``signoff run signoff/bramp.toml``). Every block is its transistor schematic, and the array is its extracted layout (C only, parallel fingers merged) wherever a bench uses it. The table below gives the figures that the benches print beside their rows, from the same run, and the comparator bench, which has no row, from ``signoff sim signoff/bramp.toml comp --corner C`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -148,107 +148,75 @@ The figures come from the schematic with estimated wire loads, because no block 
      - tt
      - ss_cold
      - ff_hot
-   * - full scale of the linearity bench, mismatch sample 1 (V)
-     - 1.0044
-     - 1.0061
-     - 1.0032
+   * - full scale of the linearity bench at trim code 16, over the eight samples (V)
+     - 0.9990 to 1.0074
+     - 1.0005 to 1.0089
+     - 0.9980 to 1.0064
+   * - ramp fit error rising, falling (LSB)
+     - 0.057, 0.055
+     - 0.042, 0.041
+     - 0.070, 0.064
    * - ramp step across midscale (mV)
      - 0.9812
      - 0.9827
      - 0.9802
    * - trim code after the search, vref moved by -3 %, -6 % and +6 %
      - 21
-     - 28
+     - 27
      - 4
    * - trim code held in the drift bench (nominal vref)
      - 15
-     - 16
      - 15
-   * - supply current at 20 MHz, avdd and dvdd (uA)
-     - 583 and 21.6
-     -
-     -
-
-The benches below changed after that sign-off run, and their figures come from single runs of ``signoff sim signoff/bramp.toml BENCH --corner C`` on this revision. The function bench converts one exposure of 8000 electrons at both gains. gain_ratio is the high-gain CDS code over the low-gain one, and gain_ratio_input the same ratio of the column steps, which carries no quantisation. sense_droop_mv is the worst net change of the pixel's sense node across a conversion window.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - function.cds_error_lsb
-     - 0.297
-     - 0.473
-     - 0.717
-   * - low-gain CDS code against its input (LSB)
-     - 96 against 96.05
-     - 96 against 95.89
-     - 97 against 96.28
-   * - high-gain CDS code against its input (LSB)
-     - 307 against 306.70
-     - 307 against 306.53
-     - 307 against 306.92
-   * - function.gain_ratio, function.gain_ratio_input
+     - 15
+   * - function, low-gain and high-gain CDS codes
+     - 96, 307
+     - 96, 307
+     - 97, 307
+   * - function, gain ratio from the codes and from the column steps
      - 3.198, 3.193
-     - 3.198, 3.197
-     - 3.165, 3.188
-   * - function.sense_droop_mv
+     - 3.198, 3.196
+     - 3.165, 3.187
+   * - function, sense node's largest change over a window (mV)
      - 0.0038
-     - 0.0042
-     - 0.0025
-   * - ramp.fit_error_rising_lsb, ramp.fit_error_falling_lsb
-     - 0.0146, 0.0122
-     - 0.0175, 0.0114
-     -
-   * - drift.fs_drift_pct
-     - 0.155
-     -
-     -
-   * - calibration.fs_error_pct (trim code)
-     - 0.061 (21)
-     -
-     -
+     - 0.0040
+     - 0.0033
+   * - startup, bias, op-amp and comparator currents (uA)
+     - 10.1, 50.5, 25.6
+     - 9.8, 48.8, 24.7
+     - 10.5, 52.8, 26.8
+   * - noise bandwidth of the comparator (MHz)
+     - 1.34
+     - 1.45
+     - 1.29
+   * - comparator, inputs at the two calibration decisions (mV), both right
+     - +1.33, -1.27
+     - +1.46, -1.14
+     - +1.30, -1.30
+   * - comparator, offset (mV) and delay (ns)
+     - 0.011, 61.3
+     - 0.013, 59.3
+     - -0.081, 67.3
 
-The function figures above come from runs with no shunt on the deck's nodes. The ramp figures at ss_cold, and the function figures in the Design failures at ss_cold, come from runs with the 1 TΩ shunt that the decks keep now.
+The gain ratio sits above 46.8 / 15.5 = 3.02 because the pixel's follower has a gain of about 0.76 on the low-gain step and 0.80 on the high-gain step. The noise is an estimate from .noise, integrated from 1 kHz to pi/2 times the corner of the comparator's first stage in conversion.
 
-The power bench meters each block's avdd pin in its own copy of the top cell. At tt the avdd current, averaged over 32 clocks of a running ramp, divides as below, and the meters add up to the avdd total within 0.0001 uA. dvdd draws 21.6 uA, and the total is 1.951 mW.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - avdd current at tt (uA)
-   * - bramp_array
-     - 250.85
-   * - bramp_vtoi and bramp_trim
-     - 112.96
-   * - bramp_bias
-     - 25.67
-   * - bramp_load (load and dump return)
-     - 165.04
-   * - bramp_comp
-     - 25.56
-   * - bramp_driver (36), latch drivers and level shifters
-     - 3.14
-   * - total (avdd_ua)
-     - 583.23
-
-The trim search was also run with the reference 5 % high and 5 % low at tt (``make dr-calibration``). With vref at 1.05 V the search ended at code 6 with full scale 0.20 % from the target, and with vref at 0.95 V at code 25 with 0.004 %, both within the 0.3 % that rounding allows (schematic, runs of that make target on this revision).
+The trim search was also run with the reference 5 % high and 5 % low at ss_cold and ff_hot, and with four mismatch samples at ss_cold (``make dr-calibration``, schematic array with estimated wire loads). Every search ended within 0.30 % of its target. The runs and their figures are in the notes on the calibration.
 
 .. figure:: plots/linearity_tt.png
 
-   DNL and INL of the array, load and reference at tt, mismatch sample 1 (linearity bench, schematic, from the sign-off run).
+   DNL and INL of the extracted array with the load and reference path at tt, mismatch sample 1 (linearity bench, from the sign-off run).
 
 .. figure:: plots/function_tt.png
 
-   The whole circuit converting one pixel row at tt (function bench, schematic, from the sign-off run).
+   The whole circuit converting one exposure at both gains at tt (function bench, extracted array, from the sign-off run).
 
-Not run yet
------------
+.. figure:: plots/trim_settling_ss_cold.png
 
-The array is not drawn, so no figure comes from an extracted layout, and the rows that ask for one (dnl, inl, ramp_midscale, model_agreement) are judged on the schematic. The Python model, the OpenROAD flow for bramp_ctrl, and the planted circuit and layout faults are not built. Each block's shortest bench has not been run at the crossings of the specification's ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors).
+   vbp and the ramp through the trim search at ss_cold (calibration bench, schematic array, from the run in the notes on the calibration).
+
+Not built yet
+-------------
+
+The Python model of the ramp and of the sensor's conversion, its agreement with the extracted transistors (model_agreement), bramp_ctrl through the stock OpenROAD flow (flow_violations, flow_setup, flow_hold), and the planted circuit fault that must move a figure of the model are not built. They stand in signoff/pending.
 
 Record of changes
 -----------------

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Figures below are from schematic runs with estimated wire loads.
+Figures below are from schematic runs with estimated wire loads, except where they name the drawn or extracted array.
 
 Reference path
 --------------

@@ -1,6 +1,6 @@
 # Bramp
 
-Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs of a dual-gain HDR automotive image sensor on IHP SG13G2. A V-to-I converter turns a 1.000 V bench reference into 62.5 uA across a 16 kohm rppd resistor, a 5-bit trim DAC scales that current in 0.5 % steps, and a cascoded PMOS array of 31 unary and 5 binary cells steers four times the trimmed current into a 4 kohm rppd load, so the ramp spans 1.0 V on sg13_hv devices from a 3.3 V supply. Full scale is a ratio of like parts. What is left (mismatch, op-amp offset and the reference's tolerance) is trimmed at the start of each frame by a successive-approximation search that compares the full-scale ramp with a bench level through the real column comparator. One ramp then makes the four matched conversions of a row: the low-gain and high-gain reads of a floating-gate pixel, each a correlated double sample.
+Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs of a dual-gain HDR automotive image sensor on IHP SG13G2. A V-to-I converter turns a 1.000 V bench reference into 62.5 uA across a 16 kohm rppd resistor, a 5-bit trim DAC scales that current in 0.5 % steps, and a cascoded PMOS array of 31 unary and 5 binary cells steers four times the trimmed current into a 4 kohm rppd load, so the ramp spans 1.0 V on sg13_hv devices from a 3.3 V supply. Full scale is a ratio of like parts. What is left (mismatch, op-amp offset and the reference's tolerance) is trimmed at the start of each frame by a successive-approximation search that compares the full-scale ramp with a bench level through the real column comparator. One ramp then makes the four matched conversions of a row: the low-gain and high-gain reads of one exposure of a floating-gate pixel, each a correlated double sample.
 
 ## Block diagram
 
@@ -13,60 +13,66 @@ Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs o
        bramp_ctrl (counter, thermometer decoder, trim search) <-- cmp -- bramp_comp <-- ramp, pix, vcal
 ```
 
-The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/. The documents in doc/ are the Bramp datasheet (ports, blocks, operation, results and the record of changes), the Design review of the plan, and Design failures, the failures met on the way with their causes and fixes.
+The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/. The array is drawn common-centroid from the kit's pmosHV PCells by layout/bramp_array.py, and every bench that uses it simulates its extracted netlist. The documents in doc/ are the Bramp datasheet (ports, blocks, operation, layout, results and the record of changes), the Design review, and Design failures, the failures met on the way with their causes and fixes. doc/notes/ holds the notes on the comparator and pixel model, the logic, the calibration, the layout, the drift and the crossings.
+
+![array layout](doc/plots/layout_array.png)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), from the sign-off run that .ci/run makes (`signoff run signoff/bramp.toml`, whose table lands in build/signoff/bramp/spec/table.md). Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives).
+The table gives the worst value at each corner from the sign-off run of .ci/run in a clean clone of this revision (`signoff run signoff/bramp.toml` and `signoff run signoff/bramp_array.toml`; tables in build/signoff/NAME/spec/table.md). Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives). The source of each figure is the transistor schematic of every block, with the array as its extracted layout (C only, parallel fingers merged) wherever a bench uses the array. Linearity figures are the worst of eight fixed-seed mismatch samples at each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.8 | 0.200 | 0.228 | 0.178 | met on the schematic; the array is not drawn yet |
-| inl (LSB, endpoint) | at most 2 (stretch 1) | 0.427 | 0.493 | 0.382 | met on the schematic, stretch met too |
-| ramp_midscale (LSB) | at most 0.5 | 0.022 | 0.011 | 0.027 | met on the schematic |
-| phase_margin (deg) | at least 55 | 81.8 | 85.9 | 78.1 | met |
-| startup (us after a 50 us avdd ramp) | at most 20 | 0.0 | 0.0 | 0.0 | met, already settled when the ramp ends |
-| fs_calibrated (%, at 27 C) | at most 1 | 0.06 | 0.61 | 0.14 | met |
-| fs_drift (%) | at most 0.75 | 0.155 | 0.147 | 0.152 | met |
-| power (mW, tt) | at most 2.5 | 1.95 | | | met |
-| noise (uV rms, estimate from .noise) | stretch, at most 150 | 77.8 | 75.4 | 79.2 | met |
-| function_typical and function (LSB) | at most 2 | 0.50 | 0.30 | 0.98 | met |
-| logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| model_agreement | at most 0.3 LSB | | | | open: the Python model is not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | open: the OpenROAD flow is not built |
-| area (um2) | reported | | | | the array is not drawn |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| dnl (LSB) | at most 0.8 | 0.218 | 0.262 | 0.186 | extracted array | met |
+| inl (LSB, endpoint) | at most 2 (stretch 1) | 0.476 | 0.557 | 0.418 | extracted array | met, stretch met |
+| ramp_midscale (LSB, worse of rising and falling) | at most 0.5 | 0.057 | 0.042 | 0.070 | whole circuit, extracted array | met |
+| phase_margin (deg, V-to-I loop) | at least 55 | 81.7 | 85.9 | 78.0 | schematic | met |
+| loop_stability (deg, dump return and comparator auto-zero) | at least 55 | 67.1 | 67.6 | 67.1 | schematic, extracted array | met |
+| bias_stability (deg, the project's own row) | at least 55 | 88.8 | 88.9 | 89.1 | schematic | met |
+| startup (us after a 50 us avdd ramp) | at most 20 | 0 | 0 | 0 | whole circuit, extracted array | met, every current settled before the ramp ends |
+| fs_calibrated (%, at 27 C) | at most 1 | 0.067 | 0.040 | 0.132 | whole circuit with the logic, extracted array | met |
+| fs_drift (%) | at most 0.75 | 0.155 | 0.156 | 0.152 | reference path, extracted array and load | met |
+| power (mW, tt) | at most 2.5 | 1.547 | | | whole circuit, extracted array | met |
+| noise (uV rms, estimate from .noise) | stretch, at most 150 | 57.7 | 57.7 | 58.4 | whole circuit, extracted array | met |
+| function_typical and function (LSB) | at most 2 | 0.311 | 0.485 | 0.709 | whole circuit with the logic, extracted array | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
+| area (um2) | reported | 1.236e5 | | | drawn array | reported |
+| model_agreement | at most 0.3 LSB | | | | | open: the Python model is not built |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | open: the OpenROAD flow is not built |
 
-The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 28 and 4). Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the plan budgets at 0.05 mW.
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command):
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, KLayout, Magic, the IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command):
 
-    make function    # builds the logic and runs the whole circuit converting one pixel row at typical, printing the codes
+    make function    # builds the logic, draws and extracts the array, and runs the whole circuit converting one pixel row at typical
     make test        # the measurement tests (pytest) and the logic's self-checking Icarus bench
 
-`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner, and `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low. The Python tests need pytest and numpy, which .ci/run installs.
+`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make layout` draws the array, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. The Python tests need pytest and numpy, which .ci/run installs.
 
 ## Sign-off
 
-`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
+`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. `signoff run signoff/bramp_array.toml` checks the drawn array: DRC, LVS, its C-only extraction and its own matching row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
 
 ## CI
 
-.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog and the PDK are present, builds the logic's Icarus images, runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`. On this project's 8-core machine the sign-off run of .ci/run in a clean clone took 1812 s (30 minutes), and the whole of .ci/run about 31 minutes. An earlier full sign-off run with the same benches took 2124 s and used 222 core-minutes. The longest single runs were then the function bench, about 20 minutes a corner, and the ramp bench, about 16 minutes a corner.
+.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout and the PDK are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The whole-circuit benches have since been cut to the clocks that their figures need (see Design failures, section Benches and simulation time). The table gives single runs of `signoff sim signoff/bramp.toml BENCH --corner C` on this revision, on the 8-core machine while other work shared it. Times in seconds under Before are single runs of the earlier decks on the same machine, and times in minutes are from the earlier sign-off run. No whole sign-off run has been made since.
+The recorded run is .ci/run in a clean clone of this revision with an empty HOME, on this project's 8-core machine with nothing else running. The whole of .ci/run took 1362 s (23 minutes), the sign-off runs included. Measured from the run folders (from each run's .cmd file to its last log), the benches of signoff/bramp.toml used 121.3 core-minutes and those of signoff/bramp_array.toml 0.2, and the checks that keep no run folder (DRC 23 s, LVS 6 s, extraction 6 s, and the three planted faults 136 s) add about 2.9, so the sign-off run used about 124 core-minutes. The longest single run was the ramp bench at ff_hot, 13.4 minutes.
 
-| Bench and corner | Before | After | Time points a clock, before and after |
-|---|---|---|---|
-| ramp, tt | 740 s, rising ramp only (8 us) | 731 s, rising and falling (14.5 us) | 119, 57 |
-| ramp, ss_cold | about 15 minutes (8 us) | 725 s, rising and falling (14.5 us) | 54 after |
-| function, tt | about 16 minutes (22.6 us) | 510 s (11.4 us) | 56 after |
-| function, ss_cold | about 16 minutes | 1528 s with no shunt, about 650 s with it | 54 after |
-| function, ff_hot | about 16 minutes | 639 s | 55 after |
-| power, tt | 244 s (5.1 us) | 107 s (2.75 us) | 69, 55 |
-| drift, tt | about 10 minutes | 410 s | |
-| calibration, tt | about 7.5 minutes | 358 s, deck unchanged but for the shared harness | |
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| ramp | 3 | 40.0 |
+| function | 3 | 31.7 |
+| calibration | 3 | 23.2 |
+| startup | 3 | 6.6 |
+| linearity | 24 | 6.4 |
+| drift | 3 | 6.4 |
+| power | 1 | 2.8 |
+| noise | 3 | 2.5 |
+| stability, loop, logic, array | 12 | 1.9 |
+| DRC, LVS, extraction, faults | | 2.9 |
+| total | | 124 |
 
-The function, power and drift runs at tt and ff_hot were made while the decks had no shunt at all, and the ramp and function runs at ss_cold with the 1 TΩ shunt that the decks now keep (see Design failures, section Logic and co-simulation). The targets of 10 minutes for the function bench, 6 for the ramp bench and 5 for the drift bench are not met on this machine.
-
+That leaves about 36 of the 160 core-minutes that keep CI within its 120-minute limit on a 2-core machine for the model bench that is still to come. A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.
