@@ -136,7 +136,7 @@ The first cut, as built, was reviewed by one reader who had the specification, t
 Calibration coverage
 --------------------
 
-The calibration bench moves the bench reference by -3% at tt, -6% at ss_cold and +6% at ff_hot. The search must then reach codes near 22, 27 and 5 instead of the 16 that a part without error needs, and the result is held to the fs_calibrated row. The make target ``dr-calibration`` runs the calibration bench twice more, with vref 5% high and 5% low, and each search must end with full scale within 0.3% of the target. These two runs are not part of CI, and their results are recorded in the datasheet.
+The calibration bench moves the bench reference by -3% at tt, -6% at ss_cold and +6% at ff_hot. The search must then reach codes near 22, 27 and 5 instead of the 16 that a part without error needs, and the result is held to the fs_calibrated row. The make target ``dr-calibration`` runs the calibration bench with vref 5% high and 5% low at ss_cold and ff_hot, and with four fixed-seed mismatch samples at ss_cold, and each search must end within 0.35% of its target (Calibration notes).
 
 The dnl, inl and ramp_midscale rows and every whole-circuit bench simulate the extracted array, with its parallel fingers merged (Array layout notes).
 
