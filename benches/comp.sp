@@ -7,6 +7,9 @@ column comparator with the pixel model, driven by the bramp_ctrl sequence
 * 0.1 mv a microsecond, which the offset slope tolerates and 1 tohm does not. At 100 tohm the
 * operating point fails at tt and ff_hot.
 .option rshunt=1e13
+
+* the gates also start at the reset level, because at ff, 85 C and 3.0 V the shunt alone left the
+* operating point unsolved
 .ic v(xdut.gate_ramp)=1.6 v(xdut.gate_pix)=1.6
 
 .param charge = 23500
