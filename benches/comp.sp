@@ -3,9 +3,8 @@ column comparator with the pixel model, driven by the bramp_ctrl sequence
 .include pixel.sp
 
 * every logic output is low at the operating point, az too, so a shunt on every node defines
-* the comparator's input gates there. At 10 tohm it droops the pixel's sense node by about
-* 0.1 mv a microsecond, which the offset slope tolerates and 1 tohm does not. At 100 tohm the
-* operating point fails at tt and ff_hot.
+* the comparator's input gates there. The pixel model returns the shunt's current on its own
+* charge-holding nodes (its shunt parameter). At 100 tohm the operating point fails at tt and ff_hot.
 .option rshunt=1e13
 
 * the gates also start at the reset level, because at ff, 85 C and 3.0 V the shunt alone left the
