@@ -199,7 +199,7 @@ The specification's rows, per corner, are in the README's table, from the sign-o
 
 The gain ratio sits above 46.8 / 15.5 = 3.02 because the pixel's follower has a gain of about 0.76 on the low-gain step and 0.80 on the high-gain step. The noise is an estimate from .noise, integrated from 1 kHz to pi/2 times the corner of the comparator's first stage in conversion.
 
-The trim search was also run with the reference 5 % high and 5 % low at ss_cold and ff_hot, and with four mismatch samples at ss_cold (``make dr-calibration``, schematic array with estimated wire loads). Every search ended within 0.30 % of its target. The runs and their figures are in the notes on the calibration.
+The trim search was also run with the reference 5 % high and 5 % low at ss_cold and ff_hot, and with four mismatch samples at ss_cold (``make dr-calibration``, extracted array). Every search ended within 0.33 % of its target. The runs and their figures are in the notes on the calibration.
 
 .. figure:: plots/linearity_tt.png
 

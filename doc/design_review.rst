@@ -101,7 +101,7 @@ The first cut, as built, was reviewed by one reader who had the specification, t
      - vbp carries the filter capacitor and the array's gates behind 5.2 kΩ of rppd, a time constant of about 190 ns at ss, and a trial stored full scale 500 ns after its trim bit changed with 4 to 7% of the step still to come. At ss_cold the search ended at code 28 with full scale 0.61% high, where code 27 is right.
      - medium
      - The filter resistor is 1.3 kΩ (about 120 ns at ss on the schematic), and a trial changes the trim code 14 clocks before the auto-zero stores full scale. The calibration bench prints vbp and the ramp top at each store and the part of full scale still to come, at most 0.012% at ss_cold. The logic testbench models the vbp lag and fails a search that stores too early.
-     - calibration bench (fs_calibrated): code 27 and 0.040% at ss_cold with the extracted array (sign-off run). ``make dr-calibration`` on the schematic array: vref ±5% at ss_cold and ff_hot within 0.21%, four mismatch samples at ss_cold within 0.30% (Calibration notes)
+     - calibration bench (fs_calibrated): code 27 and 0.040% at ss_cold with the extracted array (sign-off run). The runs of ``make dr-calibration`` with the extracted array: vref ±5% at ss_cold and ff_hot within 0.21%, four mismatch samples at ss_cold within 0.33% (Calibration notes)
    * - AR2
      - The comparator needs the plate on its level 2 clocks before az rises, az held 10 clocks and nothing moving for 2 clocks after az falls. bramp_ctrl moved the plate on the az edge, moved the plate 50 ns and the ramp 75 ns after az fell, and held az 8 clocks after the 0-to-959 jump of az_start. The comp bench checked a sequence of its own from an ideal ramp.
      - medium

@@ -55,6 +55,19 @@ The tt and ff_hot rows come from `signoff sim signoff/bramp.toml calibration -j 
 
 Wall times are for one run while one other calibration run shared the machine. The deck simulates 8.2 us, against 7.9 us before the trials grew by 6 clocks each, because the bottom level is now read at code 0 before the search and the top 13.5 clocks after `cal_done`, where the old deck waited 15.5 clocks for the top and 16 more for the bottom. The first cut's deck, run from a copy of the previous revision with `signoff sim signoff/bramp.toml calibration -j 1 --corner ff_hot`, took 7.5 minutes of wall time at ff_hot on the same shared machine. Neither deck stays under 6 minutes at ff_hot.
 
+## Results with the drawn array
+
+The array was drawn afterwards, and its extraction adds 3.66 pF of wiring on vbp. The same runs were repeated with the extracted array on the final revision (`signoff sim signoff/bramp.toml calibration -j 4 --corner ss_cold,ff_hot --at vref_shift=0.05,-0.05`, and `--corner ss_cold --samples 4`, which are the commands of `make dr-calibration` with four runs at a time), and the sign-off run gives the corner figures.
+
+| Run | Corner | End code | Full scale error (%) |
+|---|---|---|---|
+| sign-off run | tt, ss_cold, ff_hot | 21, 27, 4 | 0.067, 0.040, 0.132 |
+| vref +5 % / -5 % | ss_cold | 6 / 25 | 0.205 / 0.007 |
+| vref +5 % / -5 % | ff_hot | 6 / 25 | 0.164 / 0.019 |
+| mismatch samples 1 to 4 | ss_cold | 27, 27, 27, 28 | 0.097, 0.325, 0.051, 0.156 |
+
+Every search ends within ±0.35 % of its target. Sample 2 comes closest, at 0.325 %.
+
 ## Findings of the first-cut review
 
 ### AR1, trim settling
