@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted
+.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check
 
 all: rtl extracted
 
@@ -33,6 +33,11 @@ BENCH ?= linearity
 CORNER ?= tt
 bench: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model on the schematic at typical, without mismatch, held to the specification's dnl and inl
+model-check:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --schematic --samples 0 --out build/model-check
+	$(PYTHON) -m model.check build/model-check/spec/model/tt/levels.txt
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

@@ -120,6 +120,32 @@ def measured(log, name):
     return value
 
 
+def output_switches(netlist):
+    """ngspice current probes of the 36 switches that steer each cell to out, in select order."""
+    selects = [f"sw{k}" for k in range(36)]
+    block = re.search(r"(?ims)^\.subckt\s+bramp_array\s.*?^\.ends\b", netlist)
+    if not block:
+        fail("the netlist has no subcircuit bramp_array")
+    probes = {}
+    for line in block[0].splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "xX":
+            continue
+        name = words[0].lower()
+
+        # drawn array: one flat device whose gate is a select and one of whose channel ends is out
+        if words[5].lower().startswith("sg13_hv_pmos") and words[2] in selects and "out" in (words[1], words[3]):
+            probes.setdefault(words[2], []).append(f"@n.xarray.{name}.nsg13_hv_pmos[ids]")
+
+        # schematic array: one cell instance, whose own xon switch goes to out
+        elif len(words) >= 9 and words[8].lower() == "bramp_cell" and words[4] in selects:
+            probes.setdefault(words[4], []).append(f"@n.xarray.{name}.xon.nsg13_hv_pmos[ids]")
+    missing = [select for select in selects if len(probes.get(select, [])) != 1]
+    if missing:
+        fail(f"no single output switch found for {', '.join(missing)}")
+    return [probes[select][0] for select in selects]
+
+
 def metered(top, groups):
     """The top cell with each block's avdd pin on a net of its own group, fed from avdd through a 0 V
     meter vmeter_GROUP. groups maps an instance name's stem (xdriver12 -> driver) to its group."""

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from model.linearity import read_sweeps, split_total, sweep_transfer, transfer_errors, worst  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import fail, simulate  # noqa: E402
+from decks import output_switches, simulate  # noqa: E402
 
 SELECTS = [f"sw{k}" for k in range(36)] + [f"swb{k}" for k in range(36)]
 STEP = 0.01
@@ -21,37 +20,7 @@ header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
 netlist = netlist_path.read_text()
 
-
-
-
-def output_switches():
-    """ngspice current probes of the 36 switches that steer each cell to out, in select order."""
-    block = re.search(r"(?ims)^\.subckt\s+bramp_array\s.*?^\.ends\b", netlist)
-    if not block:
-        fail("the netlist has no subcircuit bramp_array")
-    probes = {}
-    for line in block[0].splitlines():
-        words = line.split()
-        if len(words) < 6 or words[0][0] not in "xX":
-            continue
-        name = words[0].lower()
-
-        # drawn array: one flat device whose gate is a select and one of whose channel ends is out
-        if words[5].lower().startswith("sg13_hv_pmos") and words[2] in SELECTS[:36] and "out" in (words[1], words[3]):
-            probes.setdefault(words[2], []).append(f"@n.xarray.{name}.nsg13_hv_pmos[ids]")
-
-        # schematic array: one cell instance, whose own xon switch goes to out
-        elif len(words) >= 9 and words[8].lower() == "bramp_cell" and words[4] in SELECTS[:36]:
-            probes.setdefault(words[4], []).append(f"@n.xarray.{name}.xon.nsg13_hv_pmos[ids]")
-    missing = [select for select in SELECTS[:36] if len(probes.get(select, [])) != 1]
-    if missing:
-        fail(f"no single output switch found for {', '.join(missing)}")
-    return [probes[select][0] for select in SELECTS[:36]]
-
-
-
-
-probes = output_switches()
+probes = output_switches(netlist)
 lines = ["dc output currents of the array, cell by cell", header, f".include {netlist_path}", ""]
 
 lines += ["* supplies and reference, trim at code 16",
