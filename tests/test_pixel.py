@@ -1,0 +1,145 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import pixel
+
+CASES = Path(__file__).parent / "cases"
+HEADER = "* tt\n.lib models.lib mos_tt\n.option seed=1\n.temp 27\n.param vdd=3.3\n.param dvdd=1.2"
+
+
+def linear_run(charges=(0, 1000, 2000, 5000, 10000, 20000), low=12e-6, high=36e-6, reset=2.0):
+    charges = np.array(charges, dtype=float)
+    return pixel.PixelRun(charges, np.full_like(charges, reset), reset - low * charges,
+                          np.full_like(charges, reset), reset - high * charges)
+
+
+def copied(tmp_path, edit=None):
+    text = (CASES / "pixel_tt" / pixel.RESULTS).read_text()
+    (tmp_path / pixel.RESULTS).write_text(edit(text) if edit else text)
+    return tmp_path
+
+
+def test_deck_starts_with_its_title_and_the_header():
+    text = pixel.deck(HEADER)
+    lines = text.splitlines()
+    assert lines[0] and not lines[0].startswith((".", "*"))
+    assert text.split("\n", 1)[1].startswith(HEADER)
+    assert f".include {pixel.PIXEL}" in lines and pixel.PIXEL.is_absolute() and pixel.PIXEL.is_file()
+
+
+def test_deck_has_a_pixel_and_column_for_each_charge():
+    text = pixel.deck(HEADER)
+    packets = re.findall(r"(?m)^xpixel(\d+) avdd 0 col\1 rst tx dcg sel vbn\1 bramp_pixel packet=(\d+)", text)
+    assert [int(packet) for _, packet in packets] == list(pixel.CHARGES)
+    for index in range(len(pixel.CHARGES)):
+        assert re.search(rf"(?m)^icolref{index} avdd vbn{index} 4u$", text)
+        assert re.search(rf"(?m)^cwire{index} col{index} 0 200f$", text)
+
+
+def test_deck_gives_every_mosfet_its_junctions_and_runs_one_thread():
+    text = pixel.deck(HEADER)
+    for line in re.findall(r"(?m)^x.*sg13_hv_nmos.*$", text):
+        assert all(f" {name}=" in line for name in ("as", "ad", "ps", "pd")), line
+    control = text[text.index(".control"):]
+    assert "set num_threads=1" in control
+    assert re.search(rf"(?m)^wrdata {pixel.RESULTS} lg_reset lg_signal hg_reset hg_signal$", control)
+
+
+def test_controls_follow_the_read_order():
+    states = {time: dict(zip(pixel.CONTROLS, levels)) for time, *levels in pixel.STATES}
+    times = sorted(states)
+    at = {name: next(states[start] for start in reversed(times) if start <= time) for name, time in pixel.SAMPLES}
+    assert at["lg_reset"] == {"sel": 1, "rst": 0, "tx": 0, "dcg": 1}
+    assert at["lg_signal"] == {"sel": 1, "rst": 0, "tx": 0, "dcg": 1}
+    assert at["hg_reset"] == {"sel": 1, "rst": 1, "tx": 0, "dcg": 0}
+    assert at["hg_signal"] == {"sel": 1, "rst": 1, "tx": 0, "dcg": 0}
+    transfers = [(time, state["dcg"]) for time, state in states.items() if state["tx"]]
+    assert [dcg for _, dcg in sorted(transfers)] == [1, 0]
+    assert pixel.SAMPLES[1][1] > transfers[0][0] and pixel.SAMPLES[3][1] > transfers[1][0]
+
+
+def test_pwl_sources_reach_dvdd_and_change_in_nanoseconds():
+    source = pixel.control_source("tx")
+    assert "{dvdd}" in source and re.search(r"(?m)^rtx tx_source tx 1k$", source)
+    words = re.search(r"pwl\((.*)\)", source)[1].split()
+    times = [float(word.rstrip("u")) for word in words[::2]]
+    assert np.all(np.diff(times) > 0)
+    assert min(np.diff(times)) == pytest.approx(pixel.EDGE)
+
+
+def test_stored_run_is_read():
+    run = pixel.read(CASES / "pixel_tt")
+    assert list(run.charges) == list(pixel.CHARGES)
+    assert np.all(np.abs(run.lg_reset - run.hg_reset) < 5e-3)
+    assert 0.75 < pixel.follower_gain(run) < 0.85
+    assert 3.0 < pixel.gain_ratio(run) < 3.3
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(ValueError):
+        pixel.read(tmp_path)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("2.1", "2.x", 1),
+    lambda text: text.replace("2.1", "nan", 1),
+    lambda text: text.replace("2.1", "inf", 1),
+    lambda text: "\n".join(text.splitlines()[:-1]) + "\n",
+    lambda text: "\n".join(line.rsplit(" ", 2)[0] for line in text.splitlines()) + "\n",
+    lambda text: "",
+])
+def test_garbled_results_fail(tmp_path, edit):
+    with pytest.raises(ValueError):
+        pixel.read(copied(tmp_path, edit))
+
+
+def test_results_of_other_charges_fail(tmp_path):
+    copied(tmp_path)
+    with pytest.raises(ValueError):
+        pixel.read(tmp_path, charges=pixel.CHARGES[:-1] + (250000,))
+
+
+def test_swings_are_reset_less_signal():
+    swings = pixel.cds_swings(linear_run())
+    assert swings["lg"][3] == pytest.approx(0.060)
+    assert swings["hg"][3] == pytest.approx(0.180)
+
+
+def test_gains_of_a_linear_pixel():
+    run = linear_run()
+    assert pixel.column_gains(run) == {"lg": pytest.approx(12e-6), "hg": pytest.approx(36e-6)}
+    assert pixel.follower_gain(run) == pytest.approx(36e-6 * 3.42e-15 / 1.602e-19)
+    assert pixel.gain_ratio(run) == pytest.approx(3.0)
+    assert pixel.gain_ratio(linear_run(low=36e-6, high=12e-6)) == pytest.approx(1 / 3)
+
+
+def test_gain_uses_only_the_small_signal_charges():
+    run = linear_run(charges=(0, 1000, 5000, 10000, 20000, 40000))
+    bent = pixel.PixelRun(run.charges, run.lg_reset, run.lg_signal, run.hg_reset,
+                          np.where(run.charges > 15000, run.hg_reset - 0.7, run.hg_signal))
+    assert pixel.column_gains(bent)["hg"] == pytest.approx(36e-6)
+
+
+def test_truncated_sweep_fails():
+    with pytest.raises(ValueError):
+        pixel.gain_ratio(linear_run(charges=(0, 1000)))
+    with pytest.raises(ValueError):
+        pixel.follower_gain(linear_run(charges=(0, 20000, 40000)))
+
+
+def test_inverted_swing_fails():
+    run = linear_run()
+    with pytest.raises(ValueError):
+        pixel.gain_ratio(pixel.PixelRun(run.charges, run.lg_signal, run.lg_reset, run.hg_reset, run.hg_signal))
+
+
+def test_run_with_unequal_or_falling_entries_fails():
+    run = linear_run()
+    with pytest.raises(ValueError):
+        pixel.PixelRun(run.charges, run.lg_reset[:-1], run.lg_signal, run.hg_reset, run.hg_signal)
+    with pytest.raises(ValueError):
+        pixel.PixelRun(run.charges[::-1], run.lg_reset, run.lg_signal, run.hg_reset, run.hg_signal)
+
