@@ -80,7 +80,7 @@ def deck(header, charges=CHARGES):
         "* one pixel and column for each packet",
         *(column(index, packet) for index, packet in enumerate(charges)),
         "",
-        f".tran 2n {END:g}u 0 10n",
+        f".tran 2n {END:g}u 0 20n",
         "",
         ".control",
         "set num_threads=1",
