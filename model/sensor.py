@@ -187,7 +187,8 @@ def charge_sweep(levels, run, ramp_noise_v, seed, charges=None):
     """One row for each charge through the pixel run and the ramp, stitched, with the sensor's figures.
 
     The stitched code becomes electrons through the high-gain column gain, q' = code x LSB / g_hg, and
-    its error is 100 (q' / q - 1) against the line through the origin with the high-gain slope."""
+    its error is 100 (q' / q - 1) against the line through the origin with the high-gain slope. Without
+    charges, 241 are spaced evenly on a log scale from 100 e- to the run's largest."""
     levels = ramp(levels)
     step = lsb(levels)
     if charges is None:
