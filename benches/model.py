@@ -7,7 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import dac  # noqa: E402
+from model import dac, pixel, sensor  # noqa: E402
 from model.linearity import CODES, read_sweeps, read_wrdata, rising_edges, selected, split_total, transfer_errors, worst  # noqa: E402
 from model.ramp import ramp_errors  # noqa: E402
 
@@ -19,7 +19,7 @@ TOP = 1.1
 FORCED = 0.5
 CHECKED = 4
 SPACING = 16
-EDGE = 50
+EDGE = 20
 PERIOD = 50e-9
 RAMP_FROM = 448
 RAMP_COUNT = 128
@@ -29,6 +29,7 @@ header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
 netlist = netlist_path.read_text()
 vdd = float(os.environ["SIGNOFF_VDD"])
+dvdd = float(os.environ["SIGNOFF_DVDD"])
 probes = output_switches(netlist)
 
 
@@ -69,6 +70,49 @@ def printed(log, name):
     if len(values) != 1:
         fail(f"{name} is printed {len(values)} times, not once")
     return float(values[0])
+
+
+def skew_deck():
+    """Every latch driver on its own cell of the array, all selects stepping together from code 0 to
+    1023 and back, clocked as in the top cell."""
+    lines = [line for line in circuit("")[3:] if not line.startswith(("vsel", "rsel", "vforce", "rforce", "iprobe", "vtie", "xload"))]
+    lines += ["xload avdd 0 out dump bramp_load", "",
+              "* clock and selects through standard cells at dvdd",
+              f"vclk clksrc 0 pulse(0 {{dvdd}} {EDGE}n 0.2n 0.2n 24.8n 50n)", "rclk clksrc clkin 100",
+              "xclkbuf clk clkin dvdd 0 sg13g2_buf_8", "xclock clkd clk dvdd 0 sg13g2_inv_4",
+              "xwclkd clkd 0 cparasitic c=150f",
+              f"vdata datasrc 0 pwl(0 0 {EDGE + 0.2}n 0 {EDGE + 0.4}n {{dvdd}} {EDGE + 100.2}n {{dvdd}} {EDGE + 100.4}n 0)",
+              "rdata datasrc datain 100"]
+    for cell in range(36):
+        lines += [f"xbuf{cell} d{cell} datain dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
+                  f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
+    nodes = " ".join(f"v(sw{cell}) v(swb{cell})" for cell in range(36))
+    # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took five
+    # times as long without it; the crossings moved by under 1 fs
+    lines += ["", ".option rshunt=1e12", f".tran 0.1n {EDGE + 170}n 0 1n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
+              "run", f"wrdata skew.txt v(clkd) {nodes}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossings(time, difference, after):
+    """First time after a given instant at which a switch pair's gate difference rises through zero."""
+    times = rising_edges(time, difference, 0.0)
+    times = times[times > after]
+    if times.size == 0:
+        fail(f"a switch pair does not steer after {after * 1e9:.1f} ns")
+    return times[0]
+
+
+def pole(frequency, impedance):
+    """Time constant of the first corner, where the impedance falls 3 db, interpolated on log frequency."""
+    level = impedance[0] / np.sqrt(2)
+    below = np.nonzero(impedance < level)[0]
+    if below.size == 0 or below[0] == 0:
+        fail("the output impedance has no corner inside its sweep")
+    index = below[0]
+    share = (impedance[index - 1] - level) / (impedance[index - 1] - impedance[index])
+    corner = np.exp(np.log(frequency[index - 1]) + share * np.log(frequency[index] / frequency[index - 1]))
+    return 1 / (2 * np.pi * corner)
 
 
 # block runs: each cell's current and the load against the output voltage, leakage, source noise
@@ -135,41 +179,9 @@ print(f"checked_codes = {len(codes)}")
 (folder / "checked.txt").write_text("".join(f"{code} {measured[code]:.9e} {transistor_inl[code]:.5f} {inl[code]:.5f}\n" for code in codes))
 
 
-def skew_deck():
-    """Every latch driver on its own cell of the array, all selects stepping together from code 0 to
-    1023 and back, clocked as in the top cell."""
-    lines = [line for line in circuit("")[3:] if not line.startswith(("vsel", "rsel", "vforce", "rforce", "iprobe", "vtie", "xload"))]
-    lines += ["xload avdd 0 out dump bramp_load", "",
-              "* clock and selects through standard cells at dvdd",
-              f"vclk clksrc 0 pulse(0 {{dvdd}} {EDGE}n 0.2n 0.2n 24.8n 50n)", "rclk clksrc clkin 100",
-              "xclkbuf clk clkin dvdd 0 sg13g2_buf_8", "xclock clkd clk dvdd 0 sg13g2_inv_4",
-              "xwclkd clkd 0 cparasitic c=150f",
-              f"vdata datasrc 0 pwl(0 0 {EDGE + 0.2}n 0 {EDGE + 0.4}n {{dvdd}} {EDGE + 100.2}n {{dvdd}} {EDGE + 100.4}n 0)",
-              "rdata datasrc datain 100"]
-    for cell in range(36):
-        lines += [f"xbuf{cell} d{cell} datain dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
-                  f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
-    nodes = " ".join(f"v(sw{cell}) v(swb{cell})" for cell in range(36))
-    lines += ["", f".tran 0.1n {EDGE + 190}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
-              "run", f"wrdata skew.txt v(clkd) {nodes}", ".endc", ".end", ""]
-    return "\n".join(lines)
-    return "\n".join(lines)
-
-
-def crossings(time, difference, after):
-    """First time after a given instant at which a switch pair's gate difference rises through zero."""
-    times = rising_edges(time, difference, 0.0)
-    times = times[times > after]
-    if times.size == 0:
-        fail(f"a switch pair does not steer after {after * 1e9:.1f} ns")
-    return times[0]
-
-
 # switch skew and the output pole, for the clocked ramp
-body = skew_deck()
-simulate(folder, "skew", command_deck("model block run: latch drivers on the array", header, netlist_path, folder, body))
+simulate(folder, "skew", command_deck("model block run: latch drivers on the array", header, netlist_path, folder, skew_deck()))
 time, waves = read_wrdata(folder / "skew.txt", vectors=73)
-dvdd = float(os.environ["SIGNOFF_DVDD"])
 edges = rising_edges(time, waves[0], dvdd / 2)
 edges = edges[edges > EDGE * 1e-9]
 if edges.size < 3:
@@ -177,10 +189,7 @@ if edges.size < 3:
 turn_on = np.array([crossings(time, waves[2 + 2 * cell] - waves[1 + 2 * cell], edges[0]) - edges[0] for cell in range(36)])
 turn_off = np.array([crossings(time, waves[1 + 2 * cell] - waves[2 + 2 * cell], edges[2]) - edges[2] for cell in range(36)])
 frequency_z, (impedance,) = read_sweeps(folder / "impedance.txt", 1)
-corner = np.nonzero(impedance < impedance[0] / np.sqrt(2))[0]
-if corner.size == 0:
-    fail("the output impedance has no corner below 1 ghz")
-tau = 1 / (2 * np.pi * frequency_z[corner[0]])
+tau = pole(frequency_z, impedance)
 print(f"skew_ns = {1e9 * (max(turn_on.max(), turn_off.max()) - min(turn_on.min(), turn_off.min())):.4f}")
 print(f"turn_on_ns = {1e9 * turn_on.mean():.4f}")
 print(f"turn_off_ns = {1e9 * turn_off.mean():.4f}")
@@ -192,3 +201,16 @@ ramp = ramp_errors(samples)
 print(f"ramp_fit_error_lsb = {max(error for error, _, _ in ramp.values()):.4f}")
 ramp_noise = dac.band_noise(frequency, noise, frequency[0], frequency[-1])
 print(f"ramp_noise_uv = {ramp_noise * 1e6:.2f}")
+
+# the sensor: the pixel model's own run, and a charge sweep through both reads on the model's ramp
+simulate(folder, "pixel", pixel.deck(header))
+sweep = sensor.charge_sweep(levels, pixel.read(folder), ramp_noise, seed=int(os.environ.get("SIGNOFF_SEED") or 0))
+sensor.write_sweep(folder / sensor.SWEEP, sweep)
+print(f"follower_gain = {sweep['follower_gain']:.4f}")
+print(f"gain_ratio = {sweep['gain_ratio']:.4f}")
+print(f"knee_charge_ke = {sweep['knee_charge_e'] / 1e3:.2f}")
+print(f"stitch_error_pct = {abs(sweep['knee_jump_pct']):.3f}")
+print(f"stitched_error_pct = {sweep['stitch_error_pct']:.3f}")
+print(f"read_noise_e = {sweep['read_noise_e']:.3f}")
+print(f"largest_charge_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
+print(f"dynamic_range_db = {sweep['dynamic_range_db']:.2f}")
