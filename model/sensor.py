@@ -26,7 +26,7 @@ PAPER_DR_DB = 93.5
 SWEEP = "sensor_sweep.txt"
 COLUMNS = ("charge_e", "stitched_e", "error_pct", "low_code", "high_code")
 FIGURES = ("lsb_v", "ramp_noise_v", "follower_gain", "gain_ratio", "column_gain_v", "knee_code", "knee_charge_e",
-           "read_noise_e", "largest_charge_e", "dynamic_range_db", "stitch_error_pct", "stitch_error_charge_e",
+           "read_noise_e", "largest_charge_e", "dynamic_range_db", "transfer_error_pct", "transfer_error_charge_e",
            "knee_jump_pct")
 
 
@@ -164,7 +164,7 @@ def dynamic_range_db(largest, noise):
     return 20 * math.log10(largest / noise)
 
 
-def stitch_error(charges, error_pct, knee):
+def transfer_error(charges, error_pct, knee):
     """The relative error of largest magnitude between knee / 2 and 2 x knee, in %, and its charge."""
     charges = np.asarray(charges, dtype=float)
     error_pct = np.asarray(error_pct, dtype=float)
@@ -206,7 +206,7 @@ def charge_sweep(levels, run, ramp_noise_v, seed, charges=None):
 
     noise = read_noise(step, ramp_noise_v, column_gain)
     largest, limit = largest_charge(read_saturation(run, levels), pixel_saturation(run))
-    worst, worst_charge = stitch_error(charges, error_pct, knee)
+    worst, worst_charge = transfer_error(charges, error_pct, knee)
     return {
         "charge_e": charges,
         "stitched_e": stitched,
@@ -226,8 +226,8 @@ def charge_sweep(levels, run, ramp_noise_v, seed, charges=None):
         "largest_charge_e": largest,
         "largest_limit": limit,
         "dynamic_range_db": dynamic_range_db(largest, noise),
-        "stitch_error_pct": worst,
-        "stitch_error_charge_e": worst_charge,
+        "transfer_error_pct": worst,
+        "transfer_error_charge_e": worst_charge,
         "knee_jump_pct": knee_jump(run, knee),
     }
 

@@ -76,7 +76,7 @@ def test_known_figures_of_a_linear_pixel():
     assert result["knee_charge_e"] == pytest.approx(719.25 * LSB / 36e-6)
     assert result["gain_ratio"] == pytest.approx(3.0)
     assert result["knee_jump_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert result["stitch_error_pct"] < 1.0
+    assert result["transfer_error_pct"] < 1.0
 
 
 def test_stitched_transfer_of_a_linear_pixel_follows_the_charge():
@@ -99,15 +99,15 @@ def test_mismatched_gain_ratio_shows_at_the_knee():
                           run.hg_reset, run.hg_signal)
     result = sensor.charge_sweep(ideal(), bent, 0.0, seed=1)
     assert result["knee_jump_pct"] == pytest.approx(10.0, abs=1e-6)
-    assert result["stitch_error_pct"] == pytest.approx(10.0, abs=1.0)
+    assert result["transfer_error_pct"] == pytest.approx(10.0, abs=1.0)
 
 
-def test_stitch_error_picks_the_worst_inside_the_window_in_both_orders():
+def test_transfer_error_picks_the_worst_inside_the_window_in_both_orders():
     charges = [1000, 5000, 10000, 20000, 40000]
-    assert sensor.stitch_error(charges, [50, 1.0, -2.0, 0.5, 9], 10000) == (2.0, 10000)
-    assert sensor.stitch_error(charges, [50, -2.0, 1.0, 0.5, 9], 10000) == (2.0, 5000)
+    assert sensor.transfer_error(charges, [50, 1.0, -2.0, 0.5, 9], 10000) == (2.0, 10000)
+    assert sensor.transfer_error(charges, [50, -2.0, 1.0, 0.5, 9], 10000) == (2.0, 5000)
     with pytest.raises(ValueError):
-        sensor.stitch_error(charges, [50, 1.0, -2.0, 0.5, 9], 100)
+        sensor.transfer_error(charges, [50, 1.0, -2.0, 0.5, 9], 100)
 
 
 def test_largest_charge_is_the_first_saturation_in_both_orders():
