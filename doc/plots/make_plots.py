@@ -42,3 +42,23 @@ lower.legend(fontsize=7, loc="upper right")
 figure.suptitle("whole circuit converting one exposure at both gains, extracted array, tt", fontsize=9)
 figure.tight_layout()
 figure.savefig(here / "function_tt.png", dpi=90)
+
+# the model's inl against the transistors' at the codes that it chose, tt sample 1
+model = np.loadtxt(runs / "model" / "tt_sample_1" / "levels.txt")
+checked = np.loadtxt(runs / "model" / "tt_sample_1" / "checked.txt")
+figure, axis = plt.subplots(figsize=(6.4, 3.0))
+axis.plot(model[:, 0], model[:, 2], lw=0.8, label="model, every code")
+axis.plot(checked[:, 0], checked[:, 2], "o", ms=4, mfc="none", label="transistors, operating points")
+axis.set_xlabel("code")
+axis.set_ylabel("INL (LSB)")
+axis.legend(fontsize=7)
+figure.suptitle("model and extracted transistors on one mismatch sample, tt sample 1", fontsize=9)
+figure.tight_layout()
+figure.savefig(here / "model_inl_tt.png", dpi=90)
+plt.close(figure)
+
+# the sensor's stitched transfer, tt sample 1
+sys.path.insert(0, str(here))
+import sensor  # noqa: E402
+
+sensor.main(runs / "model" / "tt_sample_1", here / "sensor_tt.png")

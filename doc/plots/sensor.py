@@ -38,7 +38,7 @@ def main(folder, out_png):
     for axis in (upper, lower):
         axis.axvline(knee, color="0.3", lw=0.6, ls=":")
     lower.text(knee, 12, f" knee {knee / 1e3:.1f} ke-", fontsize=7, va="top")
-    figure.suptitle(f"dynamic range {sweep['dynamic_range_db']:.1f} dB, read noise {sweep['read_noise_e']:.1f} e-, "
+    figure.suptitle(f"dynamic range {sweep['dynamic_range_db']:.1f} dB, read noise {sweep['read_noise_e']:.1f} e-\n"
                     f"stitch error {abs(sweep['knee_jump_pct']):.1f} %, transfer error {sweep['transfer_error_pct']:.1f} % (shaded), gain ratio {sweep['gain_ratio']:.3f}",
                     fontsize=8)
     figure.tight_layout()
