@@ -191,3 +191,15 @@ The departures below were made during design. They have not had a review of thei
    * - The linearity bench solves the dc transfer at every code from each cell's current into out against the output voltage, instead of a staircase transient.
      - A dc sweep of the code fails to converge and the staircase cost 3 to 5 minutes a run with the extracted array. The cells share only the output node at dc, and the result agrees with the staircase within 0.005 LSB.
      - linearity bench (dnl, inl)
+   * - The model bench checks the model against the transistors with operating points at ten codes (both ends, and the four highest and four lowest codes of the model's INL, at least 16 codes apart) instead of a second full sweep, in a deck whose circuit lines equal those of the block runs.
+     - A full transistor sweep would double the bench's cost, and the worst INL of both lies at the model's extremes when they agree. Equal circuit lines give equal mismatch draws, and the bench fails if the cell currents of the two decks differ by more than 1e-4.
+     - model bench (model_agreement)
+   * - The model takes switch skew from one transient of all 36 latch drivers on the extracted array, stepping from code 0 to 1023 and back, and the output pole from the output impedance of the same circuit as its block runs.
+     - All cells switching on one edge give every cell's delay in both directions from one 190 ns run.
+     - model bench (ramp_fit_error_lsb, printed)
+   * - The sensor model stitches at 75 % of the 959 codes below the auto-zero code, with the small-signal gain ratio of the pixel model's own run, and its stitch error is the step of the stitched transfer at the knee.
+     - The knee leaves a quarter of the high-gain range as margin for the reset level's spread. The pixel's follower gain grows with the swing, so a line through the origin would mostly measure the follower and not the stitch.
+     - model bench (stitch_error_pct, printed)
+   * - The planted circuit fault that moves a model figure is a unary cell entered with 28 fingers in the array's netlist, caught by ``make model-check`` (the model bench on the schematic at tt without mismatch, its DNL and INL held to the specification's limits).
+     - A command fault runs once at typical, so it does not rerun the model at every corner.
+     - faults check of ``signoff run signoff/bramp.toml``

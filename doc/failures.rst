@@ -157,6 +157,8 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 
 **Linearity with the drawn array.** The staircase took 3 to 5 minutes a run with the extracted array (about 17 time points a code, set by the step restarts after each gate breakpoint), which put the 24 linearity runs alone near 100 core-minutes. A dc sweep of the code still failed at about half the codes, and no change of gmin, rshunt, pivot tolerance or solver helped. The cells share only the output node at dc, so the bench now forces the output from 0 to 1.15 V with every cell steered to it and solves the transfer at each code from the cells' currents, the load and the leakage. On the same sample at tt it agrees with the staircase within 0.005 LSB in level and 0.003 LSB in DNL, and a run takes about 10 s. The channel currents alone came 26 ppm short of the current into out at 1 V, which moved the top codes by 0.03 LSB, so the measured total is shared among the cells in proportion to their channels.
 
+**Model skew run at ss_cold.** The model bench's transient of the 36 latch drivers on the extracted array took 130 s at ss_cold with a 0.2 ns step ceiling, and the model bench 3.7 minutes a run, which with twelve runs would have taken most of the core-minutes left for it. The run now starts its clock 20 ns in, ends 170 ns after it, has a 1 ns ceiling and the 1 TΩ shunt of the whole-circuit decks. It takes 23 s, and every cell's delay moved by under 10 ps against the first run (ss_cold, model bench).
+
 Array layout
 ------------
 
