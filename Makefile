@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted
+.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted flow
 
 all: rtl extracted
 
@@ -37,6 +37,10 @@ bench: rtl extracted
 test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
+
+# bramp_ctrl through the stock OpenROAD flow to a routed block, and its figures
+flow:
+	flow/run.sh
 
 signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
