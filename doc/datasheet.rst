@@ -216,7 +216,7 @@ The trim search was also run with the reference 5 % high and 5 % low at ss_cold 
 Not built yet
 -------------
 
-The Python model of the ramp and of the sensor's conversion, its agreement with the extracted transistors (model_agreement), bramp_ctrl through the stock OpenROAD flow (flow_violations, flow_setup, flow_hold), and the planted circuit fault that must move a figure of the model are not built. They stand in signoff/pending.
+The Python model of the ramp and of the sensor's conversion, its agreement with the extracted transistors (model_agreement), and the planted circuit fault that must move a figure of the model are not built. They stand in signoff/pending.
 
 Record of changes
 -----------------

@@ -38,18 +38,18 @@ The table gives the worst value at each corner from the sign-off run of .ci/run 
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
 | area (um2) | reported | 1.236e5 | | | drawn array | reported |
 | model_agreement | at most 0.3 LSB | | | | | open: the Python model is not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | open: the OpenROAD flow is not built |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | OpenROAD flow, slow and fast corners | built and met in its own bench run (Logic notes), not yet in a recorded sign-off run |
 
 The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Set-up
 
-Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, KLayout, Magic, the IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command):
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice 45, Icarus Verilog, KLayout, Magic, the IHP SG13G2 PDK under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with openroad and Yosys, and the `signoff` command):
 
     make function    # builds the logic, draws and extracts the array, and runs the whole circuit converting one pixel row at typical
     make test        # the measurement tests (pytest) and the logic's self-checking Icarus bench
 
-`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make layout` draws the array, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. The Python tests need pytest and numpy, which .ci/run installs.
+`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make layout` draws the array, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. The Python tests need pytest and numpy, which .ci/run installs.
 
 ## Sign-off
 
@@ -75,4 +75,4 @@ The recorded run is .ci/run in a clean clone of this revision with an empty HOME
 | DRC, LVS, extraction, faults | | 2.9 |
 | total | | 124 |
 
-That leaves about 36 of the 160 core-minutes that keep CI within its 120-minute limit on a 2-core machine for the model bench that is still to come. A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.
+That leaves about 36 of the 160 core-minutes that keep CI within its 120-minute limit on a 2-core machine for the model bench that is still to come. The flow bench, added since that run, takes about 5 core-minutes on one core. A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.

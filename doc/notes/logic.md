@@ -150,6 +150,49 @@ benches/cosim.sp runs the ramp image. The clock comes from a pulse source throug
 
 A run takes 2 minutes for 8.2 µs at each corner.
 
+## Place and route
+
+bramp_ctrl is taken from RTL to a routed block by the stock OpenROAD-flow-scripts on ihp-sg13g2. `make flow` runs flow/run.sh, which calls the flow's own Makefile with flow/config.mk and keeps every work folder under build/flow/. Synthesis reads the SystemVerilog with Yosys's built-in read_slang (`SYNTH_HDL_FRONTEND = slang`). The flow runs on one thread (`NUM_CORES=1`). The script fails with a message when FLOW_HOME, yosys, openroad, sta or klayout is missing.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | repair and timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform |
+| DIE_AREA, CORE_AREA | 160 um square, core 120 um square at 20 um | the platform's power ring needs a core of at least 100 um and 20 um around it |
+| MAKE_TRACKS | pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cell grid (0.48 um sites, 3.78 um rows) |
+| FASTROUTE_TCL | layer adjustment 0.3 on Metal2 to Metal5 | |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | a free site beside each cell eases pin access on Metal2 |
+| CTS_CLUSTER_SIZE | 8 | the Liberty fanout limit of 8 holds on the clock too |
+| CTS_BUF_DISTANCE | 50 um | buffers the tree's trunk, so that the root drives at most 8 |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| PRE_DETAIL_ROUTE_TCL | fill_before_route.tcl | fillers are placed before detailed routing, so the router's count covers them |
+
+The constraints are in flow/bramp_ctrl.sdc.
+
+| Item | Constraint |
+|---|---|
+| clk | 50 ns (20 MHz), 0.2 ns uncertainty |
+| synchronous inputs | input delay 10 ns (20 % of the period), driven by sg13g2_buf_4 |
+| outputs | output delay 10 ns, 20 fF load |
+| rst_n, cmp | asynchronous: input delay 0, a 50 ns maximum delay from the port without clock latency, no hold or removal check |
+| derate | 0.95 early and 1.05 late on cells and nets |
+
+After the flow, flow/figures.tcl opens the final database in OpenROAD with the slow, fast and typical Liberty and the flow's own SPEF, sets the derate again and prints the figures. route_violations is the number of the detailed router's markers kept in the final database. Each slack is the worst of the slow and fast corners, and a comment line names the corner. Power is taken at the typical corner (1.20 V, 25 C) with every input at an activity of 0.1 of the clock and a duty of 0.5, propagated through the logic. The figures are written only when every one of them was computed. A failed step, a missing file or a time-out (20 minutes for the flow, 5 for the figures) makes the script exit non-zero without printing any figure.
+
+The flow bench run at this revision (`signoff sim signoff/bramp.toml flow`) printed:
+
+| Figure | Value | Limit |
+|---|---|---|
+| route_violations | 0 | at most 0 |
+| setup_slack_ns | 37.536 (slow) | at least 0 |
+| hold_slack_ns | 0.0903 (fast) | at least 0 |
+| slew, capacitance and fanout violations | 0, 0, 0 | |
+| power_mw | 0.246 | |
+| cells (without fillers) | 608 | |
+| core_area_um2 | 14005 | |
+
+The cells cover 64 % of the core. The run took 4.5 minutes on one core, of which detailed routing took 2.6 minutes and its pin access, which global routing also runs, about 20 seconds each. The worst hold path is a count register's loop at the fast corner, with the 0.2 ns uncertainty counted. `make lvs` of the flow fails as installed and is not run.
+
 ## Design failures
 
 Output vectors wider than 32 bits reached ngspice as constant zeros through ivlng, without any warning. The outputs were split into ports of at most 32 bits, which ngspice concatenates in port order.
@@ -161,3 +204,9 @@ The asynchronous reset never fired in Icarus when `rst_n` started at 0, because 
 d_cosim and adc_bridge each add 1 ns by default, which put the selects 2.2 ns after the clock. The deck sets `delay=100p` on d_cosim and 10 ps on the adc_bridge.
 
 The first cosim deck buffered all 44 selects and ran `tran 0.2n 8.2u`, which took 7 minutes at tt because the step bounds the largest time step. A 1 ns step brought it to 4 minutes, and buffering only the 18 outputs that are measured brought it to 2 minutes. The standard cells, not d_cosim, set the run time (d_cosim alone runs the same 8.2 µs in under a second).
+
+With the platform's own tracks, pin access of the routed block found 2224 pins and had not finished after 2.5 minutes, against 316 pins in 43 seconds with the tracks on the cell grid. The run was stopped, and MAKE_TRACKS now sets the grid's pitches.
+
+With CTS_BUF_DISTANCE at 100 um, the clock tree's root buffer drove 16 leaf buffers, against the Liberty fanout limit of 8 (the flow's final report listed it, while every slack was met). At 50 um the trunk is buffered, and no pin breaks the limit.
+
+OpenSTA's fanout violation count (`sta::max_fanout_violation_count`) crashed OpenROAD with a segmentation fault when it was the first fanout check of a session. The figures script runs report_check_types first. The crash stopped the script with no figure printed, as intended.
