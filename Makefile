@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check
+.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
 
 all: rtl extracted
 
@@ -42,6 +42,10 @@ model-check:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
+
+# bramp_ctrl through the stock OpenROAD flow to a routed block, and its figures
+flow:
+	flow/run.sh
 
 signoff: rtl extracted
 	$(SIGNOFF) run $(CONFIG)
