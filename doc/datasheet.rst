@@ -213,10 +213,10 @@ The trim search was also run with the reference 5 % high and 5 % low at ss_cold 
 
    vbp and the ramp through the trim search at ss_cold (calibration bench, schematic array, from the run in the notes on the calibration).
 
-Not built yet
--------------
+Open items
+----------
 
-The Python model of the ramp and of the sensor's conversion, its agreement with the extracted transistors (model_agreement), and the planted circuit fault that must move a figure of the model are not built. They stand in signoff/pending.
+signoff/pending is empty: every row of the specification is built and met in the sign-off run, and every part and planted fault is built. The weak points are these. loop_stability is met with 22 % margin (67 degrees against 55), and the dump return would need a larger feed capacitor or a zero for more. The hold slack of bramp_ctrl is 0.09 ns at the fast corner with the 0.2 ns clock uncertainty counted. The comp, cosim, driver and load benches have no row, so ``signoff run`` does not run them, and their figures come from single ``signoff sim`` runs. The function, ramp and calibration benches take 8 to 13 minutes a run, close to the 15-minute limit of a run.
 
 Record of changes
 -----------------
@@ -270,3 +270,14 @@ Each change to the plan is listed with its reason. The Design review, section Ch
      - a dc sweep of the code does not converge, and the staircase transient cost 3 to 5 minutes a run
    * - the noise bench integrates up to the comparator's measured noise bandwidth instead of 10 MHz
      - the band is the comparator's own, pi/2 times the corner of its first stage in conversion
+   * - the model bench checks the model with transistor operating points at ten codes chosen from the model's INL, in a deck whose circuit lines equal those of its block runs
+     - a second full sweep would double the bench's cost, and equal circuit lines give equal mismatch draws, which the bench checks
+   * - the model takes switch skew from one transient of the 36 latch drivers on the array stepping between codes 0 and 1023, and its ramp noise over the output pole's own band
+     - one run gives every cell's delay in both directions, and the comparator's band is the noise row's, measured by the noise bench
+   * - the sensor model stitches at 75 % of the high-gain range with the small-signal gain ratio of the pixel model's own run, and its stitch error is the step at the knee
+     - the follower's gain grows with the swing, so an error against the small-signal line measures the follower more than the stitch
+   * - the circuit fault on a model figure is a unary cell entered with 28 fingers, caught by ``make model-check`` (the model bench on the schematic at tt, its DNL and INL held to the specification's limits)
+     - a command fault runs once at typical instead of at every corner
+   * - bramp_ctrl is placed and routed on a 160 um die with one free site beside each cell, the platform's tracks replaced by the cell grid's pitches, and a clock tree with at most 8 leaves to a buffer
+     - the platform's power ring needs a 100 um core, pin access with the platform's tracks had not finished after 2.5 minutes, and the Liberty fanout limit of 8 holds on the clock too
+

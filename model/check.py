@@ -34,9 +34,9 @@ def misses(levels):
     _, dnl, inl = transfer_errors(levels)
     found = []
     if worst(dnl) > DNL_LIMIT:
-        found.append(f"model dnl {worst(dnl):.3f} lsb at code {int(np.argmax(np.abs(dnl)))}, over {DNL_LIMIT} lsb")
+        found.append(f"model dnl {worst(dnl):.3f} lsb at code {int(np.argmax(np.abs(dnl)))} misses the specification's {DNL_LIMIT} lsb")
     if worst(inl) > INL_LIMIT:
-        found.append(f"model inl {worst(inl):.3f} lsb at code {int(np.argmax(np.abs(inl)))}, over {INL_LIMIT} lsb")
+        found.append(f"model inl {worst(inl):.3f} lsb at code {int(np.argmax(np.abs(inl)))} misses the specification's {INL_LIMIT} lsb")
     return found
 
 
@@ -51,4 +51,4 @@ if __name__ == "__main__":
         print(line)
     if found:
         sys.exit(1)
-    print("model dnl and inl within the specification")
+    print(f"model within the specification's {DNL_LIMIT} lsb of dnl and {INL_LIMIT} lsb of inl")
