@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from model.linearity import CODES, read_sweeps, read_wrdata, rising_edges, selec
 from model.ramp import ramp_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import command_deck, fail, output_switches, simulate  # noqa: E402
+from decks import command_deck, fail, measured, output_switches, simulate  # noqa: E402
 
 STEP = 0.05
 TOP = 1.1
@@ -65,13 +64,6 @@ def steer(old, new):
     return lines
 
 
-def printed(log, name):
-    values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if len(values) != 1:
-        fail(f"{name} is printed {len(values)} times, not once")
-    return float(values[0])
-
-
 def skew_deck():
     """Every latch driver on its own cell of the array, all selects stepping together from code 0 to
     1023 and back, clocked as in the top cell."""
@@ -87,9 +79,9 @@ def skew_deck():
         lines += [f"xbuf{cell} d{cell} datain dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
                   f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
     nodes = " ".join(f"v(sw{cell}) v(swb{cell})" for cell in range(36))
-    # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took five
-    # times as long without it; the crossings moved by under 1 fs
-    lines += ["", ".option rshunt=1e12", f".tran 0.1n {EDGE + 170}n 0 1n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
+    # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took four
+    # times as long without it. A ceiling of 0.5 ns or more moved the steering delays by up to 46 ps.
+    lines += ["", ".option rshunt=1e12", f".tran 0.1n {EDGE + 170}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
               "run", f"wrdata skew.txt v(clkd) {nodes}", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -166,17 +158,17 @@ control += [".endc", ".end", ""]
 log = simulate(folder, "codes", "\n".join(circuit("model check: operating points at chosen codes") + control))
 
 forced = np.argmin(np.abs(volts - FORCED))
-checks = np.array([printed(log, f"check_{cell}") for cell in range(36)])
+checks = np.array([measured(log, f"check_{cell}") for cell in range(36)])
 if np.max(np.abs(checks / np.abs(channels[:, forced]) - 1)) > 1e-4:
     fail("the operating points drew another mismatch sample than the block runs")
-measured = {code: printed(log, f"level_{code}") for code in codes}
-transistor_inl = dac.endpoint_inl(measured)
+levels_at = {code: measured(log, f"level_{code}") for code in codes}
+transistor_inl = dac.endpoint_inl(levels_at)
 agreement, by_code = dac.inl_agreement(inl, transistor_inl)
 print(f"transistor_inl_lsb = {max(abs(value) for value in transistor_inl.values()):.4f}")
-print(f"inl_agreement_lsb = {agreement:.4f}")
-print(f"code_agreement_lsb = {by_code:.4f}")
+print(f"inl_agreement_lsb = {agreement:.6f}")
+print(f"code_agreement_lsb = {by_code:.6f}")
 print(f"checked_codes = {len(codes)}")
-(folder / "checked.txt").write_text("".join(f"{code} {measured[code]:.9e} {transistor_inl[code]:.5f} {inl[code]:.5f}\n" for code in codes))
+(folder / "checked.txt").write_text("".join(f"{code} {levels_at[code]:.9e} {transistor_inl[code]:.5f} {inl[code]:.5f}\n" for code in codes))
 
 
 # switch skew and the output pole, for the clocked ramp

@@ -136,6 +136,119 @@ The array is drawn by layout/bramp_array.py in KLayout Python from the kit's pmo
 
 Magic extracts every finger as a device. The benches simulate a copy of its netlist in which the parallel fingers of each device are merged into one device with their widths, areas and perimeters summed, and the shorted dummies are dropped, keeping all of Magic's wiring capacitors. signoff's pex check accepts that netlist against Magic's. The notes on the array layout give the floorplan and straps in full.
 
+Model
+-----
+
+The Python model in model/ predicts the ramp and the sensor's conversion from block runs that its own bench makes at each corner and mismatch sample (``benches/model.py``, the model bench, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` with the bias, V-to-I, trim, extracted array, load and driver cells). Nothing is taken from another bench.
+
+**Block runs.** With the trim at code 16, every cell steered to out and out forced from 0 to 1.1 V, the bench records each cell's current through its output switch, shared out in proportion so that the cells add up to the measured total, and the load's current. It repeats the sweep with every cell steered to dump for the leakage, runs .noise at full code for the source noise at out, and an ac run of the output impedance for the output pole. A transient of the 36 latch drivers on the array, clocked as in the top cell, steps every select from code 0 to 1023 and back and gives each cell's steering delay in both directions. A transient of the pixel bench model reads one exposure of 22 packets from 0 to 200 ke- at both gains.
+
+**Ramp.** Cell k gives I0_k - g_k v into out at the output voltage v. I0_k carries the unit mismatch and g_k the output conductance, which bows the transfer. At code c, with s_k(c) the cell's select and n the number of cells on, the output settles where::
+
+   sum_k s_k(c) (I0_k - g_k v) + (1 - n / 36) (I_leak - g_leak v) = I_load(v)
+
+with I_load a cubic fitted to the load's sweep. DNL and endpoint INL come from the levels at every code. The clocked ramp relaxes through the output pole tau towards the level of whichever cells are on, each cell moving at its own delay after the driver clock, and is sampled half a clock later. Its fit error is taken across midscale (448 to 576, rising and falling) as in the ramp bench. The source noise is the .noise density at out integrated from 1 kHz to 100 MHz, which covers the output pole's own band. It is wider than the comparator's band of the noise row, so the model's noise is the larger of the two estimates.
+
+**Check on the transistors.** The bench then runs operating points of the same circuit, with its out released onto the real load, at ten codes: both ends and the four highest and four lowest codes of the model's INL, at least 16 codes apart. The decks of the block runs and of these points have the same circuit lines, so they draw the same mismatch, and the bench fails if the forced cell currents of the two differ by more than 1e-4. model.inl_agreement_lsb is the difference between the model's worst INL over every code and the transistors' worst INL over the ten codes.
+
+**Sensor.** The conversion follows the sensor's row: one auto-zero at code 959 on the low-gain reset level, a reset conversion of 128 codes and a signal conversion of up to 1024 codes for each read, every conversion with its own sample of the model's ramp noise, and fresh kTC offsets in every row (0.63 mV on the joined 10.3 fF node and 1.1 mV on the 3.42 fF sense node, times the follower's gain). The CDS swing of each read against charge is interpolated in the pixel run, so the follower's gain and its compression come from the pixel's transistors. The high-gain read is kept up to a knee at 75 % of its 959 codes, and above it the low-gain code is multiplied by the gain ratio, which is measured in the same pixel run as the least-squares ratio of the two swings over the charges whose high-gain swing stays below 0.5 V. The read noise is sqrt(LSB^2 / 12 + 2 sigma_ramp^2) referred to electrons through the high-gain column gain. The largest charge is the one at which the low-gain swing fills the 959 codes below the auto-zero code, or at which the pixel saturates if that comes first. The dynamic range is their ratio. The stitch error is the step of the stitched transfer at the knee, r s_lg(q) / s_hg(q) - 1, and the transfer error the worst error of the stitched transfer from the high-gain line between half and twice the knee charge.
+
+The figures below are from the model bench in the sign-off run of this revision (``signoff run signoff/bramp.toml``, row model_agreement, four fixed-seed mismatch samples a corner, extracted array), as the range over the four samples. The transistor figures are operating points of the same circuit on the same samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst INL, model over every code (LSB)
+     - 0.160 to 0.476
+     - 0.184 to 0.557
+     - 0.143 to 0.418
+   * - worst INL, transistors over the ten codes (LSB)
+     - 0.160 to 0.476
+     - 0.184 to 0.557
+     - 0.143 to 0.418
+   * - model_agreement, and the largest difference at one code (LSB)
+     - under 0.0001, under 0.0001
+     - under 0.0001, 0.0001
+     - under 0.0001, under 0.0001
+   * - worst DNL, model (LSB)
+     - 0.144 to 0.218
+     - 0.167 to 0.262
+     - 0.127 to 0.186
+   * - unary current spread, sigma over mean (%)
+     - 0.150 to 0.192
+     - 0.176 to 0.224
+     - 0.132 to 0.170
+   * - output resistance of the array at full scale (Gohm)
+     - 23.6 to 24.1
+     - 28.3 to 29.3
+     - 17.5 to 18.0
+   * - steering delay after the driver clock, cells joining and leaving (ns)
+     - 1.00 to 1.01, 1.03 to 1.05
+     - 1.63 to 1.66, 1.63 to 1.66
+     - 0.76, 0.77 to 0.79
+   * - switch skew, spread of every cell's delays (ps)
+     - 65 to 78
+     - 98 to 116
+     - 46 to 53
+   * - output pole (ns)
+     - 40.7 to 40.9
+     - 48.7 to 48.9
+     - 33.4 to 33.6
+   * - ramp fit error across midscale, model with mismatch (LSB)
+     - 0.071 to 0.109
+     - 0.086 to 0.122
+     - 0.062 to 0.098
+   * - ramp noise, 1 kHz to 100 MHz (uV rms)
+     - 79.0 to 79.2
+     - 74.8 to 74.9
+     - 82.3 to 82.4
+   * - follower gain, and gain ratio of the pixel run
+     - 0.800 to 0.805, 3.164 to 3.204
+     - 0.801 to 0.807, 3.164 to 3.212
+     - 0.800 to 0.805, 3.162 to 3.196
+   * - knee (ke-)
+     - 18.1 to 18.2
+     - 18.1 to 18.3
+     - 18.0 to 18.2
+   * - stitch error, the step at the knee (%)
+     - 0.19 to 1.75
+     - 0.56 to 2.26
+     - 0.12 to 1.40
+   * - transfer error between half and twice the knee (%)
+     - 6.3 to 8.7
+     - 6.0 to 8.9
+     - 6.3 to 8.3
+   * - read noise, high gain (e- rms)
+     - 8.04 to 8.11
+     - 7.98 to 8.06
+     - 8.08 to 8.14
+   * - largest charge, low-gain read full (ke-)
+     - 72.5 to 72.7
+     - 72.8 to 73.1
+     - 72.1 to 72.4
+   * - dynamic range (dB)
+     - 79.0 to 79.1
+     - 79.1 to 79.2
+     - 79.0
+
+The model and the transistors agree to within 0.0001 LSB because the array's output resistance of 18 to 29 Gohm makes the dc transfer almost exactly the sum of the cells' own currents, and the cascodes keep the dump node's movement from the cells. The bow of that resistance is under 0.001 LSB of INL, so the INL is the unary and binary mismatch. The model's ramp fit error with mismatch, 0.06 to 0.12 LSB, is mostly that mismatch across the three carries in the window. The ramp bench runs without mismatch and gave 0.042 to 0.070 LSB, and the model without mismatch gave 0.002 to 0.005 LSB at tt and ss_cold (``make model-check`` and single ``signoff sim signoff/bramp.toml model --samples 0`` runs), so the transistors' ramp error at nominal is mostly the switching glitches that the model leaves out, and switch skew of under 0.12 ns costs under 0.01 LSB.
+
+.. figure:: plots/model_inl_tt.png
+
+   INL of the model at every code and of the extracted transistors at the ten codes of their operating points, tt, mismatch sample 1 (model bench, from the sign-off run).
+
+.. figure:: plots/sensor_tt.png
+
+   The sensor's stitched transfer and its error against charge, tt, mismatch sample 1 (model bench, from the sign-off run). The shaded window is where the transfer error is taken.
+
+**Dynamic range.** The model gives 79.0 to 79.2 dB at the three corners, against the 93.5 dB (47 500) of the pixel paper (High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section III), which divides a low-gain full well of 114 ke- by a high-gain read noise of 2.4 e- rms. Both ends are set here by the ramp and not by the pixel. At the bottom, one LSB of 0.98 mV is 26 e- at the high-gain column gain of 37.7 uV/e- (46.8 uV/e- times the follower's 0.80), so quantisation alone is 7.5 e- rms, and the ramp noise of each conversion brings the read noise to 8.1 e-. At the top, the 959 codes below the auto-zero code hold about 72.6 ke- at the low-gain column gain, while the pixel model saturates only beyond 140 ke-. The paper's figure would need a read noise near 2.4 e-, that is a high-gain ramp step about a quarter as large (a slower ramp for the high-gain read), and about 1.4 V of low-gain range.
+
+**Stitch error.** The step at the knee, 0.1 to 2.3 % over the corners and samples, comes from the pixel's follower, whose gain grows by about 15 % over its swing. The gain ratio is measured on small signals, while at the knee the high-gain read swings 0.70 V and the low-gain read 0.22 V, so the two reads use the follower at different points, and how far apart depends on the follower's mismatch sample. The same growth gives the transfer error of 6 to 9 % against the small-signal high-gain line. A gain ratio measured near the knee would remove most of the step.
+
 Results
 -------
 
@@ -200,6 +313,8 @@ The specification's rows, per corner, are in the README's table, from the sign-o
 The gain ratio sits above 46.8 / 15.5 = 3.02 because the pixel's follower has a gain of about 0.76 on the low-gain step and 0.80 on the high-gain step. The noise is an estimate from .noise, integrated from 1 kHz to pi/2 times the corner of the comparator's first stage in conversion.
 
 The trim search was also run with the reference 5 % high and 5 % low at ss_cold and ff_hot, and with four mismatch samples at ss_cold (``make dr-calibration``, extracted array). Every search ended within 0.33 % of its target. The runs and their figures are in the notes on the calibration.
+
+The flow bench of the same run takes bramp_ctrl through the stock OpenROAD flow (``flow/run.sh``): 608 cells on a core of 14 005 um2, no routing violation, a worst setup slack of 37.5 ns at the slow corner and a worst hold slack of 0.090 ns at the fast corner, both with the 5 % derate and a 0.2 ns clock uncertainty, and 0.246 mW at 20 MHz at the typical corner with every input at an activity of 0.1. The power row (1.547 mW) counts the bench's standard cells but not the synthesised controller. With the controller, the supply power at tt is 1.79 mW against 2.5 mW. The flow's settings are in the notes on the logic, section Place and route.
 
 .. figure:: plots/linearity_tt.png
 

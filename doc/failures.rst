@@ -157,7 +157,9 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 
 **Linearity with the drawn array.** The staircase took 3 to 5 minutes a run with the extracted array (about 17 time points a code, set by the step restarts after each gate breakpoint), which put the 24 linearity runs alone near 100 core-minutes. A dc sweep of the code still failed at about half the codes, and no change of gmin, rshunt, pivot tolerance or solver helped. The cells share only the output node at dc, so the bench now forces the output from 0 to 1.15 V with every cell steered to it and solves the transfer at each code from the cells' currents, the load and the leakage. On the same sample at tt it agrees with the staircase within 0.005 LSB in level and 0.003 LSB in DNL, and a run takes about 10 s. The channel currents alone came 26 ppm short of the current into out at 1 V, which moved the top codes by 0.03 LSB, so the measured total is shared among the cells in proportion to their channels.
 
-**Model skew run at ss_cold.** The model bench's transient of the 36 latch drivers on the extracted array took 130 s at ss_cold with a 0.2 ns step ceiling, and the model bench 3.7 minutes a run, which with twelve runs would have taken most of the core-minutes left for it. The run now starts its clock 20 ns in, ends 170 ns after it, has a 1 ns ceiling and the 1 TΩ shunt of the whole-circuit decks. It takes 23 s, and every cell's delay moved by under 10 ps against the first run (ss_cold, model bench).
+**Model skew run at ss_cold.** The model bench's transient of the 36 latch drivers on the extracted array took 130 s at ss_cold, and the model bench 3.7 minutes a run, which with twelve runs would have taken most of the core-minutes left for it. With the 1 TΩ shunt of the whole-circuit decks and a run that starts its clock 20 ns in and ends 170 ns after it, it takes 32 s, and every cell's steering delay is unchanged to 0.1 ps (ss_cold). A step ceiling of 1 ns instead of 0.2 ns would have saved another 9 s there, but at tt it moved the mean delays by 16 ps for cells joining and 46 ps for cells leaving, against a skew of about 70 ps, so the ceiling stays at 0.2 ns.
+
+**Model check of the narrow unary cell.** The first command fault printed its expected words on a clean copy too, because the passing line also began with "model dnl", and signoff refused it. With that fixed, the model bench stopped on the faulty copy, because the sensor model refused a ramp that falls at one code (the 28-finger cell makes the step at code 447 fall by 3 LSB). A conversion now latches the first code, counting down, at which the ramp has fallen far enough, which is what the column counter does on such a ramp, and only a ramp with no positive full scale is refused.
 
 Array layout
 ------------

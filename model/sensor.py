@@ -31,12 +31,13 @@ FIGURES = ("lsb_v", "ramp_noise_v", "follower_gain", "gain_ratio", "column_gain_
 
 
 def ramp(levels):
-    """The ramp's DC levels by code, checked to hold 1024 finite values that rise with the code."""
+    """The ramp's DC levels by code, checked to hold 1024 finite values and a positive full scale. A ramp
+    that falls at some code (a cell far off its weight) is still converted."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
         raise ValueError(f"the ramp needs {CODES} finite levels")
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("the ramp does not rise with every code")
+    if not levels[-1] > levels[0]:
+        raise ValueError("the ramp's full scale is not positive")
     return levels
 
 
@@ -52,8 +53,8 @@ def convert(levels, falls, start, count):
     A conversion latches the first code c at which V_959 - V_c >= fall. One that does not flip latches
     its last code and is flagged."""
     codes = start - np.arange(count)
-    drops = levels[AZ_CODE] - levels[codes]
-    steps = np.searchsorted(drops, np.asarray(falls, dtype=float), side="left")
+    reached = np.maximum.accumulate(levels[AZ_CODE] - levels[codes])
+    steps = np.searchsorted(reached, np.asarray(falls, dtype=float), side="left")
     saturated = steps == count
     return codes[np.minimum(steps, count - 1)], saturated
 

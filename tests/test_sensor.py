@@ -141,10 +141,21 @@ def test_truncated_sweep_fails():
 def test_ramp_that_is_short_or_falls_fails():
     with pytest.raises(ValueError):
         sensor.ramp(ideal()[:-1])
+    with pytest.raises(ValueError):
+        sensor.ramp(ideal()[::-1])
     levels = ideal()
-    levels[[400, 401]] = levels[[401, 400]]
+    levels[500] = np.nan
     with pytest.raises(ValueError):
         sensor.ramp(levels)
+
+
+def test_conversion_on_a_ramp_that_steps_back_latches_the_first_code_that_reaches_the_fall():
+    levels = ideal()
+    levels[[400, 401]] = levels[[401, 400]]
+    falls = [levels[959] - levels[401], levels[959] - levels[400], levels[959] - levels[399]]
+    codes, saturated = sensor.convert(sensor.ramp(levels), falls, sensor.SIGNAL_START, sensor.SIGNAL_CODES)
+    assert list(codes) == [401, 401, 399]
+    assert not saturated.any()
 
 
 def test_stored_pixel_run_at_typical():

@@ -13,7 +13,7 @@ Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs o
        bramp_ctrl (counter, thermometer decoder, trim search) <-- cmp -- bramp_comp <-- ramp, pix, vcal
 ```
 
-The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/. The array is drawn common-centroid from the kit's pmosHV PCells by layout/bramp_array.py, and every bench that uses it simulates its extracted netlist. The documents in doc/ are the Bramp datasheet (ports, blocks, operation, layout, results and the record of changes), the Design review, and Design failures, the failures met on the way with their causes and fixes. doc/notes/ holds the notes on the comparator and pixel model, the logic, the calibration, the layout, the drift and the crossings.
+The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logic is SystemVerilog in rtl/, which flow/run.sh takes through the stock OpenROAD flow. The Python model in model/ predicts the ramp and the sensor's conversion from block runs that the model bench makes at each corner and mismatch sample. The array is drawn common-centroid from the kit's pmosHV PCells by layout/bramp_array.py, and every bench that uses it simulates its extracted netlist. The documents in doc/ are the Bramp datasheet (ports, blocks, operation, layout, results and the record of changes), the Design review, and Design failures, the failures met on the way with their causes and fixes. doc/notes/ holds the notes on the comparator and pixel model, the logic, the calibration, the layout, the drift and the crossings.
 
 ![array layout](doc/plots/layout_array.png)
 
@@ -37,10 +37,10 @@ The table gives the worst value at each corner from the sign-off run of .ci/run 
 | function_typical and function (LSB) | at most 2 | 0.311 | 0.485 | 0.709 | whole circuit with the logic, extracted array | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
 | area (um2) | reported | 1.236e5 | | | drawn array | reported |
-| model_agreement | at most 0.3 LSB | | | | | open: the Python model is not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | OpenROAD flow, slow and fast corners | built and met in its own bench run (Logic notes), not yet in a recorded sign-off run |
+| model_agreement (LSB, 4 samples) | at most 0.3 | under 0.0001 | under 0.0001 | under 0.0001 | model against the extracted array's operating points | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 37.5 ns (slow), 0.090 ns (fast) | | | bramp_ctrl through the stock OpenROAD flow | met |
 
-The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.246 mW at 20 MHz (1.79 mW in all). The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0001 LSB, a ramp fit error of 0.06 to 0.12 LSB across midscale with mismatch, and for the sensor a dynamic range of 79.0 to 79.2 dB (against the pixel paper's 93.5 dB, because the 0.98 mV LSB at high gain and the 1 V span at low gain set both ends), a read noise of 8.0 to 8.1 e- and a stitch error of 0.1 to 2.3 % at the knee. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Set-up
 
@@ -49,7 +49,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
     make function    # builds the logic, draws and extracts the array, and runs the whole circuit converting one pixel row at typical
     make test        # the measurement tests (pytest) and the logic's self-checking Icarus bench
 
-`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make layout` draws the array, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. The Python tests need pytest and numpy, which .ci/run installs.
+`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make model-check` runs the model bench on the schematic at typical without mismatch and holds its DNL and INL to the specification's limits, which is how the planted narrow unary cell is caught. `make layout` draws the array, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. The Python tests need pytest and numpy, which .ci/run installs.
 
 ## Sign-off
 
