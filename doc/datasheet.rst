@@ -171,9 +171,9 @@ The figures below are from the model bench in the sign-off run of this revision 
      - 0.184 to 0.557
      - 0.143 to 0.418
    * - model_agreement, and the largest difference at one code (LSB)
-     - under 0.0001, under 0.0001
-     - under 0.0001, 0.0001
-     - under 0.0001, under 0.0001
+     - 5e-6 to 1.0e-5, 6e-6 to 1.1e-5
+     - 7e-6 to 1.5e-5, 3.0e-5 to 5.2e-5
+     - 1e-6 to 2.4e-5, 1.9e-5 to 3.5e-5
    * - worst DNL, model (LSB)
      - 0.144 to 0.218
      - 0.167 to 0.262
@@ -187,21 +187,21 @@ The figures below are from the model bench in the sign-off run of this revision 
      - 28.3 to 29.3
      - 17.5 to 18.0
    * - steering delay after the driver clock, cells joining and leaving (ns)
-     - 1.00 to 1.01, 1.03 to 1.05
-     - 1.63 to 1.66, 1.63 to 1.66
-     - 0.76, 0.77 to 0.79
+     - 0.979 to 0.995, 0.979 to 1.004
+     - 1.641 to 1.662, 1.639 to 1.664
+     - 0.743 to 0.750, 0.741 to 0.751
    * - switch skew, spread of every cell's delays (ps)
-     - 65 to 78
-     - 98 to 116
-     - 46 to 53
+     - 31 to 43
+     - 93 to 122
+     - 36 to 43
    * - output pole (ns)
      - 40.7 to 40.9
      - 48.7 to 48.9
      - 33.4 to 33.6
    * - ramp fit error across midscale, model with mismatch (LSB)
-     - 0.071 to 0.109
+     - 0.072 to 0.108
      - 0.086 to 0.122
-     - 0.062 to 0.098
+     - 0.063 to 0.097
    * - ramp noise, 1 kHz to 100 MHz (uV rms)
      - 79.0 to 79.2
      - 74.8 to 74.9
@@ -235,7 +235,7 @@ The figures below are from the model bench in the sign-off run of this revision 
      - 79.1 to 79.2
      - 79.0
 
-The model and the transistors agree to within 0.0001 LSB because the array's output resistance of 18 to 29 Gohm makes the dc transfer almost exactly the sum of the cells' own currents, and the cascodes keep the dump node's movement from the cells. The bow of that resistance is under 0.001 LSB of INL, so the INL is the unary and binary mismatch. The model's ramp fit error with mismatch, 0.06 to 0.12 LSB, is mostly that mismatch across the three carries in the window. The ramp bench runs without mismatch and gave 0.042 to 0.070 LSB, and the model without mismatch gave 0.002 to 0.005 LSB at tt and ss_cold (``make model-check`` and single ``signoff sim signoff/bramp.toml model --samples 0`` runs), so the transistors' ramp error at nominal is mostly the switching glitches that the model leaves out, and switch skew of under 0.12 ns costs under 0.01 LSB.
+The model and the transistors agree to within 0.00006 LSB because the array's output resistance of 18 to 29 Gohm makes the dc transfer almost exactly the sum of the cells' own currents, and the cascodes keep the dump node's movement from the cells. The bow of that resistance is under 0.001 LSB of INL, so the INL is the unary and binary mismatch. The model's ramp fit error with mismatch, 0.06 to 0.12 LSB, is mostly that mismatch across the three carries in the window. The ramp bench runs without mismatch and gave 0.042 to 0.070 LSB, and the model without mismatch gave 0.004 LSB at tt (the clean run of ``make model-check`` in the faults check of the same sign-off run, schematic array), so the transistors' ramp error at nominal is mostly the switching glitches that the model leaves out, and switch skew of about 20 ps there costs under 0.004 LSB.
 
 .. figure:: plots/model_inl_tt.png
 

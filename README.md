@@ -37,10 +37,10 @@ The table gives the worst value at each corner from the sign-off run of .ci/run 
 | function_typical and function (LSB) | at most 2 | 0.311 | 0.485 | 0.709 | whole circuit with the logic, extracted array | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
 | area (um2) | reported | 1.236e5 | | | drawn array | reported |
-| model_agreement (LSB, 4 samples) | at most 0.3 | under 0.0001 | under 0.0001 | under 0.0001 | model against the extracted array's operating points | met |
+| model_agreement (LSB, 4 samples) | at most 0.3 | 1.0e-5 | 1.5e-5 | 2.4e-5 | model against the extracted array's operating points at ten codes | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 37.5 ns (slow), 0.090 ns (fast) | | | bramp_ctrl through the stock OpenROAD flow | met |
 
-The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.246 mW at 20 MHz (1.79 mW in all). The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0001 LSB, a ramp fit error of 0.06 to 0.12 LSB across midscale with mismatch, and for the sensor a dynamic range of 79.0 to 79.2 dB (against the pixel paper's 93.5 dB, because the 0.98 mV LSB at high gain and the 1 V span at low gain set both ends), a read noise of 8.0 to 8.1 e- and a stitch error of 0.1 to 2.3 % at the knee. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio (high-gain CDS code over low-gain CDS code) is 3.198, 3.198 and 3.165 at the three corners, and the pixel's sense node moves by at most 0.004 mV over a conversion window. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.246 mW at 20 MHz (1.79 mW in all). The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.00003 LSB, a ramp fit error of 0.06 to 0.12 LSB across midscale with mismatch, and for the sensor a dynamic range of 79.0 to 79.2 dB (against the pixel paper's 93.5 dB, because the 0.98 mV LSB at high gain and the 1 V span at low gain set both ends), a read noise of 8.0 to 8.1 e- and a stitch error of 0.1 to 2.3 % at the knee. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
 
 ## Set-up
 
@@ -57,22 +57,24 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 ## CI
 
-.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout and the PDK are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
+.ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone of this revision with an empty HOME, on this project's 8-core machine with nothing else running. The whole of .ci/run took 1362 s (23 minutes), the sign-off runs included. Measured from the run folders (from each run's .cmd file to its last log), the benches of signoff/bramp.toml used 121.3 core-minutes and those of signoff/bramp_array.toml 0.2, and the checks that keep no run folder (DRC 23 s, LVS 6 s, extraction 6 s, and the three planted faults 136 s) add about 2.9, so the sign-off run used about 124 core-minutes. The longest single run was the ramp bench at ff_hot, 13.4 minutes.
+The recorded run is .ci/run in a clean clone of this revision with an empty HOME, on this project's 8-core machine with nothing else running. The whole of .ci/run took 1573 s (26 minutes), and both configurations ended SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 128.6 core-minutes and those of signoff/bramp_array.toml 0.2. The checks that keep no run folder add 4.9: DRC 24 s, LVS 7 s, extraction 6 s, the three planted faults of signoff/bramp.toml 147 s and the array's layout fault 109 s, each counted as if it had run on one core. The sign-off run used about 134 of the 160 core-minutes. The longest single run was the ramp bench at ff_hot, 12.2 minutes, and the longest model run 2.0 minutes (ss_cold). The flow bench runs the flow on one core.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| ramp | 3 | 40.0 |
-| function | 3 | 31.7 |
-| calibration | 3 | 23.2 |
-| startup | 3 | 6.6 |
-| linearity | 24 | 6.4 |
-| drift | 3 | 6.4 |
-| power | 1 | 2.8 |
-| noise | 3 | 2.5 |
-| stability, loop, logic, array | 12 | 1.9 |
-| DRC, LVS, extraction, faults | | 2.9 |
-| total | | 124 |
+| ramp | 3 | 35.2 |
+| function | 3 | 28.6 |
+| calibration | 3 | 20.4 |
+| model | 12 | 17.2 |
+| startup | 3 | 5.8 |
+| drift | 3 | 5.5 |
+| linearity | 24 | 5.3 |
+| flow | 1 | 4.4 |
+| power | 1 | 2.5 |
+| noise | 3 | 2.2 |
+| stability, loop, logic, array | 11 | 1.5 |
+| DRC, LVS, extraction, faults | | 4.9 |
+| total | | 134 |
 
-That leaves about 36 of the 160 core-minutes that keep CI within its 120-minute limit on a 2-core machine for the model bench that is still to come. The flow bench, added since that run, takes about 5 core-minutes on one core. A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.
+A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.
