@@ -252,7 +252,149 @@ The model and the transistors agree to within 0.00006 LSB because the array's ou
 Results
 -------
 
-The specification's rows, per corner, are in the README's table, from the sign-off run of .ci/run in a clean clone of this revision (``signoff run signoff/bramp.toml``). Every block is its transistor schematic, and the array is its extracted layout (C only, parallel fingers merged) wherever a bench uses it. The table below gives the figures that the benches print beside their rows, from the same run, and the comparator bench, which has no row, from ``signoff sim signoff/bramp.toml comp --corner C`` on this revision.
+The table gives each row of the specification at the worst of each corner, from the sign-off run of .ci/run in a clean clone of this revision (``signoff run signoff/bramp.toml`` and ``signoff run signoff/bramp_array.toml``), with the bench that made it. Every block is its transistor schematic, and the array is its extracted layout (C only, parallel fingers merged) wherever a bench uses it. Linearity figures are the worst of eight fixed-seed mismatch samples at each corner, and model_agreement the worst of four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+     - Status
+   * - dnl (LSB)
+     - at most 0.8
+     - 0.218
+     - 0.262
+     - 0.186
+     - extracted array
+     - linearity bench
+     - met
+   * - inl (LSB, endpoint)
+     - at most 2 (stretch 1)
+     - 0.476
+     - 0.557
+     - 0.418
+     - extracted array
+     - linearity bench
+     - met, stretch met
+   * - ramp_midscale (LSB, worse of rising and falling)
+     - at most 0.5
+     - 0.057
+     - 0.042
+     - 0.070
+     - whole circuit, extracted array
+     - ramp bench
+     - met
+   * - phase_margin (deg, V-to-I loop)
+     - at least 55
+     - 81.7
+     - 85.9
+     - 78.0
+     - schematic
+     - loop bench
+     - met
+   * - loop_stability (deg, dump return and comparator auto-zero)
+     - at least 55
+     - 67.1
+     - 67.6
+     - 67.1
+     - schematic, extracted array
+     - stability bench
+     - met
+   * - bias_stability (deg, the project's own row)
+     - at least 55
+     - 88.8
+     - 88.9
+     - 89.1
+     - schematic
+     - stability bench
+     - met
+   * - startup (us after a 50 us avdd ramp)
+     - at most 20
+     - 0
+     - 0
+     - 0
+     - whole circuit, extracted array
+     - startup bench
+     - met, every current settled before the ramp ends
+   * - fs_calibrated (%, at 27 C)
+     - at most 1
+     - 0.067
+     - 0.040
+     - 0.132
+     - whole circuit with the logic, extracted array
+     - calibration bench
+     - met
+   * - fs_drift (%)
+     - at most 0.75
+     - 0.155
+     - 0.156
+     - 0.152
+     - reference path, extracted array and load
+     - drift bench
+     - met
+   * - power (mW, tt)
+     - at most 2.5
+     - 1.547
+     -  
+     -  
+     - whole circuit, extracted array
+     - power bench
+     - met
+   * - noise (uV rms, estimate from .noise)
+     - stretch, at most 150
+     - 57.7
+     - 57.7
+     - 58.4
+     - whole circuit, extracted array
+     - noise bench
+     - met
+   * - function_typical and function (LSB)
+     - at most 2
+     - 0.311
+     - 0.485
+     - 0.709
+     - whole circuit with the logic, extracted array
+     - function bench
+     - met
+   * - logic_bench, logic_reset
+     - 0
+     - 0, 0
+     -  
+     -  
+     - Icarus
+     - logic bench
+     - met
+   * - area (um2)
+     - reported
+     - 1.236e5
+     -  
+     -  
+     - drawn array
+     - ``signoff run signoff/bramp_array.toml``
+     - reported
+   * - model_agreement (LSB, 4 samples)
+     - at most 0.3
+     - 1.0e-5
+     - 1.5e-5
+     - 2.4e-5
+     - model against the extracted array's operating points at ten codes
+     - model bench
+     - met
+   * - flow_violations, flow_setup, flow_hold
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 37.5 ns (slow), 0.090 ns (fast)
+     -  
+     -  
+     - bramp_ctrl through the stock OpenROAD flow
+     - flow bench
+     - met
+
+The next table gives the figures that the benches print beside their rows, from the same run, and the comparator bench, which has no row, from ``signoff sim signoff/bramp.toml comp --corner C`` on this revision.
 
 .. list-table::
    :header-rows: 1
