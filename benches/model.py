@@ -79,7 +79,7 @@ def skew_deck():
         lines += [f"xbuf{cell} d{cell} datain dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
                   f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
     nodes = " ".join(f"v(sw{cell}) v(swb{cell})" for cell in range(36))
-    # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took four
+    # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took 2.7
     # times as long without it. A ceiling of 0.5 ns or more moved the steering delays by up to 46 ps.
     lines += ["", ".option rshunt=1e12", f".tran 0.1n {EDGE + 170}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
               "run", f"wrdata skew.txt v(clkd) {nodes}", ".endc", ".end", ""]
