@@ -13,6 +13,23 @@ TOP = ROOT / "spice/bramp.sp"
 TROUBLE = re.compile(r"(?im)^(\s*error\b.*|.*error:.*|.*transient op.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*)$")
 
 
+def command_inputs():
+    """A command bench's run folder, the corner's header text and the path of the cells' netlist."""
+    return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"])
+
+
+def reference_path():
+    """Supplies, the bench reference through 1 kohm, bias, V-to-I and the trim held at code 16, which
+    drive vbp and vcp for the dc benches of the array."""
+    lines = ["* supplies and reference, trim at code 16",
+             "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
+             "vref vrefsrc 0 dc 1.0 ac 1", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",
+             "xbias avdd 0 ibias vcp bramp_bias", "xvtoi avdd 0 vref ibias iref sense sense bramp_vtoi",
+             "vhigh high 0 {dvdd}", "rtrim4 high trim4 1k"]
+    lines += [f"rtrim{bit} 0 trim{bit} 1k" for bit in range(4)]
+    return lines + ["xtrim avdd 0 dvdd vcp iref trim4 trim3 trim2 trim1 trim0 vbp bramp_trim", ""]
+
+
 def fail(message):
     print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
     sys.exit(1)

@@ -9,27 +9,17 @@ sys.path.insert(0, str(ROOT))
 from model.linearity import read_sweeps, split_total, sweep_transfer, transfer_errors, worst  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import output_switches, simulate  # noqa: E402
+from decks import command_inputs, output_switches, reference_path, simulate  # noqa: E402
 
 SELECTS = [f"sw{k}" for k in range(36)] + [f"swb{k}" for k in range(36)]
 STEP = 0.01
 TOP = 1.15
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+folder, header, netlist_path = command_inputs()
 netlist = netlist_path.read_text()
 
 probes = output_switches(netlist)
-lines = ["dc output currents of the array, cell by cell", header, f".include {netlist_path}", ""]
-
-lines += ["* supplies and reference, trim at code 16",
-          "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
-          "vref vrefsrc 0 1.0", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",
-          "xbias avdd 0 ibias vcp bramp_bias", "xvtoi avdd 0 vref ibias iref sense sense bramp_vtoi",
-          "vhigh high 0 {dvdd}", "rtrim4 high trim4 1k"]
-lines += [f"rtrim{bit} 0 trim{bit} 1k" for bit in range(4)]
-lines += ["xtrim avdd 0 dvdd vcp iref trim4 trim3 trim2 trim1 trim0 vbp bramp_trim", ""]
+lines = ["dc output currents of the array, cell by cell", header, f".include {netlist_path}", ""] + reference_path()
 
 # every switch gate behind 500 ohm, on a level that steers all cells to out or all to dump
 lines += ["* switch gates", "von onlevel 0 0", "voff offlevel 0 {vdd}"]

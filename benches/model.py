@@ -11,7 +11,7 @@ from model.linearity import CODES, read_sweeps, read_wrdata, rising_edges, selec
 from model.ramp import ramp_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import command_deck, fail, measured, output_switches, simulate  # noqa: E402
+from decks import command_deck, command_inputs, fail, measured, output_switches, reference_path, simulate  # noqa: E402
 
 STEP = 0.05
 TOP = 1.1
@@ -23,9 +23,7 @@ PERIOD = 50e-9
 RAMP_FROM = 448
 RAMP_COUNT = 128
 
-folder = Path(os.environ["SIGNOFF_DIR"])
-header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+folder, header, netlist_path = command_inputs()
 netlist = netlist_path.read_text()
 vdd = float(os.environ["SIGNOFF_VDD"])
 dvdd = float(os.environ["SIGNOFF_DVDD"])
@@ -35,14 +33,7 @@ probes = output_switches(netlist)
 def circuit(title):
     """The reference path, the array and its load, with every switch gate on a source of its own and
     out forced through 1 mohm. Both dc decks use exactly these lines, so they draw the same mismatch."""
-    lines = [title, header, f".include {netlist_path}", "",
-             "* supplies and reference, trim at code 16",
-             "vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
-             "vref vrefsrc 0 dc 1.0 ac 1", "rref vrefsrc vref 1k", "xcref vref 0 cap_cmim w=20u l=20u",
-             "xbias avdd 0 ibias vcp bramp_bias", "xvtoi avdd 0 vref ibias iref sense sense bramp_vtoi",
-             "vhigh high 0 {dvdd}", "rtrim4 high trim4 1k"]
-    lines += [f"rtrim{bit} 0 trim{bit} 1k" for bit in range(4)]
-    lines += ["xtrim avdd 0 dvdd vcp iref trim4 trim3 trim2 trim1 trim0 vbp bramp_trim", "", "* switch gates, every cell on"]
+    lines = [title, header, f".include {netlist_path}", ""] + reference_path() + ["* switch gates, every cell on"]
     for cell in range(36):
         lines += [f"vsel{cell} gate{cell} 0 0", f"rsel{cell} gate{cell} sw{cell} 500",
                   f"vselb{cell} gateb{cell} 0 {{vdd}}", f"rselb{cell} gateb{cell} swb{cell} 500"]
