@@ -59,22 +59,22 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone of this revision with an empty HOME, on this project's 8-core machine with nothing else running. The whole of .ci/run took 1573 s (26 minutes), and both configurations ended SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 128.6 core-minutes and those of signoff/bramp_array.toml 0.2. The checks that keep no run folder add 4.9: DRC 24 s, LVS 7 s, extraction 6 s, the three planted faults of signoff/bramp.toml 147 s and the array's layout fault 109 s, each counted as if it had run on one core. The sign-off run used about 134 of the 160 core-minutes. The longest single run was the ramp bench at ff_hot, 12.2 minutes, and the longest model run 2.0 minutes (ss_cold). The flow bench runs the flow on one core.
+The recorded run is .ci/run in a clean clone of this revision with CI=true and an empty HOME, on this project's 8-core machine with nothing else running. The whole of .ci/run took 1559 s (26 minutes), and both configurations ended SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 130.8 core-minutes and those of signoff/bramp_array.toml 0.2. The checks that keep no run folder add 4.0: DRC 18 s, LVS 6 s, extraction 6 s, the three planted faults of signoff/bramp.toml 133 s and the array's layout fault 76 s, each counted as if it had run on one core. The sign-off run used about 135 of the 160 core-minutes. The longest single run was the ramp bench at ss_cold, 11.8 minutes, and the longest model run 2.0 minutes (ss_cold). The flow bench runs the flow on one core.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
 | ramp | 3 | 35.2 |
-| function | 3 | 28.6 |
-| calibration | 3 | 20.4 |
-| model | 12 | 17.2 |
+| function | 3 | 29.1 |
+| calibration | 3 | 21.2 |
+| model | 12 | 18.1 |
 | startup | 3 | 5.8 |
 | drift | 3 | 5.5 |
 | linearity | 24 | 5.3 |
 | flow | 1 | 4.4 |
 | power | 1 | 2.5 |
-| noise | 3 | 2.2 |
-| stability, loop, logic, array | 11 | 1.5 |
-| DRC, LVS, extraction, faults | | 4.9 |
-| total | | 134 |
+| noise | 3 | 2.3 |
+| stability, loop, logic, array | 11 | 1.7 |
+| DRC, LVS, extraction, faults | | 4.0 |
+| total | | 135 |
 
 A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.
