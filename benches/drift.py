@@ -35,7 +35,7 @@ def circuit(code):
         group = "lower" if k in (31, 32) else "upper"
         lines += [f"r{switch} {group} {switch} 500", f"rswb{k} {group}b swb{k} 500"]
     lines += ["xarray avdd vbp vcp " + " ".join(SWITCHES) + " " + " ".join(f"swb{k}" for k in range(36)) + " ramp dump bramp_array",
-              "xload avdd 0 ramp dump bramp_load", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u", ""]
+              "xload avdd 0 dvdd 0 ramp dump bramp_load", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u", ""]
     return lines
 
 

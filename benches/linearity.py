@@ -27,7 +27,7 @@ lines += [f"r{select} onlevel {select} 500" for select in SELECTS[:36]]
 lines += [f"r{select} offlevel {select} 500" for select in SELECTS[36:]]
 lines += ["", "* array with out forced, and the load on a node of its own",
           "xarray avdd vbp vcp " + " ".join(SELECTS) + " out dump bramp_array",
-          "xload avdd 0 loadout dump bramp_load", "vout out 0 0.5", "vload loadout 0 0.5", ""]
+          "xload avdd 0 dvdd 0 loadout dump bramp_load", "vout out 0 0.5", "vload loadout 0 0.5", ""]
 
 lines += [".control", "save " + " ".join(probes) + " i(vout) i(vload)",
           f"dc vout 0 {TOP} {STEP}", "wrdata cells.txt " + " ".join(probes), "wrdata total.txt i(vout)",

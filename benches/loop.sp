@@ -1,6 +1,7 @@
 v-to-i loop gain, middlebrook double injection at fb
 .include ../spice/bramp_bias.sp
 .include ../spice/bramp_vtoi.sp
+.include ../spice/bramp_shift.sp
 .include ../spice/bramp_trim.sp
 .include ../spice/bramp_array.sp
 .include ../spice/bramp_load.sp
@@ -98,7 +99,7 @@ rswb34 off swb34 500
 rsw35 on sw35 500
 rswb35 off swb35 500
 xarray avdd vbp vcp sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 sw32 sw33 sw34 sw35 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14 swb15 swb16 swb17 swb18 swb19 swb20 swb21 swb22 swb23 swb24 swb25 swb26 swb27 swb28 swb29 swb30 swb31 swb32 swb33 swb34 swb35 ramp dump bramp_array
-xload avdd 0 ramp dump bramp_load
+xload avdd 0 dvdd 0 ramp dump bramp_load
 xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 
 * loop break, closed at dc

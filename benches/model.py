@@ -40,7 +40,7 @@ def circuit(title):
     switches = " ".join([f"sw{cell}" for cell in range(36)] + [f"swb{cell}" for cell in range(36)])
     lines += ["", "* array, its load and the other columns, out forced until rforce opens",
               f"xarray avdd vbp vcp {switches} out dump bramp_array",
-              "vtie out loadout 0", "xload avdd 0 loadout dump bramp_load",
+              "vtie out loadout 0", "xload avdd 0 dvdd 0 loadout dump bramp_load",
               "xcolumns out 0 cap_cmim w=81.65u l=81.65u",
               f"vforce drive 0 {FORCED}", "rforce drive out 1m", "iprobe 0 out dc 0 ac 0", ""]
     return lines
@@ -59,7 +59,7 @@ def skew_deck():
     """Every latch driver on its own cell of the array, all selects stepping together from code 0 to
     1023 and back, clocked as in the top cell."""
     lines = [line for line in circuit("")[3:] if not line.startswith(("vsel", "rsel", "vforce", "rforce", "iprobe", "vtie", "xload"))]
-    lines += ["xload avdd 0 out dump bramp_load", "",
+    lines += ["xload avdd 0 dvdd 0 out dump bramp_load", "",
               "* clock and selects through standard cells at dvdd",
               f"vclk clksrc 0 pulse(0 {{dvdd}} {EDGE}n 0.2n 0.2n 24.8n 50n)", "rclk clksrc clkin 100",
               "xclkbuf clk clkin dvdd 0 sg13g2_buf_8", "xclock clkd clk dvdd 0 sg13g2_inv_4",

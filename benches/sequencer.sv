@@ -14,7 +14,8 @@ package bramp_bench_pkg;
         MODE_CALIBRATION,
         MODE_RAMP,
         MODE_POWER,
-        MODE_COMP
+        MODE_COMP,
+        MODE_GAIN
     } mode_t;
 
     typedef enum logic [1:0] {
@@ -33,6 +34,7 @@ package bramp_bench_pkg;
         logic pix_rst;
         logic pix_tx;
         logic pix_dcg;
+        logic gain;
         logic window_open;
         logic [1:0] window;
         logic wait_busy;
@@ -49,6 +51,7 @@ module bramp_sequencer
     parameter int AZ_CODE = 959,
     parameter int RESET_WINDOW = 32,
     parameter int SIGNAL_WINDOW = 48,
+    parameter int FINE_WINDOW = 64,
     parameter int WINDOW_TAIL = 3,
     parameter int RAMP_FROM = 448,
     parameter int RAMP_COUNT = 128,
@@ -72,6 +75,7 @@ module bramp_sequencer
     output logic       pix_rst,
     output logic       pix_tx,
     output logic       pix_dcg,
+    output logic       gain_select,
     output logic       window_open,
     output logic [1:0] window
 );
@@ -100,6 +104,7 @@ module bramp_sequencer
         s.count = 10'(count);
         s.down = down;
         {s.pix_sel, s.pix_rst, s.pix_tx, s.pix_dcg} = pixel;
+        s.gain = 1'b0;
         s.window_open = window_open;
         s.window = 2'(window);
         s.wait_busy = wait_busy;
@@ -108,37 +113,59 @@ module bramp_sequencer
         return s;
     endfunction
 
-    // step tables
     // arguments: command, from, count, down, pixel {sel, rst, tx, dcg}, window open, window,
     // wait for busy, clocks, last
+
+    // one exposure read twice: low gain on the joined sense gate and sense node, then the
+    // sense node reset with the packet held under the sense gate, and high gain after the
+    // second transfer
+    function automatic step_t function_step(input logic [4:0] position);
+        step_t s;
+        case (position)
+            5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd2:  s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
+            5'd3:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
+                                  1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
+            5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
+            5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
+                                  1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
+            5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1100,
+                                  1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+            5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 2, 1'b0);
+            5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1100,
+                                  1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
+            default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
+        endcase
+        return s;
+    endfunction
+
+    // step tables
     function automatic step_t step_at(input logic [4:0] position);
         step_t s;
         s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b0, 0, 1'b1);
         case (MODE)
-            // one exposure read twice: low gain on the joined sense gate and sense node, then the
-            // sense node reset with the packet held under the sense gate, and high gain after the
-            // second transfer
             MODE_FUNCTION:
-                case (position)
-                    5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd2:  s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
-                    5'd3:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
-                                          1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
-                    5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
-                                          1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1100,
-                                          1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
-                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 2, 1'b0);
-                    5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-                    5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1100,
-                                          1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
-                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
-                endcase
+                s = function_step(position);
+
+            // the same row in gain mode: the high-gain read is auto-zeroed again, at gain 4, on the
+            // sense node's reset level, and its signal window is wider because a code is a quarter
+            // of the volts
+            MODE_GAIN:
+                if (position < 5'd9)
+                    s = function_step(position);
+                else if (position == 5'd9) begin
+                    s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b1, 2, 1'b0);
+                    s.gain = 1'b1;
+                end else begin
+                    s = function_step(position - 5'd1);
+                    s.gain = 1'b1;
+                    if (position == 5'd13) s.count = 10'(FINE_WINDOW);
+                end
 
             MODE_CALIBRATION:
                 case (position)
@@ -222,6 +249,7 @@ module bramp_sequencer
             ramp_from <= 10'd0;
             ramp_count <= 10'd0;
             {pix_sel, pix_rst, pix_tx, pix_dcg} <= 4'b0000;
+            gain_select <= 1'b0;
             window_open <= 1'b0;
             window <= 2'd0;
         end else begin
@@ -238,6 +266,7 @@ module bramp_sequencer
                 ramp_count <= chosen.count;
                 {pix_sel, pix_rst, pix_tx, pix_dcg} <= {chosen.pix_sel, chosen.pix_rst, chosen.pix_tx,
                                                         chosen.pix_dcg};
+                gain_select <= chosen.gain;
                 window_open <= chosen.window_open;
                 window <= chosen.window;
                 clocks <= chosen.clocks;
@@ -325,7 +354,7 @@ module bramp_bench_top
 (
     input  logic [1:0]  inputs,
     output logic [30:0] therm_out,
-    output logic [18:0] select_out,
+    output logic [19:0] select_out,
     output logic [19:0] lg_codes,
     output logic [19:0] hg_codes
 );
@@ -338,6 +367,8 @@ module bramp_bench_top
     localparam mode_t MODE = MODE_POWER;
 `elsif BENCH_COMP
     localparam mode_t MODE = MODE_COMP;
+`elsif BENCH_GAIN
+    localparam mode_t MODE = MODE_GAIN;
 `else
     localparam mode_t MODE = MODE_FUNCTION;
 `endif
@@ -352,7 +383,7 @@ module bramp_bench_top
     logic [9:0] ramp_from, ramp_count, code;
     logic [30:0] therm;
     logic [4:0] bin, trim;
-    logic az, cal_sel, cal_low;
+    logic az, cal_sel, cal_low, gain_select, gain;
     logic pix_sel, pix_rst, pix_tx, pix_dcg, window_open;
     logic [1:0] window;
     logic [9:0] lg_reset, lg_signal, hg_reset, hg_signal;
@@ -384,6 +415,7 @@ module bramp_bench_top
         .ramp_down(ramp_down),
         .ramp_from(ramp_from),
         .ramp_count(ramp_count),
+        .gain_select(gain_select),
         .cmp(cmp),
         .therm(therm),
         .bin(bin),
@@ -391,6 +423,7 @@ module bramp_bench_top
         .az(az),
         .cal_sel(cal_sel),
         .cal_low(cal_low),
+        .gain(gain),
         .code(code),
         .busy(busy),
         .cal_done(cal_done)
@@ -412,6 +445,7 @@ module bramp_bench_top
         .pix_rst(pix_rst),
         .pix_tx(pix_tx),
         .pix_dcg(pix_dcg),
+        .gain_select(gain_select),
         .window_open(window_open),
         .window(window)
     );
@@ -430,9 +464,9 @@ module bramp_bench_top
     );
 
     // ivlng passes at most 32 bits a port, so the outputs are split, and ngspice
-    // lists their bits in port order as one 90-bit vector
+    // lists their bits in port order as one 91-bit vector
     assign therm_out = therm;
-    assign select_out = {bin, trim, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open};
+    assign select_out = {bin, trim, az, cal_sel, cal_low, gain, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open};
     assign lg_codes = {lg_reset, lg_signal};
     assign hg_codes = {hg_reset, hg_signal};
 

@@ -98,7 +98,7 @@ margins = {}
 
 # dump return, loop cut at the sink gate, with 0, 16 and 31 unary cells on out
 lines = start("dump return loop gain", probed("bramp_load", "xsink", 2))
-lines += reference_path("xload avdd 0 ramp dump fb sense bramp_load_probed")
+lines += reference_path("xload avdd 0 dvdd 0 ramp dump fb sense bramp_load_probed")
 settings = [steer(unary) for unary in (0, 16, 31)]
 simulate("dump_return", lines + middlebrook("dump_return", settings))
 for index, unary in enumerate((0, 16, 31)):

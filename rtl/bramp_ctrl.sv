@@ -15,6 +15,7 @@ module bramp_ctrl #(
     input  logic        ramp_down,
     input  logic [9:0]  ramp_from,
     input  logic [9:0]  ramp_count,
+    input  logic        gain_select,
     input  logic        cmp,
     output logic [30:0] therm,
     output logic [4:0]  bin,
@@ -22,6 +23,7 @@ module bramp_ctrl #(
     output logic        az,
     output logic        cal_sel,
     output logic        cal_low,
+    output logic        gain,
     output logic [9:0]  code,
     output logic        busy,
     output logic        cal_done
@@ -51,7 +53,7 @@ module bramp_ctrl #(
     logic [4:0] trial, trial_next;
     logic [9:0] code_next;
     logic [4:0] trim_next;
-    logic az_next, cal_sel_next, cal_low_next, busy_next, cal_done_next;
+    logic az_next, cal_sel_next, cal_low_next, gain_next, busy_next, cal_done_next;
     logic [4:0] segment_next;
     logic [30:0] therm_next;
     logic cmp_meta, cmp_sync;
@@ -77,6 +79,7 @@ module bramp_ctrl #(
         az_next = az;
         cal_sel_next = cal_sel;
         cal_low_next = cal_low;
+        gain_next = gain;
         busy_next = busy;
         cal_done_next = cal_done;
 
@@ -90,12 +93,16 @@ module bramp_ctrl #(
                     code_next = FULL_CODE;
                     cal_sel_next = 1'b1;
                     cal_low_next = 1'b0;
+                    gain_next = 1'b0;
                     busy_next = 1'b1;
                     cal_done_next = 1'b0;
                 end else if (az_start) begin
+                    // the gain moves only here, so every conversion after a change is auto-zeroed
+                    // at the new slope
                     state_next = AUTO_ZERO;
                     count_next = 10'(AZ_CLOCKS - 1);
                     code_next = ramp_from;
+                    gain_next = gain_select;
                     az_next = 1'b1;
                     cal_sel_next = 1'b0;
                     cal_low_next = 1'b0;
@@ -220,6 +227,7 @@ module bramp_ctrl #(
             az <= 1'b0;
             cal_sel <= 1'b0;
             cal_low <= 1'b0;
+            gain <= 1'b0;
             busy <= 1'b0;
             cal_done <= 1'b0;
         end else begin
@@ -233,6 +241,7 @@ module bramp_ctrl #(
             az <= az_next;
             cal_sel <= cal_sel_next;
             cal_low <= cal_low_next;
+            gain <= gain_next;
             busy <= busy_next;
             cal_done <= cal_done_next;
         end

@@ -30,12 +30,13 @@ module tb_bramp_ctrl;
     logic ramp_down = 1'b0;
     logic [9:0] ramp_from = 10'd0;
     logic [9:0] ramp_count = 10'd0;
+    logic gain_select = 1'b0;
     logic cmp;
 
     logic [30:0] therm;
     logic [4:0] bin;
     logic [4:0] trim;
-    logic az, cal_sel, cal_low;
+    logic az, cal_sel, cal_low, gain;
     logic [9:0] code;
     logic busy, cal_done;
 
@@ -57,6 +58,7 @@ module tb_bramp_ctrl;
         .ramp_down(ramp_down),
         .ramp_from(ramp_from),
         .ramp_count(ramp_count),
+        .gain_select(gain_select),
         .cmp(cmp),
         .therm(therm),
         .bin(bin),
@@ -64,6 +66,7 @@ module tb_bramp_ctrl;
         .az(az),
         .cal_sel(cal_sel),
         .cal_low(cal_low),
+        .gain(gain),
         .code(code),
         .busy(busy),
         .cal_done(cal_done)
@@ -72,7 +75,7 @@ module tb_bramp_ctrl;
     always #(CLOCK_NS / 2) clk = ~clk;
 
     // dac and comparator model
-    real gain = 1.0;
+    real dac_gain = 1.0;
     real full_scale = 1.0;
     real ramp, plate, ramp_az, plate_az;
     logic [9:0] dac_code = 10'd0;
@@ -84,7 +87,7 @@ module tb_bramp_ctrl;
     // full scale follows the trim code with the first-order lag of vbp
     always @(posedge clk) begin
         dac_code <= code;
-        full_scale <= full_scale + (model_full_scale(gain, trim) - full_scale)
+        full_scale <= full_scale + (model_full_scale(dac_gain, trim) - full_scale)
                       * (1.0 - $exp(-CLOCK_NS / TRIM_TAU_NS));
     end
 
@@ -117,9 +120,9 @@ module tb_bramp_ctrl;
     endtask
 
     task automatic count_unknowns(input string where);
-        logic [55:0] outputs;
-        outputs = {therm, bin, trim, az, cal_sel, cal_low, code, busy, cal_done};
-        for (int i = 0; i < 56; i++)
+        logic [56:0] outputs;
+        outputs = {therm, bin, trim, az, cal_sel, cal_low, gain, code, busy, cal_done};
+        for (int i = 0; i < 57; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 reset_unknowns++;
                 $display("UNKNOWN %0t ns: output bit %0d %s", $time, i, where);
@@ -146,7 +149,7 @@ module tb_bramp_ctrl;
         #5;
         count_unknowns("in reset");
         if (code !== 10'd0 || therm !== 31'd0 || bin !== 5'd0 || trim !== 5'd16 || az !== 1'b0
-            || cal_sel !== 1'b0 || cal_low !== 1'b0 || busy !== 1'b0 || cal_done !== 1'b0)
+            || cal_sel !== 1'b0 || cal_low !== 1'b0 || gain !== 1'b0 || busy !== 1'b0 || cal_done !== 1'b0)
             fail("reset values");
         @(negedge clk);
         rst_n = 1'b1;
@@ -222,6 +225,52 @@ module tb_bramp_ctrl;
         if (code !== 10'd987) fail("az_start: end state");
     endtask
 
+    // the gain follows gain_select only when an auto-zero starts, and the trim search runs at gain 1
+    task automatic test_gain;
+        gain_select = 1'b1;
+        repeat (3) step;
+        if (gain !== 1'b0) fail("gain: moved while idle");
+        command_ramp(10'd900, 10'd8, 1'b1);
+        repeat (10) step;
+        if (gain !== 1'b0) fail("gain: moved with a ramp command");
+
+        ramp_from = 10'd959;
+        az_start = 1'b1;
+        step;
+        az_start = 1'b0;
+        if (gain !== 1'b1 || az !== 1'b1) fail("gain: not taken with the auto-zero");
+        gain_select = 1'b0;
+        while (busy === 1'b1) step;
+        command_ramp(10'd991, 10'd32, 1'b1);
+        for (int n = 0; n < 34; n++) begin
+            if (gain !== 1'b1) fail($sformatf("gain: changed during a conversion at code %0d", code));
+            step;
+        end
+
+        ramp_from = 10'd959;
+        az_start = 1'b1;
+        step;
+        az_start = 1'b0;
+        if (gain !== 1'b0) fail("gain: not released with the next auto-zero");
+        while (busy === 1'b1) step;
+
+        gain_select = 1'b1;
+        az_start = 1'b1;
+        step;
+        az_start = 1'b0;
+        while (busy === 1'b1) step;
+        cal_start = 1'b1;
+        step;
+        cal_start = 1'b0;
+        if (gain !== 1'b0) fail("gain: the trim search started at gain 4");
+        while (cal_done !== 1'b1) begin
+            if (gain !== 1'b0) fail("gain: left gain 1 during the trim search");
+            step;
+        end
+        gain_select = 1'b0;
+        repeat (2) step;
+    endtask
+
     // the code that the code-3 end point selects: the largest whose step falls short of vcal
     function automatic int expected_trim(input real g);
         int best = 0;
@@ -244,7 +293,7 @@ module tb_bramp_ctrl;
         logic near;
         real error_pct;
         start_trim = trim;
-        gain = g;
+        dac_gain = g;
         full_scale = model_full_scale(g, start_trim);
         cal_start = 1'b1;
         step;
@@ -336,6 +385,7 @@ module tb_bramp_ctrl;
         test_ramp_up;
         test_ramp_down;
         test_auto_zero;
+        test_gain;
         for (int n = 0; n <= 120; n++)
             test_trim_search(0.85 + 0.0025 * n);
 

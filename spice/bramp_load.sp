@@ -1,7 +1,26 @@
-.subckt bramp_load avdd avss out dump
-* ramp load
-xrload out avss avss rppd w=2u l=30.7u $ 4.00 kohm, the segment that the v-to-i resistor repeats four times
+.subckt bramp_load avdd avss dvdd gain out dump
+* ramp load, four like segments, the last three joined in by gain for a quarter of the slope
+xrload out foot0 avss rppd w=2u l=30.7u $ 4.00 kohm, the segment that the v-to-i resistor repeats four times
+xrgain1 out foot1 avss rppd w=2u l=30.7u $ like xrload, so full scale at gain 4 is a ratio of like parts
+xrgain2 out foot2 avss rppd w=2u l=30.7u
+xrgain3 out foot3 avss rppd w=2u l=30.7u
 xwout out avss cparasitic c=40f
+
+* foot switches, with the full avdd on their gates
+* xkeep is always on and matches the gain switches, so every segment carries the same on-resistance
+* and the gain ratio does not depend on it. It adds about 3.5 ohm (0.09 %) to full scale at gain 1.
+xkeep foot0 avdd avss avss sg13_hv_nmos w=400u l=0.45u ng=40 as=80p ad=80p ps=436u pd=436u $ about 3.5 ohm at tt, 0.09 % of a segment
+xgain1 foot1 on avss avss sg13_hv_nmos w=400u l=0.45u ng=40 as=80p ad=80p ps=436u pd=436u $ as xkeep
+xgain2 foot2 on avss avss sg13_hv_nmos w=400u l=0.45u ng=40 as=80p ad=80p ps=436u pd=436u
+xgain3 foot3 on avss avss sg13_hv_nmos w=400u l=0.45u ng=40 as=80p ad=80p ps=436u pd=436u
+
+* gain select to avdd, buffered for the 2 pf of the three switch gates
+xshift avdd avss dvdd gain shifted bramp_shift
+xbufp onb shifted avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ only drives the output stage
+xbufn onb shifted avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xdrivep on onb avdd avdd sg13_hv_pmos w=8u l=0.45u as=3.04p ad=3.04p ps=17.52u pd=17.52u $ swings the switch gates within about 20 ns
+xdriven on onb avss avss sg13_hv_nmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xwon on avss cparasitic c=20f
 
 * dump return, a flipped voltage follower
 xrfeed avdd feed avss rppd w=1u l=470u $ about 120 kohm, 20 ua into the follower at 3.3 v
