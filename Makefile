@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
+.PHONY: all function function-plot test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
 
 all: rtl extracted
 
@@ -24,9 +24,18 @@ extracted: layout
 layout-plot: layout
 	$(KLAYOUT) -zz -r doc/plots/layout.py
 
-# whole-circuit conversion of one pixel row at typical
+# whole-circuit conversion of one pixel row at typical, with the bench's commands as they run and a
+# closing table
+FUNCTION_RUN := build/signoff/bramp.sim.function/spec/function/tt
 function: rtl extracted
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
+	@$(PYTHON) benches/progress.py $(FUNCTION_RUN) & watcher=$$!; \
+	$(SIGNOFF) sim $(CONFIG) function --corner tt; status=$$?; \
+	kill $$watcher 2>/dev/null; \
+	[ $$status -eq 0 ] && $(PYTHON) benches/row_table.py $(FUNCTION_RUN) $(CONFIG) 1.2
+
+# the function plot, from the run that make function leaves
+function-plot:
+	$(PYTHON) doc/plots/function.py $(FUNCTION_RUN) doc/plots/function_tt.png
 
 # one bench at one corner, for example: make bench BENCH=calibration CORNER=ss_cold
 BENCH ?= linearity

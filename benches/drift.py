@@ -35,7 +35,7 @@ def circuit(code):
         group = "lower" if k in (31, 32) else "upper"
         lines += [f"r{switch} {group} {switch} 500", f"rswb{k} {group}b swb{k} 500"]
     lines += ["xarray avdd vbp vcp " + " ".join(SWITCHES) + " " + " ".join(f"swb{k}" for k in range(36)) + " ramp dump bramp_array",
-              "xload avdd 0 dvdd 0 ramp dump bramp_load", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u", ""]
+              "vgain gain 0 0", "xload avdd 0 dvdd gain ramp dump bramp_load", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u", ""]
     return lines
 
 
@@ -45,13 +45,17 @@ def deck(title, code, control):
     return "\n".join([title, header, f".include {netlist}", ".include kit_cells.spice", body])
 
 
-def levels(name, code, settings):
-    """The ramp at code 1023, code 3 and code 0 under each setting of the supplies and temperature."""
+def levels(name, code, settings, fine=False):
+    """The ramp at code 1023, code 3 and code 0 under each setting of the supplies and temperature, and
+    with fine set, at codes 1023 and 0 at gain 4 too."""
     control = ["save v(ramp)"]
     for index, (temp, avdd, dvdd) in enumerate(settings):
         control += [f"option temp={temp}", f"alter vavdd dc={avdd}", f"alter vdvdd dc={dvdd}", f"alter vhigh dc={dvdd}"]
-        for level, (upper, lower) in (("top", (0, 0)), ("end", (avdd, 0)), ("bottom", (avdd, avdd))):
-            control += [f"alter vupper dc={upper}", f"alter vlower dc={lower}", "destroy all", "op",
+        steps = [("top", (0, 0), 0), ("end", (avdd, 0), 0), ("bottom", (avdd, avdd), 0)]
+        if fine:
+            steps += [("fine_top", (0, 0), dvdd), ("fine_bottom", (avdd, avdd), dvdd)]
+        for level, (upper, lower), gain in steps:
+            control += [f"alter vupper dc={upper}", f"alter vlower dc={lower}", f"alter vgain dc={gain}", "destroy all", "op",
                         f"let ramp_{level}_{index} = v(ramp)", f"print ramp_{level}_{index}"]
     return simulate(folder, name, deck(name.replace("_", " "), code, control))
 
@@ -70,7 +74,9 @@ for bit in range(4, -1, -1):
         code = trial
 searched = time.monotonic()
 
-scales = read_full_scales(levels("full_scale", code, CONDITIONS), CONDITIONS)
+text = levels("full_scale", code, CONDITIONS, fine=True)
+scales = read_full_scales(text, CONDITIONS)
+fine_scales = read_full_scales(text, CONDITIONS, "ramp_fine")
 print(f"drift: trim search {searched - started:.0f} s, full scales {time.monotonic() - searched:.0f} s", file=sys.stderr)
 drift, (temp, avdd, dvdd), base = worst_drift(scales, REFERENCE)
 
@@ -80,3 +86,15 @@ print(f"fs_drift_pct = {drift:.4f}")
 print(f"worst_temp_c = {temp:g}")
 print(f"worst_avdd_v = {avdd:g}")
 print(f"worst_dvdd_v = {dvdd:g}")
+
+# gain mode: full scale at gain 1 over full scale at gain 4, and its change with the code held
+ratios = {condition: scales[condition] / fine_scales[condition] for condition in CONDITIONS}
+ratio_drift, (temp, avdd, dvdd), ratio = worst_drift(ratios, REFERENCE)
+fine_drift, _, fine_base = worst_drift(fine_scales, REFERENCE)
+print(f"fine_fs_27c_v = {fine_base:.6f}")
+print(f"fine_fs_drift_pct = {fine_drift:.4f}")
+print(f"gain_ratio = {ratio:.5f}")
+print(f"gain_ratio_error_pct = {100 * abs(ratio / 4 - 1):.4f}")
+print(f"gain_ratio_drift_pct = {ratio_drift:.4f}")
+print(f"ratio_worst_temp_c = {temp:g}")
+print(f"ratio_worst_avdd_v = {avdd:g}")

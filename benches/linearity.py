@@ -27,19 +27,22 @@ lines += [f"r{select} onlevel {select} 500" for select in SELECTS[:36]]
 lines += [f"r{select} offlevel {select} 500" for select in SELECTS[36:]]
 lines += ["", "* array with out forced, and the load on a node of its own",
           "xarray avdd vbp vcp " + " ".join(SELECTS) + " out dump bramp_array",
-          "xload avdd 0 dvdd 0 loadout dump bramp_load", "vout out 0 0.5", "vload loadout 0 0.5", ""]
+          "vgain gain 0 0", "xload avdd 0 dvdd gain loadout dump bramp_load", "vout out 0 0.5", "vload loadout 0 0.5", ""]
 
 lines += [".control", "save " + " ".join(probes) + " i(vout) i(vload)",
           f"dc vout 0 {TOP} {STEP}", "wrdata cells.txt " + " ".join(probes), "wrdata total.txt i(vout)",
           f"dc vload 0 {TOP} {STEP}", "wrdata load.txt i(vload)",
+          "alter vgain dc=$&dvdd_level", f"dc vload 0 {TOP} {STEP}", "wrdata fine_load.txt i(vload)", "alter vgain dc=0",
           "alter von dc=$&vdd_level", "alter voff dc=0",
           f"dc vout 0 {TOP} {STEP}", "wrdata leak.txt i(vout)", ".endc", ".end", ""]
 lines.insert(lines.index(".control") + 1, f"let vdd_level = {float(os.environ['SIGNOFF_VDD'])}")
+lines.insert(lines.index(".control") + 1, f"let dvdd_level = {float(os.environ['SIGNOFF_DVDD'])}")
 simulate(folder, "cells", "\n".join(lines))
 
 volts, channels = read_sweeps(folder / "cells.txt", 36)
 _, (total,) = read_sweeps(folder / "total.txt", 1)
 _, (load,) = read_sweeps(folder / "load.txt", 1)
+_, (fine_load,) = read_sweeps(folder / "fine_load.txt", 1)
 _, (leak,) = read_sweeps(folder / "leak.txt", 1)
 # a switch's channel current leaves out its junction and impact-ionisation currents, about 26 ppm at
 # 1 V, so the measured current into out is shared among the cells in proportion to their channels
@@ -52,4 +55,13 @@ print(f"dnl_lsb = {worst(dnl):.4f}")
 print(f"inl_lsb = {worst(inl):.4f}")
 print(f"lsb_mv = {lsb * 1e3:.5f}")
 print(f"full_scale_v = {levels[-1] - levels[0]:.6f}")
+# gain 4: the same cells into the load with its three gain segments joined
+fine_levels = sweep_transfer(volts, cells, -fine_load, leak)
+fine_lsb, fine_dnl, fine_inl = transfer_errors(fine_levels)
+print(f"fine_dnl_lsb = {worst(fine_dnl):.4f}")
+print(f"fine_inl_lsb = {worst(fine_inl):.4f}")
+print(f"fine_lsb_mv = {fine_lsb * 1e3:.5f}")
+ratio = (levels[-1] - levels[0]) / (fine_levels[-1] - fine_levels[0])
+print(f"gain_ratio = {ratio:.5f}")
+print(f"gain_ratio_error_pct = {100 * abs(ratio / 4 - 1):.4f}")
 print(f"unary_spread_pct = {100 * np.ptp(cells[:31, 50]) / np.mean(cells[:31, 50]):.3f}")

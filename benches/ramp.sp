@@ -5,18 +5,9 @@
 * reltol 1e-3 and a 10 ns step ceiling moved no clocked sample by more than 0.004 lsb, and chgtol is
 * left at the configuration's because 1e-11 moved them by 0.2 lsb
 .option reltol=1e-3
-
-* resting pixel column
-vpix pixsrc 0 2.1
-rpix pixsrc pix 10k
+.include ramp_run.sp
 
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp.vvp"] delay=100p
 
 .tran 2n 14.5u 0 10n
-
-.control
-save v(ramp) v(clk)
-run
-wrdata ramp.txt v(ramp) v(clk)
-.endc
 .end

@@ -15,7 +15,8 @@ package bramp_bench_pkg;
         MODE_RAMP,
         MODE_POWER,
         MODE_COMP,
-        MODE_GAIN
+        MODE_GAIN,
+        MODE_FINE
     } mode_t;
 
     typedef enum logic [1:0] {
@@ -152,14 +153,15 @@ module bramp_sequencer
             MODE_FUNCTION:
                 s = function_step(position);
 
-            // the same row in gain mode: the high-gain read is auto-zeroed again, at gain 4, on the
-            // sense node's reset level, and its signal window is wider because a code is a quarter
-            // of the volts
+            // the same row in gain mode: the high-gain read is auto-zeroed again, at gain 4, while the
+            // sense node is still held in reset with dcg on, so that its kTC offset dithers the
+            // high-gain codes as in normal mode. Its signal window is wider because a code is a
+            // quarter of the volts.
             MODE_GAIN:
-                if (position < 5'd9)
+                if (position < 5'd8)
                     s = function_step(position);
-                else if (position == 5'd9) begin
-                    s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b1, 2, 1'b0);
+                else if (position == 5'd8) begin
+                    s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b1, 2, 1'b0);
                     s.gain = 1'b1;
                 end else begin
                     s = function_step(position - 5'd1);
@@ -181,6 +183,23 @@ module bramp_sequencer
                                          1'b0, 0, 1'b1, 0, 1'b0);
                     5'd2: s = make_step(COMMAND_RAMP, RAMP_FROM + RAMP_COUNT, RAMP_COUNT, 1'b1, 4'b0000,
                                          1'b0, 0, 1'b1, 0, 1'b0);
+                    default: ;
+                endcase
+
+            // the fine ramp: an auto-zero takes gain 4 at the top code, then the ramp falls across
+            // midscale as a conversion does
+            MODE_FINE:
+                case (position)
+                    5'd0: begin
+                        s = make_step(COMMAND_AZ, RAMP_FROM + RAMP_COUNT, 0, 1'b0, 4'b0000, 1'b0, 0, 1'b1,
+                                      RAMP_SETTLE, 1'b0);
+                        s.gain = 1'b1;
+                    end
+                    5'd1: begin
+                        s = make_step(COMMAND_RAMP, RAMP_FROM + RAMP_COUNT, RAMP_COUNT, 1'b1, 4'b0000,
+                                      1'b0, 0, 1'b1, 0, 1'b0);
+                        s.gain = 1'b1;
+                    end
                     default: ;
                 endcase
 
@@ -236,6 +255,20 @@ module bramp_sequencer
             load = 1'b1;
         end
     end
+
+    // progress in the simulator's log, one line a command
+    function automatic string described(input step_t s);
+        case (s.command)
+            COMMAND_AZ: return $sformatf("auto-zero at code %0d, gain %0d", s.from, s.gain ? 4 : 1);
+            COMMAND_RAMP: return $sformatf("ramp %s from code %0d over %0d codes", s.down ? "down" : "up", s.from, s.count);
+            COMMAND_CAL: return "trim search";
+            default: return "wait";
+        endcase
+    endfunction
+
+    always @(posedge clk)
+        if (rst_n && load && chosen.command != COMMAND_NONE)
+            $display("bench: %0.2f us, %s", $realtime / 1000.0, described(chosen));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -369,6 +402,8 @@ module bramp_bench_top
     localparam mode_t MODE = MODE_COMP;
 `elsif BENCH_GAIN
     localparam mode_t MODE = MODE_GAIN;
+`elsif BENCH_FINE
+    localparam mode_t MODE = MODE_FINE;
 `else
     localparam mode_t MODE = MODE_FUNCTION;
 `endif

@@ -17,12 +17,12 @@ def read_value(text, name):
 
 
 
-def read_full_scales(text, conditions):
-    """Top minus bottom level of the ramp for each condition, printed as ramp_top_K and ramp_bottom_K."""
+def read_full_scales(text, conditions, prefix="ramp"):
+    """Top minus bottom level of the ramp for each condition, printed as PREFIX_top_K and PREFIX_bottom_K."""
     scales = {}
     for index, condition in enumerate(conditions):
-        top = read_value(text, f"ramp_top_{index}")
-        bottom = read_value(text, f"ramp_bottom_{index}")
+        top = read_value(text, f"{prefix}_top_{index}")
+        bottom = read_value(text, f"{prefix}_bottom_{index}")
         scales[condition] = top - bottom
     return scales
 

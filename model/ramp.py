@@ -30,7 +30,19 @@ def direction_error(samples, direction, window=WINDOW, least=LEAST_SAMPLES, step
     return worst(fit_error(chosen, abs(step))), abs(step), chosen.size
 
 
-def ramp_errors(samples):
+def scaled(gain):
+    """The window and step range of a ramp whose slope is 1/gain of the full-scale ramp's."""
+    return {"window": (WINDOW[0] / gain, WINDOW[1] / gain), "step_range": (STEP_RANGE[0] / gain, STEP_RANGE[1] / gain)}
+
+
+def ramp_errors(samples, gain=1):
     """Fit error, step and count for the rising and the falling ramp."""
     rising, falling = split_directions(samples)
-    return {"rising": direction_error(rising, "rising"), "falling": direction_error(falling, "falling")}
+    return {"rising": direction_error(rising, "rising", **scaled(gain)),
+            "falling": direction_error(falling, "falling", **scaled(gain))}
+
+
+def falling_errors(samples, gain):
+    """Fit error, step and count of a ramp that only falls, after a start at its top code."""
+    _, falling = split_directions(samples)
+    return {"falling": direction_error(falling, "falling", **scaled(gain))}

@@ -61,3 +61,24 @@ def test_missing_or_garbled_levels_fail(damage):
     text = damage(printed([(1.001, 0.001), (1.0045, 0.0005), (0.998, 0.0)]))
     with pytest.raises(ValueError):
         read_full_scales(text, CONDITIONS)
+
+
+def test_gain_ratio_drift_from_both_prefixes():
+    lines = ["Circuit: full scale at both gains"]
+    for index, (top, fine_top) in enumerate([(1.0, 0.25), (1.002, 0.25), (0.999, 0.2503)]):
+        lines += [f"ramp_top_{index} = {top}", f"ramp_bottom_{index} = 0.0",
+                  f"ramp_fine_top_{index} = {fine_top}", f"ramp_fine_bottom_{index} = 0.0"]
+    text = "\n".join(lines) + "\n"
+    scales = read_full_scales(text, CONDITIONS)
+    fine = read_full_scales(text, CONDITIONS, "ramp_fine")
+    ratios = {condition: scales[condition] / fine[condition] for condition in CONDITIONS}
+    drift, where, base = worst_drift(ratios)
+    assert base == pytest.approx(4.0)
+    assert where == (85, 3.6, 1.32)
+    assert drift == pytest.approx(100 * (1 - 0.999 / 0.2503 / 4))
+
+
+def test_missing_fine_levels_fail():
+    text = printed([(1.0, 0.0), (1.0, 0.0), (1.0, 0.0)])
+    with pytest.raises(ValueError):
+        read_full_scales(text, CONDITIONS, "ramp_fine")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.ramp import direction_error, ramp_errors, split_directions
+from model.ramp import direction_error, falling_errors, ramp_errors, split_directions
 
 LSB = 0.978e-3
 
@@ -72,3 +72,21 @@ def test_garbled_samples_fail():
     samples[10] = np.nan
     with pytest.raises(ValueError):
         ramp_errors(samples)
+
+
+def test_fine_ramp_is_judged_in_its_own_window_and_step():
+    samples = np.concatenate([np.full(20, 576 * LSB / 4), 576 * LSB / 4 - np.arange(129) * LSB / 4])
+    results = falling_errors(samples, 4)
+    error, step, count = results["falling"]
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert step == pytest.approx(LSB / 4)
+    assert count >= 80
+    bumped = samples.copy()
+    bumped[20 + 64] += 0.3 * LSB / 4
+    assert falling_errors(bumped, 4)["falling"][0] > 0.2
+
+
+def test_a_full_lsb_fine_ramp_fails():
+    samples = 576 * LSB - np.arange(129) * LSB
+    with pytest.raises(ValueError):
+        falling_errors(samples, 4)

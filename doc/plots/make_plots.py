@@ -28,20 +28,14 @@ figure.suptitle("array (extracted), load and reference, tt, mismatch sample 1", 
 figure.tight_layout()
 figure.savefig(here / "linearity_tt.png", dpi=90)
 
-# one pixel row, tt
-time, (clock, window, column, ramp, cmp, sense) = read_wrdata(runs / "function" / "tt" / "function.txt", vectors=6)
-figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-upper.plot(time * 1e6, ramp, lw=0.8, label="ramp")
-upper.plot(time * 1e6, column - column[-1] + ramp[-1], lw=0.8, label="column, shifted")
-upper.set_ylabel("V")
-upper.legend(fontsize=7, loc="lower left")
-lower.plot(time * 1e6, cmp, lw=0.6, label="cmp")
-lower.plot(time * 1e6, window * 0.5, lw=0.6, label="window")
-lower.set_xlabel("time (us)")
-lower.legend(fontsize=7, loc="upper right")
-figure.suptitle("whole circuit converting one exposure at both gains, extracted array, tt", fontsize=9)
-figure.tight_layout()
-figure.savefig(here / "function_tt.png", dpi=90)
+# one pixel row, tt, and one in gain mode
+sys.path.insert(0, str(here))
+import function  # noqa: E402
+
+function.draw(runs / "function" / "tt", here / "function_tt.png",
+              "whole circuit converting one exposure at both gains, tt (drawn blocks extracted)")
+function.draw(runs / "function_gain" / "tt", here / "function_gain_tt.png",
+              "gain mode: low-gain read at gain 1, high-gain read at gain 4, tt (drawn blocks extracted)")
 
 # the model's inl against the transistors' at the codes that it chose, tt sample 1
 model = np.loadtxt(runs / "model" / "tt_sample_1" / "levels.txt")
@@ -58,7 +52,6 @@ figure.savefig(here / "model_inl_tt.png", dpi=90)
 plt.close(figure)
 
 # the sensor's stitched transfer, tt sample 1
-sys.path.insert(0, str(here))
 import sensor  # noqa: E402
 
 sensor.main(runs / "model" / "tt_sample_1", here / "sensor_tt.png")
