@@ -1,4 +1,4 @@
-.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f shunt=1e12
+.subckt bramp_pixel avdd avss col rst tx dcg sel vbn packet=2000 cgate=0.82f shunt=1e12 reset_drop=0.45
 .param ktc_lg = agauss(0, 0.63m, 1)
 .param ktc_hg = agauss(0, 1.1m, 1)
 .param electron = 1.602e-19
@@ -19,10 +19,14 @@ bdcg on_dcg avss v = min(max((v(dcg)-0.3)/0.4, 0), 1)
 csense sense avss {3.42f - cgate}
 cfloat gate avss 6.88f
 bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
-bleak sense avss i = time > 0 ? -2 * v(sense) / shunt : (v(sense) - v(avdd)) * 10f
+bleak sense avss i = time > 0 ? -2 * v(sense) / shunt : (v(sense) - v(avdd) + reset_drop) * 10f
 
-* reset of the sense gate to avdd, with the kTC offset of whichever capacitance it leaves floating
-breset gate avss i = (v(gate) - v(avdd) - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))
+* reset of the sense gate to reset_drop below avdd, with the kTC offset of whichever capacitance it
+* leaves floating. At avdd the column sat so high that the row select, its gate also on avdd, took
+* the chain's gain from 0.69 at reset to 0.85 within 0.3 V. 0.45 V below avdd keeps the gain within
+* 1 % over the high-gain read up to the knee at every corner, where 0.4 V (2.9 V at typical) left
+* 1.2 % at ff_hot.
+breset gate avss i = (v(gate) - v(avdd) + reset_drop - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))
 bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
 
 * charge, in units of 10k electrons on 1 f

@@ -13,8 +13,9 @@ ELECTRON = 1.602e-19
 LOW_GAIN = ELECTRON / 10.3e-15
 HIGH_GAIN = ELECTRON / 3.42e-15
 
-CHARGES = (0, 500, 1000, 2000, 5000, 10000, 15000, 20000, 25000, 30000, 40000, 50000, 60000, 70000, 80000,
-           90000, 100000, 120000, 140000, 160000, 180000, 200000)
+# closer around the knees of both modes, near 4.5 ke- with the fine ramp and 18 ke- with the normal one
+CHARGES = (0, 500, 1000, 2000, 3000, 4000, 5000, 6000, 7500, 10000, 12500, 15000, 17500, 20000, 22500, 25000,
+           30000, 40000, 50000, 60000, 70000, 80000, 90000, 100000, 120000, 140000, 160000, 180000, 200000)
 
 # a packet is taken as small-signal while its high-gain column swing stays below half the ramp's span
 LINEAR_SWING = 0.5
@@ -159,10 +160,29 @@ def column_gains(run):
     return {read: float(swing[chosen] @ charges / (charges @ charges)) for read, swing in cds_swings(run).items()}
 
 
-def follower_gain(run):
-    """Column swing over sense-node swing, g_hg / (q / 3.42 fF), from the high-gain read, in which the sense
-    node alone carries the packet, over the linear charges (see linear)."""
+def chain_gain(run):
+    """Column swing over sense-node swing of the high-gain read, in which the sense node alone carries the
+    packet: g_hg / (q / 3.42 fF) over the linear charges (see linear). The chain is the follower, the row
+    select and the column bias together."""
     return column_gains(run)["hg"] / HIGH_GAIN
+
+
+def slope(run, read, charge, points=4):
+    """Incremental column volts per electron of one read at a charge, from a parabola through the run's
+    points nearest to it."""
+    if not run.charges[0] <= charge <= run.charges[-1]:
+        raise ValueError(f"{charge:.0f} e- lies outside the pixel run")
+    if run.charges.size < points:
+        raise ValueError(f"the pixel run has fewer than {points} charges for a slope")
+    nearest = np.sort(np.argsort(np.abs(run.charges - charge))[:points])
+    scale = run.charges[nearest[-1]]
+    curve = np.polyfit(run.charges[nearest] / scale, cds_swings(run)[read][nearest], 2)
+    return float(np.polyval(np.polyder(curve), charge / scale) / scale)
+
+
+def dark_gains(run):
+    """Incremental column volts per electron of each read at zero charge."""
+    return {read: slope(run, read, 0.0) for read in ("lg", "hg")}
 
 
 def gain_ratio(run):

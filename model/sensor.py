@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,24 +11,46 @@ AZ_CODE = 959
 RESET_START, RESET_CODES = 1023, 128
 SIGNAL_START, SIGNAL_CODES = 1023, 1024
 
-# sqrt(kT/C) at the sense gate, on the joined 10.3 fF and on the 3.42 fF sense node alone
+# sqrt(kT/C) at 300 K on the joined 10.3 fF and on the 3.42 fF sense node alone
 KTC = (0.63e-3, 1.1e-3)
 
 # the knee sits at this share of the codes that a signal conversion can fall below the auto-zero code
 KNEE_SHARE = 0.75
 
+# the gain ratio is fitted on rows whose high-gain swing lies between these shares of the same codes
+OVERLAP = (0.5, 0.95)
+
 # the pixel saturates where the low-gain swing rises at less than this share of its small-signal gain
 PIXEL_SLOPE_SHARE = 0.5
 
-# High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section III:
-# a dynamic range of 47500
+# rows of the Monte Carlo figures: the ratio fit, the step at the knee, and each dark charge
+FIT_ROWS = 4000
+KNEE_ROWS = 4000
+DARK_ROWS = 20000
+DARK_POSITIONS = 8
+
+# the rows at the knee spread over this many low-gain codes either side of it, as neighbouring pixels
+# in a smooth gradient would
+KNEE_BAND_CODES = 2
+
+# how the comparator is zeroed for the high-gain read: once on the low-gain reset (normal mode), or on
+# its own ramp while the sense gate is held in reset before dcg opens, or after dcg has opened
+ZEROS = ("low_reset", "held_reset", "open_reset")
+
+# High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section IV:
+# 93.5 dB, from 114 ke- over 2.4 e-
 PAPER_DR_DB = 93.5
+PAPER_FULL_WELL_E = 114e3
+PAPER_READ_NOISE_E = 2.4
 
 SWEEP = "sensor_sweep.txt"
 COLUMNS = ("charge_e", "stitched_e", "error_pct", "low_code", "high_code")
-FIGURES = ("lsb_v", "ramp_noise_v", "follower_gain", "gain_ratio", "column_gain_v", "knee_code", "knee_charge_e",
-           "read_noise_e", "largest_charge_e", "dynamic_range_db", "transfer_error_pct", "transfer_error_charge_e",
-           "knee_jump_pct")
+FIGURES = ("low_lsb_v", "high_lsb_v", "low_ramp_noise_v", "high_ramp_noise_v", "chain_gain", "dark_gain_v",
+           "small_signal_ratio", "gain_ratio", "overlap_low_e", "overlap_high_e", "column_gain_v", "knee_code",
+           "knee_charge_e", "read_noise_e", "read_noise_formula_e", "quantisation_noise_e", "ramp_read_noise_e",
+           "dark_spread_min_lsb", "dark_spread_max_lsb", "largest_charge_e",
+           "dynamic_range_db", "transfer_error_pct", "transfer_error_charge_e", "stitch_step_e",
+           "stitch_step_sigma", "stitch_step_pct", "stitch_step_spread_e")
 
 
 def ramp(levels):
@@ -44,6 +67,23 @@ def ramp(levels):
 def lsb(levels):
     """Mean step of the ramp, (V_1023 - V_0) / 1023."""
     return float((levels[-1] - levels[0]) / (CODES - 1))
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """The DC levels of the ramp that one read converts on, and its rms noise in the comparator's band."""
+
+    levels: np.ndarray
+    noise_v: float
+
+    def __post_init__(self):
+        object.__setattr__(self, "levels", ramp(self.levels))
+        if not (math.isfinite(self.noise_v) and self.noise_v >= 0):
+            raise ValueError(f"the ramp noise {self.noise_v} V is not a finite level of zero or more")
+
+    @property
+    def lsb(self):
+        return lsb(self.levels)
 
 
 def convert(levels, falls, start, count):
@@ -68,31 +108,43 @@ def transfer(run, charges):
     return {read: np.interp(charges, run.charges, swing) for read, swing in pixel.cds_swings(run).items()}
 
 
-def conversions(levels, run, charges, ramp_noise_v, generator, ktc=KTC):
-    """CDS codes of both reads of one row for each charge, and whether either conversion of a read saturated.
+def conversions(run, low, high, charges, generator, zero="low_reset", ktc=KTC):
+    """CDS codes of both reads of one row for each charge, each read on its own ramp, with the reset codes
+    and whether either conversion of a read saturated.
 
-    The comparator is zeroed on the low-gain reset level, so that read's reset falls by nothing. The
-    high-gain reset falls by the run's mean reset step d = V_lg,reset - V_hg,reset plus the difference of
-    the row's kTC offsets, k_lg - k_hg, each drawn at the column as follower gain times sqrt(kT/C). A
-    signal falls by its reset's fall plus the swing. Every conversion adds its own ramp noise."""
+    The comparator is zeroed on the low-gain reset level, so that read's reset falls by nothing. The row's
+    kTC offsets k_lg and k_hg are drawn at the column as the chain's gain at dark times sqrt(kT/C). With
+    zero="low_reset" the high-gain reset falls by the run's mean reset step d = V_lg,reset - V_hg,reset
+    plus k_lg - k_hg. With "held_reset" the high-gain read is zeroed again while the sense gate is held
+    at its reset level, so it falls by d - k_hg, and with "open_reset" it is zeroed after dcg has opened
+    and falls by nothing. A signal falls by its reset's fall plus the swing. Every conversion adds its
+    own ramp noise sample."""
+    if zero not in ZEROS:
+        raise ValueError(f"the high-gain read is zeroed on one of {', '.join(ZEROS)}, not {zero}")
     charges = np.asarray(charges, dtype=float)
     rows = charges.size
     swings = transfer(run, charges)
-    gain = pixel.follower_gain(run)
+    gain = pixel.dark_gains(run)["hg"] / pixel.HIGH_GAIN
     offset_low = gain * ktc[0] * generator.standard_normal(rows)
     offset_high = gain * ktc[1] * generator.standard_normal(rows)
-    high_reset = float(np.mean(run.lg_reset - run.hg_reset)) + offset_low - offset_high
+    step = float(np.mean(run.lg_reset - run.hg_reset))
+    high_reset = {
+        "low_reset": step + offset_low - offset_high,
+        "held_reset": step - offset_high,
+        "open_reset": np.zeros(rows),
+    }[zero]
     falls = {
-        "lg": (np.zeros(rows), swings["lg"]),
-        "hg": (high_reset, high_reset + swings["hg"]),
+        "lg": (low, np.zeros(rows), swings["lg"]),
+        "hg": (high, high_reset, high_reset + swings["hg"]),
     }
     results = {}
-    for read, (reset, signal) in falls.items():
-        reset_code, reset_saturated = convert(levels, reset + ramp_noise_v * generator.standard_normal(rows),
+    for read, (source, reset, signal) in falls.items():
+        reset_code, reset_saturated = convert(source.levels, reset + source.noise_v * generator.standard_normal(rows),
                                               RESET_START, RESET_CODES)
-        signal_code, signal_saturated = convert(levels, signal + ramp_noise_v * generator.standard_normal(rows),
+        signal_code, signal_saturated = convert(source.levels, signal + source.noise_v * generator.standard_normal(rows),
                                                 SIGNAL_START, SIGNAL_CODES)
         results[read] = reset_code - signal_code
+        results[f"{read}_reset"] = reset_code
         results[f"{read}_saturated"] = reset_saturated | signal_saturated
     return results
 
@@ -127,12 +179,6 @@ def stitch(low, high, high_saturated, ratio):
     """The high-gain code below the knee, and above it (or where the high-gain read saturated) the
     low-gain code times the gain ratio, in high-gain codes."""
     return np.where((high < knee_code()) & ~high_saturated, high, ratio * low)
-
-
-def read_noise(step, ramp_noise_v, column_gain):
-    """Dark read noise of the high-gain path in e- rms, sqrt(LSB^2 / 12 + 2 sigma_ramp^2) / g_hg, with g_hg the
-    column volts per electron."""
-    return math.sqrt(step ** 2 / 12 + 2 * ramp_noise_v ** 2) / column_gain
 
 
 def read_saturation(run, levels):
@@ -178,36 +224,93 @@ def transfer_error(charges, error_pct, knee):
     return float(abs(error_pct[worst])), float(charges[worst])
 
 
-def knee_jump(run, knee):
-    """The step of the stitched transfer at the knee, 100 (r s_lg(q) / s_hg(q) - 1) at q = knee, in %."""
-    swings = transfer(run, [knee])
-    return float(100 * (pixel.gain_ratio(run) * swings["lg"][0] / swings["hg"][0] - 1))
+def window(run, step, shares):
+    """The charges at which the high-gain swing reaches the given shares of the codes below the auto-zero
+    code, on a ramp of the given step."""
+    swings = pixel.cds_swings(run)["hg"]
+    edges = [crossing(run.charges, swings, share * AZ_CODE * step) for share in shares]
+    if None in edges:
+        raise ValueError(f"the pixel run ends before the high-gain swing reaches {max(shares) * AZ_CODE * step:.3f} V")
+    return edges
 
 
-def charge_sweep(levels, run, ramp_noise_v, seed, charges=None):
-    """One row for each charge through the pixel run and the ramp, stitched, with the sensor's figures.
+def overlap_ratio(run, low, high, generator, zero, rows=FIT_ROWS):
+    """The gain ratio in codes, the least-squares r of c_hg = r c_lg over rows spread evenly across the
+    overlap window (see OVERLAP), where both reads convert, with the window's charges."""
+    lower, upper = window(run, high.lsb, OVERLAP)
+    codes = conversions(run, low, high, np.linspace(lower, upper, rows), generator, zero)
+    kept = ~(codes["lg_saturated"] | codes["hg_saturated"])
+    if np.count_nonzero(kept) < rows // 2:
+        raise ValueError("most rows of the overlap window saturate a read")
+    lows, highs = codes["lg"][kept].astype(float), codes["hg"][kept].astype(float)
+    if not lows @ lows > 0:
+        raise ValueError("the low-gain codes of the overlap window are all zero")
+    return float(highs @ lows / (lows @ lows)), (lower, upper)
 
-    The stitched code becomes electrons through the high-gain column gain, q' = code x LSB / g_hg, and
-    its error is 100 (q' / q - 1) against the line through the origin with the high-gain slope. Without
-    charges, 241 are spaced evenly on a log scale from 100 e- to the run's largest."""
-    levels = ramp(levels)
-    step = lsb(levels)
+
+def dithered_noise(step, ramp_noise_v):
+    """Closed form of the dark CDS noise in volts, sqrt(LSB^2 / 6 + 2 sigma^2): two conversions quantised
+    with an offset that dithers them by well over a code, and a ramp noise sample each, averaged over the
+    charge's position within a code."""
+    return math.sqrt(step ** 2 / 6 + 2 * ramp_noise_v ** 2)
+
+
+def dark_noise(run, low, high, generator, zero, rows=DARK_ROWS, positions=DARK_POSITIONS):
+    """Read noise in e- at the high-gain gain at dark: the standard deviation of the stitched output less
+    the charge, over rows at zero and at evenly spaced charges within one high-gain code. Also the
+    standard deviation of the output at each of those charges, in codes."""
+    gain = pixel.dark_gains(run)["hg"]
+    charges = np.repeat(np.arange(positions) / positions * high.lsb / gain, rows)
+    codes = conversions(run, low, high, charges, generator, zero)
+    if np.any(codes["hg_saturated"]) or np.any(codes["hg"] >= knee_code()):
+        raise ValueError("a dark row saturated or passed the knee")
+    errors = codes["hg"] * high.lsb / gain - charges
+    spreads = np.std(codes["hg"].reshape(positions, rows), axis=1)
+    return float(np.std(errors)), spreads
+
+
+def knee_step(run, low, high, generator, zero, ratio, knee, rows=KNEE_ROWS):
+    """The step of the stitched transfer at the knee over many pixels: the mean and spread of r c_lg - c_hg,
+    in e- at the high-gain read's incremental gain there, on rows spread over KNEE_BAND_CODES low-gain codes
+    either side of the knee, and the mean step in % of the high-gain code."""
+    band = KNEE_BAND_CODES * low.lsb / pixel.slope(run, "lg", knee)
+    codes = conversions(run, low, high, np.linspace(knee - band, knee + band, rows), generator, zero)
+    if np.any(codes["lg_saturated"] | codes["hg_saturated"]):
+        raise ValueError("a row at the knee saturated a read")
+    steps = ratio * codes["lg"] - codes["hg"]
+    volts = high.lsb / pixel.slope(run, "hg", knee)
+    return float(np.mean(steps) * volts), float(np.std(steps) * volts), float(100 * np.mean(steps) / np.mean(codes["hg"]))
+
+
+def charge_sweep(run, low, high, seed, zero, charges=None):
+    """One row for each charge through the pixel run and the ramps of the two reads, stitched, with the
+    sensor's figures from the model's own conversions.
+
+    The stitched code becomes electrons through the high-gain column gain over the linear charges,
+    q' = code x LSB / g_hg, and its error is 100 (q' / q - 1). Read noise is referred at the gain at dark.
+    Without charges, 241 are spaced evenly on a log scale from 100 e- to the run's largest."""
     if charges is None:
         charges = np.geomspace(100, run.charges[-1], 241)
     charges = np.asarray(charges, dtype=float)
     if charges.ndim != 1 or np.any(charges <= 0):
         raise ValueError("the sweep needs charges above zero")
+    generator = np.random.default_rng(seed)
 
-    codes = conversions(levels, run, charges, ramp_noise_v, np.random.default_rng(seed))
-    ratio = pixel.gain_ratio(run)
+    ratio, (lower, upper) = overlap_ratio(run, low, high, generator, zero)
+    knee = knee_charge(run, high.lsb)
+    codes = conversions(run, low, high, charges, generator, zero)
     column_gain = pixel.column_gains(run)["hg"]
-    knee = knee_charge(run, step)
-    stitched = stitch(codes["lg"], codes["hg"], codes["hg_saturated"], ratio) * step / column_gain
+    stitched = stitch(codes["lg"], codes["hg"], codes["hg_saturated"], ratio) * high.lsb / column_gain
     error_pct = 100 * (stitched / charges - 1)
-
-    noise = read_noise(step, ramp_noise_v, column_gain)
-    largest, limit = largest_charge(read_saturation(run, levels), pixel_saturation(run))
     worst, worst_charge = transfer_error(charges, error_pct, knee)
+    step_e, spread_e, step_pct = knee_step(run, low, high, generator, zero, ratio, knee)
+
+    dark_gain = pixel.dark_gains(run)["hg"]
+    noise, spreads = dark_noise(run, low, high, generator, zero)
+    quiet = (Ramp(low.levels, 0.0), Ramp(high.levels, 0.0))
+    quantisation, _ = dark_noise(run, *quiet, generator, zero)
+    read_limit = read_saturation(run, low.levels)
+    largest, limit = largest_charge(read_limit, pixel_saturation(run))
     return {
         "charge_e": charges,
         "stitched_e": stitched,
@@ -216,21 +319,46 @@ def charge_sweep(levels, run, ramp_noise_v, seed, charges=None):
         "high_code": codes["hg"],
         "low_saturated": codes["lg_saturated"],
         "high_saturated": codes["hg_saturated"],
-        "lsb_v": step,
-        "ramp_noise_v": ramp_noise_v,
-        "follower_gain": pixel.follower_gain(run),
+        "low_lsb_v": low.lsb,
+        "high_lsb_v": high.lsb,
+        "low_ramp_noise_v": low.noise_v,
+        "high_ramp_noise_v": high.noise_v,
+        "chain_gain": pixel.chain_gain(run),
+        "dark_gain_v": dark_gain,
+        "small_signal_ratio": pixel.gain_ratio(run),
         "gain_ratio": ratio,
+        "overlap_low_e": lower,
+        "overlap_high_e": upper,
         "column_gain_v": column_gain,
         "knee_code": knee_code(),
         "knee_charge_e": knee,
         "read_noise_e": noise,
+        "read_noise_formula_e": dithered_noise(high.lsb, high.noise_v) / dark_gain,
+        "quantisation_noise_e": quantisation,
+        "ramp_read_noise_e": math.sqrt(2) * high.noise_v / dark_gain,
+        "dark_spread_min_lsb": float(spreads.min()),
+        "dark_spread_max_lsb": float(spreads.max()),
         "largest_charge_e": largest,
         "largest_limit": limit,
+        "read_saturation_e": read_limit if read_limit is not None else math.nan,
         "dynamic_range_db": dynamic_range_db(largest, noise),
         "transfer_error_pct": worst,
         "transfer_error_charge_e": worst_charge,
-        "knee_jump_pct": knee_jump(run, knee),
+        "stitch_step_e": step_e,
+        "stitch_step_sigma": step_e / math.sqrt(knee),
+        "stitch_step_pct": step_pct,
+        "stitch_step_spread_e": spread_e,
     }
+
+
+def normal_mode(run, ramp_levels, seed, charges=None):
+    """Both reads on one ramp, zeroed once on the low-gain reset."""
+    return charge_sweep(run, ramp_levels, ramp_levels, seed, "low_reset", charges)
+
+
+def gain_mode(run, low, fine, seed, charges=None, zero="held_reset"):
+    """The low-gain read on the normal ramp, the high-gain read on the fine ramp, each zeroed on its own."""
+    return charge_sweep(run, low, fine, seed, zero, charges)
 
 
 def write_sweep(path, result):
