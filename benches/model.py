@@ -185,15 +185,44 @@ print(f"ramp_fit_error_lsb = {max(error for error, _, _ in ramp.values()):.4f}")
 ramp_noise = dac.band_noise(frequency, noise, frequency[0], frequency[-1])
 print(f"ramp_noise_uv = {ramp_noise * 1e6:.2f}")
 
-# the sensor: the pixel model's own run, and a charge sweep through both reads on the model's ramp
+# the sensor in both modes: the pixel model's own run, and a charge sweep through both reads on the model's
+# ramps. In gain mode the high-gain read converts on the fine ramp of the block runs at gain 4.
 simulate(folder, "pixel", pixel.deck(header))
-sweep = sensor.charge_sweep(levels, pixel.read(folder), ramp_noise, seed=int(os.environ.get("SIGNOFF_SEED") or 0))
+run = pixel.read(folder)
+seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+normal = sensor.Ramp(levels, ramp_noise)
+sweep = sensor.normal_mode(run, normal, seed)
 sensor.write_sweep(folder / sensor.SWEEP, sweep)
-print(f"follower_gain = {sweep['follower_gain']:.4f}")
-print(f"gain_ratio = {sweep['gain_ratio']:.4f}")
-print(f"knee_charge_ke = {sweep['knee_charge_e'] / 1e3:.2f}")
-print(f"stitch_error_pct = {abs(sweep['knee_jump_pct']):.3f}")
-print(f"transfer_error_pct = {sweep['transfer_error_pct']:.3f}")
-print(f"read_noise_e = {sweep['read_noise_e']:.3f}")
-print(f"largest_charge_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
-print(f"dynamic_range_db = {sweep['dynamic_range_db']:.2f}")
+print(f"chain_gain = {sweep['chain_gain']:.4f}")
+print(f"dark_chain_gain = {sweep['dark_gain_v'] / pixel.HIGH_GAIN:.4f}")
+print(f"small_signal_ratio = {sweep['small_signal_ratio']:.4f}")
+
+
+def sensor_figures(prefix, sweep):
+    print(f"{prefix}gain_ratio = {sweep['gain_ratio']:.4f}")
+    print(f"{prefix}knee_charge_ke = {sweep['knee_charge_e'] / 1e3:.3f}")
+    print(f"{prefix}stitch_step_e = {sweep['stitch_step_e']:.2f}")
+    print(f"{prefix}stitch_step_sigma = {sweep['stitch_step_sigma']:.3f}")
+    print(f"{prefix}transfer_error_pct = {sweep['transfer_error_pct']:.3f}")
+    print(f"{prefix}read_noise_e = {sweep['read_noise_e']:.3f}")
+    print(f"{prefix}quantisation_noise_e = {sweep['quantisation_noise_e']:.3f}")
+    print(f"{prefix}ramp_read_noise_e = {sweep['ramp_read_noise_e']:.3f}")
+    print(f"{prefix}largest_charge_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
+    if sweep["largest_limit"] == "pixel":
+        print(f"{prefix}pixel_saturation_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
+    print(f"{prefix}dynamic_range_db = {sweep['dynamic_range_db']:.2f}")
+
+
+sensor_figures("", sweep)
+
+# the row sequence zeroes the gain-4 read after dcg has opened, so the sense node's kTC offset is stored
+# and no longer dithers the high-gain codes. The held figures are those of a zero taken before dcg opens.
+if "fine_levels" not in globals() or "fine_noise_v" not in globals():
+    fail("gain mode: the block runs give no fine_levels and fine_noise_v for the ramp at gain 4")
+fine = sensor.Ramp(fine_levels, fine_noise_v)  # noqa: F821
+fine_sweep = sensor.gain_mode(run, normal, fine, seed, zero="open_reset")
+sensor.write_sweep(folder / f"fine_{sensor.SWEEP}", fine_sweep)
+sensor_figures("fine_", fine_sweep)
+held = sensor.gain_mode(run, normal, fine, seed, zero="held_reset")
+print(f"fine_held_read_noise_e = {held['read_noise_e']:.3f}")
+print(f"fine_held_dynamic_range_db = {held['dynamic_range_db']:.2f}")

@@ -356,8 +356,11 @@ def normal_mode(run, ramp_levels, seed, charges=None):
     return charge_sweep(run, ramp_levels, ramp_levels, seed, "low_reset", charges)
 
 
-def gain_mode(run, low, fine, seed, charges=None, zero="held_reset"):
-    """The low-gain read on the normal ramp, the high-gain read on the fine ramp, each zeroed on its own."""
+def gain_mode(run, low, fine, seed, zero, charges=None):
+    """The low-gain read on the normal ramp, the high-gain read on the fine ramp, each zeroed on its own
+    ramp, the high-gain read with the pixel held in reset ("held_reset") or after dcg opens ("open_reset")."""
+    if zero == "low_reset":
+        raise ValueError("in gain mode the high-gain read is zeroed on its own ramp")
     return charge_sweep(run, low, fine, seed, zero, charges)
 
 

@@ -1,4 +1,6 @@
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +29,7 @@ def test_deck_starts_with_its_title_and_the_header():
     lines = text.splitlines()
     assert lines[0] and not lines[0].startswith((".", "*"))
     assert text.split("\n", 1)[1].startswith(HEADER)
-    assert f".include {pixel.PIXEL}" in lines and pixel.PIXEL.is_absolute() and pixel.PIXEL.is_file()
+    assert f".include {pixel.PIXEL}" in lines and pixel.PIXEL.is_file()
 
 
 def test_deck_has_a_pixel_and_column_for_each_charge():
@@ -74,8 +76,23 @@ def test_stored_run_is_read():
     run = pixel.read(CASES / "pixel_tt")
     assert list(run.charges) == list(pixel.CHARGES)
     assert np.all(np.abs(run.lg_reset - run.hg_reset) < 5e-3)
-    assert 0.75 < pixel.follower_gain(run) < 0.85
-    assert 3.0 < pixel.gain_ratio(run) < 3.3
+
+
+def test_stored_run_has_the_small_signal_ratio_of_its_capacitances():
+    # 10.3 fF over 3.42 fF is 3.012, and a ratio of 3.2 is what a chain bent at reset gave
+    run = pixel.read(CASES / "pixel_tt")
+    assert pixel.gain_ratio(run) == pytest.approx(3.02, rel=0.01)
+    dark = pixel.dark_gains(run)
+    assert dark["hg"] / dark["lg"] == pytest.approx(3.02, rel=0.01)
+    assert 0.835 < pixel.chain_gain(run) < 0.86
+    assert 0.835 < dark["hg"] / pixel.HIGH_GAIN < 0.86
+
+
+def test_stored_run_chain_is_linear_over_the_high_gain_read():
+    run = pixel.read(CASES / "pixel_tt")
+    swings = pixel.cds_swings(run)["hg"]
+    gains = [pixel.slope(run, "hg", charge) for charge in run.charges[(run.charges > 0) & (swings < 0.8)]]
+    assert max(gains) / min(gains) - 1 < 0.02
 
 
 def test_missing_results_fail(tmp_path):
@@ -111,7 +128,7 @@ def test_swings_are_reset_less_signal():
 def test_gains_of_a_linear_pixel():
     run = linear_run()
     assert pixel.column_gains(run) == {"lg": pytest.approx(12e-6), "hg": pytest.approx(36e-6)}
-    assert pixel.follower_gain(run) == pytest.approx(36e-6 * 3.42e-15 / 1.602e-19)
+    assert pixel.chain_gain(run) == pytest.approx(36e-6 * 3.42e-15 / 1.602e-19)
     assert pixel.gain_ratio(run) == pytest.approx(3.0)
     assert pixel.gain_ratio(linear_run(low=36e-6, high=12e-6)) == pytest.approx(1 / 3)
 
@@ -127,7 +144,7 @@ def test_truncated_sweep_fails():
     with pytest.raises(ValueError):
         pixel.gain_ratio(linear_run(charges=(0, 1000)))
     with pytest.raises(ValueError):
-        pixel.follower_gain(linear_run(charges=(0, 20000, 40000)))
+        pixel.chain_gain(linear_run(charges=(0, 20000, 40000)))
 
 
 def test_inverted_swing_fails():
@@ -143,3 +160,65 @@ def test_run_with_unequal_or_falling_entries_fails():
     with pytest.raises(ValueError):
         pixel.PixelRun(run.charges[::-1], run.lg_reset, run.lg_signal, run.hg_reset, run.hg_signal)
 
+
+
+def expanding_run(charges=np.arange(0, 100001, 500.0), gain=0.8, expansion=0.1, reset=1.8):
+    """A pixel whose chain gain rises with the sense node's fall, s = gain (d + expansion d^2 / 2)."""
+    charges = np.asarray(charges, dtype=float)
+    columns = {}
+    for read, volts in (("lg", pixel.LOW_GAIN), ("hg", pixel.HIGH_GAIN)):
+        fall = np.minimum(volts * charges, 1.2)
+        columns[read] = reset - gain * (fall + expansion * fall ** 2 / 2)
+    flat = np.full_like(charges, reset)
+    return pixel.PixelRun(charges, flat, columns["lg"], flat, columns["hg"])
+
+
+def test_dark_gains_of_an_expanding_pixel_are_its_small_signal_gains():
+    dark = pixel.dark_gains(expanding_run())
+    assert dark["lg"] == pytest.approx(0.8 * pixel.LOW_GAIN, rel=1e-6)
+    assert dark["hg"] == pytest.approx(0.8 * pixel.HIGH_GAIN, rel=1e-6)
+    assert dark["hg"] / dark["lg"] == pytest.approx(10.3 / 3.42, rel=1e-6)
+
+
+def test_slope_of_an_expanding_pixel_rises_with_the_swing():
+    run = expanding_run()
+    fall = pixel.HIGH_GAIN * 10000
+    assert pixel.slope(run, "hg", 10000) == pytest.approx(0.8 * (1 + 0.1 * fall) * pixel.HIGH_GAIN, rel=1e-6)
+    with pytest.raises(ValueError):
+        pixel.slope(run, "hg", 150000)
+
+
+def test_ratio_is_a_fit_over_the_linear_charges_not_one_charge():
+    # the high-gain swing is 3 x the low-gain one plus a residue orthogonal to it, so the fit gives
+    # exactly 3 while the charges alone give 3.5, 2.5 and 3.17
+    charges = np.array([0, 1000, 2000, 3000, 40000], dtype=float)
+    low = np.array([0, 0.01, 0.02, 0.03, 0.4])
+    high = np.array([0, 0.035, 0.05, 0.095, 0.9])
+    run = pixel.PixelRun(charges, np.full(5, 2.0), 2.0 - low, np.full(5, 2.0), 2.0 - high)
+    assert pixel.gain_ratio(run) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_ratio_of_an_expanding_pixel_lies_between_its_dark_and_its_swing_ratio():
+    run = expanding_run()
+    ratio = pixel.gain_ratio(run)
+    swings = pixel.cds_swings(run)
+    chosen = pixel.linear(run)
+    assert 10.3 / 3.42 * 1.01 < ratio < np.max(swings["hg"][chosen] / swings["lg"][chosen])
+
+
+def test_sense_node_holds_its_charge_under_the_shunt(tmp_path):
+    # the deck's 1 tohm shunt droops the sense node by about 1 mv a us unless the model returns its
+    # current, so a read of no charge must stay within 0.1 mv of zero
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = sorted((kit / "osdi").glob("*.osdi"))
+    assert osdi, f"no osdi models under {kit}"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    header = "\n".join([f".lib {kit / 'models' / 'cornerMOShv.lib'} mos_tt", ".temp 27", ".param vdd=3.3",
+                        ".param dvdd=1.2", ".option method=gear reltol=1e-4"])
+    (tmp_path / "pixel.sp").write_text(pixel.deck(header, charges=(0, 2000)))
+    done = subprocess.run(["ngspice", "-b", "pixel.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    run = pixel.read(tmp_path, charges=(0, 2000))
+    swings = pixel.cds_swings(run)
+    assert abs(swings["lg"][0]) < 1e-4 and abs(swings["hg"][0]) < 1e-4
+    assert swings["hg"][1] == pytest.approx(0.84 * 2000 * pixel.HIGH_GAIN, rel=0.03)
