@@ -215,14 +215,15 @@ def sensor_figures(prefix, sweep):
 
 sensor_figures("", sweep)
 
-# the row sequence zeroes the gain-4 read after dcg has opened, so the sense node's kTC offset is stored
-# and no longer dithers the high-gain codes. The held figures are those of a zero taken before dcg opens.
+# the row sequence zeroes the gain-4 read while the sense node is still held in reset with dcg on, so the
+# sense node's kTC offset dithers the high-gain codes. The open figures are those of a zero taken after
+# dcg opens, which stores that offset, for comparison.
 if "fine_levels" not in globals() or "fine_noise_v" not in globals():
     fail("gain mode: the block runs give no fine_levels and fine_noise_v for the ramp at gain 4")
 fine = sensor.Ramp(fine_levels, fine_noise_v)  # noqa: F821
-fine_sweep = sensor.gain_mode(run, normal, fine, seed, zero="open_reset")
+fine_sweep = sensor.gain_mode(run, normal, fine, seed, zero="held_reset")
 sensor.write_sweep(folder / f"fine_{sensor.SWEEP}", fine_sweep)
 sensor_figures("fine_", fine_sweep)
-held = sensor.gain_mode(run, normal, fine, seed, zero="held_reset")
-print(f"fine_held_read_noise_e = {held['read_noise_e']:.3f}")
-print(f"fine_held_dynamic_range_db = {held['dynamic_range_db']:.2f}")
+opened = sensor.gain_mode(run, normal, fine, seed, zero="open_reset")
+print(f"fine_open_read_noise_e = {opened['read_noise_e']:.3f}")
+print(f"fine_open_dynamic_range_db = {opened['dynamic_range_db']:.2f}")
