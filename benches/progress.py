@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 POLL = 2.0
-DONE = ("ngspice-", "Total analysis time", "Simulation interrupted", "simulation(s) aborted")
+DONE = ("No. of Data Rows", "Simulation interrupted", "simulation(s) aborted")
 
 
 def new_lines(path, position):

@@ -1,5 +1,6 @@
 """Draws the datasheet's plots from a finished sign-off run; the PNG files beside it are its output."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,6 +37,9 @@ function.draw(runs / "function" / "tt", here / "function_tt.png",
               "whole circuit converting one exposure at both gains, tt (drawn blocks extracted)")
 function.draw(runs / "function_gain" / "tt", here / "function_gain_tt.png",
               "gain mode: low-gain read at gain 1, high-gain read at gain 4, tt (drawn blocks extracted)")
+
+# the trim search at ss_cold
+subprocess.run([sys.executable, str(here / "trim_settling.py"), str(runs / "calibration" / "ss_cold_temp_27")], check=True)
 
 # the model's inl against the transistors' at the codes that it chose, tt sample 1
 model = np.loadtxt(runs / "model" / "tt_sample_1" / "levels.txt")

@@ -33,7 +33,7 @@ for axis in (upper, lower):
     for fall in falls:
         axis.axvline(fall * 1e6, color="0.4", lw=0.5, ls="--")
 lower.set_ylim(0.9, 1.1)
-figure.suptitle("trim search, whole circuit, schematic, ss_cold at 27 C; az shaded, dashed where full scale is stored",
+figure.suptitle("trim search, whole circuit (drawn blocks extracted), ss_cold at 27 C;\naz shaded, dashed where full scale is stored",
                 fontsize=8)
 figure.tight_layout()
 figure.savefig(here / "trim_settling_ss_cold.png", dpi=90)
