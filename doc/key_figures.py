@@ -166,8 +166,11 @@ def render(table, build):
         if figures["spread"]:
             low, high = number(figures["minimum"]), number(figures["maximum"])
         typical = "" if figures["typical"] is None else number(figures["typical"])
-        cells = [label, row, low, typical, high, figures["unit"], limit_text(spec), figures["corners"],
-                 figures["netlist"]]
+        # a cell of punctuation alone, such as %, reads as a section rule to docutils
+        unit = figures["unit"]
+        if unit and not any(character.isalnum() for character in unit):
+            unit = "\\" + unit
+        cells = [label, row, low, typical, high, unit, limit_text(spec), figures["corners"], figures["netlist"]]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines) + "\n"

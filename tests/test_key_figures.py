@@ -59,6 +59,8 @@ def test_rendered_rows(build):
     assert lines[row + 1:row + 4] == ["     -", "     - 1.547", "     -"]
     row = lines.index("     - phase_margin")
     assert lines[row + 5] == "     - at least 55"
+    row = lines.index("     - gain_ratio")
+    assert lines[row + 4] == "     - \\%"
     assert "     - 1.236e5" in lines
 
 
