@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function function-plot test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
+.PHONY: all function function-plot key-figures timing-plot test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
 
 all: rtl extracted
 
@@ -32,6 +32,14 @@ function: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) function --corner tt; status=$$?; \
 	kill $$watcher 2>/dev/null; \
 	[ $$status -eq 0 ] && $(PYTHON) benches/row_table.py $(FUNCTION_RUN) $(CONFIG) 1.2
+
+# the datasheet's key figures, from the sign-off run in build/signoff, and the timing diagrams from an
+# Icarus run of the logic
+key-figures:
+	$(PYTHON) doc/key_figures.py
+
+timing-plot: rtl
+	$(PYTHON) doc/plots/timing.py
 
 # the function plot, from the run that make function leaves
 function-plot:

@@ -13,5 +13,5 @@ xpixel avdd 0 pix pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet=3000 cga
 * the low-gain window starts 24 codes and the high-gain one 32 codes above the expected crossing
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gain.vvp" "+lg_start=942" "+hg_start=505"] delay=100p
 
-.tran 2n 13.4u 0 10n
+.tran 2n 13.5u 0 10n
 .end
