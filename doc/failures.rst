@@ -55,6 +55,10 @@ Comparator and pixel model
 
 **Droop measured across the next step.** The first droop figure of the function bench was 2.5 mV at tt, because each conversion window closes on the clock that starts the next pixel step (a reset or a transfer), and the ramp jumps on the clock that opens it. The figure now leaves one clock out at each end of a window and gives the net change across it, 0.004 mV on the same waveforms. Coupling from the column that comes back within a window (up to 0.19 mV, at the ramp's jump to the start of the high-gain reset conversion) is printed apart as the excursion.
 
+**Chain gain bent by the row select.** With the sense node reset to avdd and the select gate on avdd, the select device sat in triode near reset, and the gain of the pixel's chain (follower, select and column bias) rose from 0.69 to 0.85 over the first 0.3 V of the column's fall, which gave a measured gain ratio of 3.2 instead of 3.02. A fixed 2.9 V reset fails at ss_cold, where avdd is 3.0 V (gain 0.79 at reset). The sense gate now resets 0.45 V below avdd, and the chain's gain then changes by 0.56 % at tt, 0.98 % at ss_cold and 0.86 % at ff_hot from reset to the knee (dc sweeps of the chain). Boosting the select gate 0.5 V above avdd worked too, but puts the column at 2.49 V at ff_hot, the edge of the comparator's input switch.
+
+**Plain deck of the top cell.** A deck of the top cell written without the benches' harness started neither its operating point nor its transient at tt, because with az low the comparator's input gates have no dc path. An ``.ic`` alone does not rescue a plain ``op``, since it acts on the transient only. Such a deck must set an initial level of 1.6 V on both input gates, hold az high from time zero, or shunt every node. The datasheet lists this among its known limitations, and tests/cases/plain_top holds the deck.
+
 Logic and co-simulation
 -----------------------
 
@@ -160,6 +164,13 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 **Model skew run at ss_cold.** The model bench's transient of the 36 latch drivers on the extracted array took 130 s at ss_cold, and the model bench 3.7 minutes a run, which with twelve runs would have taken most of the core-minutes left for it. With the 1 TΩ shunt of the whole-circuit decks and a run that starts its clock 20 ns in and ends 170 ns after it, it takes 32 s, and every cell's steering delay is unchanged to 0.1 ps (ss_cold). A step ceiling of 1 ns instead of 0.2 ns would have saved another 9 s there, but at tt it moved the mean delays by 16 ps for cells joining and 46 ps for cells leaving, against a skew of about 70 ps, so the ceiling stays at 0.2 ns.
 
 **Model check of the narrow unary cell.** The first command fault printed its expected words on a clean copy too, because the passing line also began with "model dnl", and signoff refused it. With that fixed, the model bench stopped on the faulty copy, because the sensor model refused a ramp that falls at one code (the 28-finger cell makes the step at code 447 fall by 3 LSB). A conversion now latches the first code, counting down, at which the ramp has fallen far enough, which is what the column counter does on such a ramp, and only a ramp with no positive full scale is refused.
+
+Gain mode
+---------
+
+**Gain-4 auto-zero after dcg opens.** The first row sequence in gain mode auto-zeroed the high-gain read at gain 4 after dcg had opened, with the sense node already floating. The comparator then stored the sense node's kTC offset, both dark conversions of the high-gain read sat on its trip point, and nothing dithered the fine codes. The sensor model gave 3.6 e- of read noise and 86.0 dB at tt against at least 87 dB. The gain-4 auto-zero now ends while the sense node is still held in reset with dcg on, as the low-gain one does, so the offset dithers the codes again (2.6 e-, 88.7 dB in the same model run with the fine ramp taken as a quarter of the normal one).
+
+**Run too short for the last window.** The gain-mode function deck first stopped at 13.0 µs and then at 13.4 µs. The gain-4 auto-zero adds 19 clocks to a row and the fine signal window 16 codes, and the column counter hands its last code out one clock after the window closes, at 13.40 µs. Both runs ended without the high-gain signal code (printed as 0, CDS error 470 LSB). The deck now runs to 13.5 µs.
 
 Array layout
 ------------
