@@ -15,14 +15,15 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bramp_array.py
 
 # Magic's netlist of the array, with the parallel fingers of each device merged into one, so that the
-# benches simulate 144 devices instead of about 2500
+# whole-circuit benches simulate 144 devices instead of about 2500; the array's own configuration
+# keeps Magic's netlist
 extracted: layout
-	$(SIGNOFF) extract -D array_netlist= signoff/bramp_array.toml --to build/extracted/magic
+	$(SIGNOFF) extract signoff/bramp_array.toml --to build/extracted/magic
 	$(PYTHON) layout/merge_fingers.py build/extracted/magic/bramp_array.spice build/extracted/bramp_array.merged.spice
 
 # the picture of the array in doc/plots
 layout-plot: layout
-	$(KLAYOUT) -zz -r doc/plots/layout.py
+	$(PYTHON) doc/plots/layout.py
 
 # whole-circuit conversion of one pixel row at typical
 function: rtl extracted

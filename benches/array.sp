@@ -13,7 +13,9 @@ rvcp vcpd vcp 5k
 xdiode common vbpd avdd avdd sg13_hv_pmos w=4u l=8u ng=8 as=1.52p ad=1.52p ps=14.08u pd=14.08u
 xcascode vbpd vcp common avdd sg13_hv_pmos w=4u l=1u ng=8 as=1.52p ad=1.52p ps=14.08u pd=14.08u
 iref vbpd 0 1.955u
-rvbp vbpd vbp 5k
+* vshift raises vbp against avdd, as a drop in the array's avdd would
+vshift vbps vbpd 0
+rvbp vbps vbp 5k
 
 * outputs held at mid ramp and at the dump level
 vout out 0 0.5
@@ -166,5 +168,9 @@ let unary_mean_ua = mean(cell_ua)
 let unary_sigma_pct = 100 * sqrt(mean((cell_ua - unary_mean_ua)^2)) / unary_mean_ua
 let unary_spread_pct = 100 * (vecmax(cell_ua) - vecmin(cell_ua)) / unary_mean_ua
 print unary_mean_ua unary_sigma_pct unary_spread_pct
+alter vsel dc=0
+dc vshift 0 1m 1m
+let unary_gm_over_id = (i(vout)[0] - i(vout)[1]) / i(vout)[0] / 1m
+print unary_gm_over_id
 .endc
 .end

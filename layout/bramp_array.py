@@ -1,7 +1,9 @@
+import json
 import os
 import pya
 
 output = os.environ.get("BRAMP_ARRAY_GDS", "build/layout/bramp_array.gds")
+network_output = os.path.splitext(output)[0] + ".avdd.json"
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -16,10 +18,20 @@ VIA1 = layout.layer(19, 0)
 METAL2 = layout.layer(10, 0)
 VIA2 = layout.layer(29, 0)
 METAL3 = layout.layer(30, 0)
+VIA3 = layout.layer(49, 0)
+METAL4 = layout.layer(50, 0)
+METAL5 = layout.layer(67, 0)
+TOP_METAL1 = layout.layer(126, 0)
+TOP_METAL2 = layout.layer(134, 0)
 NWELL = layout.layer(31, 0)
+PSD = layout.layer(14, 0)
 THICK_OX = layout.layer(44, 0)
 PINS = {METAL1: (layout.layer(8, 2), layout.layer(8, 25)),
-        METAL3: (layout.layer(30, 2), layout.layer(30, 25))}
+        METAL3: (layout.layer(30, 2), layout.layer(30, 25)),
+        METAL4: (layout.layer(50, 2), layout.layer(50, 25))}
+FILLER = {layer: layout.layer(number, 22) for layer, number in
+          ((ACTIV, 1), (POLY, 5), (METAL1, 8), (METAL2, 10), (METAL3, 30), (METAL4, 50), (METAL5, 67),
+           (TOP_METAL1, 126), (TOP_METAL2, 134))}
 
 
 def box(layer, x0, y0, x1, y1):
@@ -32,8 +44,12 @@ def label(layer, name, x0, y0, x1, y1):
     top.shapes(text).insert(pya.DText(name, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
 
 
+via1_rows = {}
+
+
 def via1(x, y):
     box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    via1_rows.setdefault(round(y, 3), []).append(x)
 
 
 def via2(x, y):
@@ -70,6 +86,7 @@ TRACK_Y = [1.2 + 0.6 * i for i in range(8)]
 AVDD_Y = 6.1
 GATE_Y = -0.6
 TIE_Y = 2.55
+TIE_TOP = 3.3
 ROW_PITCH = 8.0
 SLOT_PITCH = 35.0
 UNIT_FINGERS = 4
@@ -139,7 +156,12 @@ X_VCP = X_TAIL + 0.5
 X_TAIL_DEVICES = X_TAIL + 2.5
 X_OUT = X_TAIL_DEVICES + 55.0
 X_DUMP = X_OUT + 2.5
+X_AVDD_RIGHT = X_DUMP + 1.5
+X_EDGE = X_AVDD_RIGHT + 3.0
 STRAP = 1.0
+RIGHT_STRAP = 2.0
+GRID_STRAP = 6.0
+BUS = 4.0
 
 
 def row_y(row):
@@ -171,6 +193,7 @@ def gate_bar(gates, y, extend_to=None):
 
 
 finger_centres = {}
+avdd_sinks = []
 
 
 def source_unit(name, fingers, x, row):
@@ -180,6 +203,9 @@ def source_unit(name, fingers, x, row):
     for k, xc in enumerate(contacts):
         if k % 2 == 0 or name is None:
             riser(xc, y, y + AVDD_Y)
+            fed = (0 <= k - 1 < fingers) + (k < fingers)
+            if name is not None and k % 2 == 0:
+                avdd_sinks.append({"row": row, "x": round(xc, 3), "cell": name, "fingers": fed})
         else:
             riser(xc, y, y + TRACK_Y[track_of(row, name)])
             tap(row, track_of(row, name), name, xc)
@@ -218,8 +244,8 @@ for row in ROWS:
             continue
         source_unit(units.get((column, row)), UNIT_FINGERS, x, row)
 
-    # well tie, a strip under the tracks of every row
-    box(ACTIV, X_TAP, y + TIE_Y - 0.25, X_DUMP + 1.0, y + TIE_Y + 0.25)
+    # well tie, a strip under the tracks of every row, drawn 1 um tall for the diffusion density
+    box(ACTIV, X_TAP, y + TIE_Y - 0.25, X_DUMP + 1.0, y + TIE_TOP)
     tie_points = [X_TAP + 0.3, X_TAIL + 1.75, X_OUT - 1.25]
     tie_points += [X_SLOT + (c + 1) * SLOT_PITCH + 4.34 for c in COLUMNS if row != 0 or c not in (3, 4)]
     for xt in tie_points:
@@ -228,9 +254,11 @@ for row in ROWS:
 
     # avdd and vbp rails to their straps
     x_end = X_SLOT + len(COLUMNS) * SLOT_PITCH
-    box(METAL2, X_AVDD, y + AVDD_Y - 0.3, X_DUMP + 1.0, y + AVDD_Y + 0.3)
+    box(METAL2, X_AVDD, y + AVDD_Y - 0.3, X_AVDD_RIGHT + RIGHT_STRAP, y + AVDD_Y + 0.3)
     for dx in (0.25, 0.75):
         via2(X_AVDD + dx, y + AVDD_Y)
+    for dx in (0.25, 0.75, 1.25, 1.75):
+        via2(X_AVDD_RIGHT + dx, y + AVDD_Y)
     if abs(row) < 17:
         box(METAL2, X_VBP, y + GATE_Y - 0.15, x_end, y + GATE_Y + 0.15)
         for dx in (0.25, 0.75):
@@ -319,10 +347,65 @@ for (row, track, net), xs in segments.items():
 # straps and their vias
 y_bottom = row_y(ROWS[0]) - 1.0
 y_top = row_y(ROWS[-1]) + AVDD_Y + 0.3
-for x, name in ((X_AVDD, "avdd"), (X_VBP, "vbp"), (X_VCP - 0.5, "vcp"), (X_OUT - 0.5, "out"),
-                (X_DUMP - 0.5, "dump")):
+for x, name in ((X_VBP, "vbp"), (X_VCP - 0.5, "vcp"), (X_OUT - 0.5, "out"), (X_DUMP - 0.5, "dump")):
     box(METAL3, x, y_bottom, x + STRAP, y_top)
     label(METAL3, name, x, y_top - 2.0, x + STRAP, y_top)
+
+# avdd mesh
+# Every row's rail is fed from both ends and from a Metal3 strap over each gap between grid columns,
+# and every strap is joined to a Metal4 bus at the top and at the bottom, each bus carrying an avdd
+# pin. Each part is recorded for layout/avdd_drop.py, the drop estimate.
+network = {"wires": {}, "vias": [], "sinks": avdd_sinks, "pins": [], "row_y": {}}
+
+
+def wire(key, layer, x0, y0, x1, y1):
+    box(layer, x0, y0, x1, y1)
+    network["wires"][key] = {"layer": {METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4"}[layer],
+                             "box": [round(v, 3) for v in (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))]}
+
+
+def via_group(kind, lower, upper, points):
+    for x, y in points:
+        box(kind, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
+    network["vias"].append({"layer": {VIA2: "Via2", VIA3: "Via3"}[kind], "lower": lower, "upper": upper,
+                            "count": len(points), "x": round(sum(xs) / len(xs), 3),
+                            "y": round(sum(ys) / len(ys), 3)})
+
+
+gap = SLOT_PITCH - unit_length
+strap_x = {"left": (X_AVDD, X_AVDD + STRAP), "right": (X_AVDD_RIGHT, X_AVDD_RIGHT + RIGHT_STRAP)}
+for k in range(1, len(COLUMNS)):
+    middle = X_SLOT + k * SLOT_PITCH - gap / 2
+    strap_x[f"grid{k}"] = (middle - GRID_STRAP / 2, middle + GRID_STRAP / 2)
+bus_y = {"bottom": (y_bottom, y_bottom + BUS), "top": (y_top - BUS, y_top)}
+for name, (a, b) in strap_x.items():
+    box(METAL3, a, y_bottom, b, y_top)
+    network["wires"][name] = {"layer": "Metal3", "box": [round(a, 3), round(y_bottom, 3), round(b, 3), round(y_top, 3)]}
+for row in ROWS:
+    y = row_y(row) + AVDD_Y
+    network["row_y"][row] = round(y, 3)
+    network["wires"][f"rail{row}"] = {"layer": "Metal2", "box": [X_AVDD, round(y - 0.3, 3),
+                                                                 round(X_AVDD_RIGHT + RIGHT_STRAP, 3), round(y + 0.3, 3)]}
+    network["vias"].append({"layer": "Via2", "lower": f"rail{row}", "upper": "left", "count": 2,
+                            "x": X_AVDD + 0.5, "y": round(y, 3)})
+    network["vias"].append({"layer": "Via2", "lower": f"rail{row}", "upper": "right", "count": 4,
+                            "x": round(X_AVDD_RIGHT + 1.0, 3), "y": round(y, 3)})
+    for name, (a, b) in strap_x.items():
+        if name.startswith("grid"):
+            # no Via2 on a riser's Via1
+            points = [(a + 0.25 + 0.5 * i, y) for i in range(int(GRID_STRAP / 0.5))]
+            points = [(x, y) for x, y in points if all(abs(x - v) > 0.45 for v in via1_rows.get(round(y, 3), []))]
+            via_group(VIA2, f"rail{row}", name, points)
+for side, (a, b) in bus_y.items():
+    wire(side, METAL4, X_AVDD, a, X_AVDD_RIGHT + RIGHT_STRAP, b)
+    label(METAL4, "avdd", X_AVDD, a, X_AVDD_RIGHT + RIGHT_STRAP, b)
+    network["pins"].append(side)
+    for name, (left, right) in strap_x.items():
+        points = [(x, y) for x in [left + 0.25 + 0.5 * i for i in range(int((right - left) / 0.5))]
+                  for y in [a + 0.25 + 0.5 * j for j in range(int(BUS / 0.5))]]
+        via_group(VIA3, name, side, points)
 for row in ROWS:
     if row in tails:
         y = row_y(row)
@@ -346,10 +429,65 @@ for row in ROWS:
             x += 0.1
 
 # one well and one thick-oxide region over the array
-box(NWELL, X_AVDD - 1.0, y_bottom, X_DUMP + 2.0, y_top)
-box(THICK_OX, X_AVDD - 1.0, y_bottom, X_DUMP + 2.0, y_top)
+box(NWELL, X_AVDD - 1.0, y_bottom, X_EDGE, y_top)
+box(THICK_OX, X_AVDD - 1.0, y_bottom, X_EDGE, y_top)
+
+# fill
+# Each layer's fill is a lattice of tiles with the grid's column and row pitch, centred on the array
+# centre, cut back from the drawn shapes by the kit's filler spacings. So every source unit, and its
+# twin across the centre, sees the same fill. Diffusion, poly and the first two metals keep out of
+# the devices' implant by 0.3 um more. Filler layers are not extracted.
+def region(layer):
+    return pya.Region(top.begin_shapes_rec(layer)).merged()
+
+
+def microns(value):
+    return int(round(value / layout.dbu))
+
+
+def lattice(pitch_x, pitch_y, tile_x, tile_y, offset_x=0.0, offset_y=0.0):
+    tiles = pya.Region()
+    centre_y = row_y(0)
+    k_range = range(int((X_AVDD - 2 - centre_x) / pitch_x) - 1, int((X_EDGE + 2 - centre_x) / pitch_x) + 2)
+    j_range = range(int((y_bottom - 2 - centre_y) / pitch_y) - 1, int((y_top + 2 - centre_y) / pitch_y) + 2)
+    for k in k_range:
+        for j in j_range:
+            x = centre_x + offset_x + k * pitch_x
+            y = centre_y + offset_y + j * pitch_y
+            corners = [round(v / 0.005) * 0.005 for v in (x - tile_x / 2, y - tile_y / 2, x + tile_x / 2, y + tile_y / 2)]
+            tiles.insert(pya.DBox(*corners).to_itype(layout.dbu))
+    return tiles
+
+
+def fill(layer, allowed, tiles, min_width):
+    shapes = (allowed & tiles).sized(-microns(min_width / 2)).sized(microns(min_width / 2)) & allowed
+    top.shapes(FILLER[layer]).insert(shapes)
+    return shapes
+
+
+block = pya.Region(pya.DBox(X_AVDD - 1.0, y_bottom, X_EDGE, y_top).to_itype(layout.dbu))
+well_inside = block.sized(-microns(1.1))
+devices_keepout = region(PSD).sized(microns(0.3))
+front = region(ACTIV) + region(POLY) + region(CONT) + region(PSD)
+poly_fill = fill(POLY, well_inside - front.sized(microns(1.1)),
+                 lattice(SLOT_PITCH, ROW_PITCH, 1.4, 1.4, SLOT_PITCH / 2, 5.0), 0.7)
+activ_allowed = (well_inside - region(ACTIV).sized(microns(0.42))
+                 - (region(CONT) + region(POLY) + poly_fill).sized(microns(1.1)))
+fill(ACTIV, activ_allowed, lattice(5.0, ROW_PITCH, 4.4, 7.0), 1.0)
+metal_inside = block.sized(-microns(0.5))
+for layer, tile_x, tile_y, keepout in ((METAL1, 4.4, 2.065, devices_keepout), (METAL2, 4.0, 2.065, devices_keepout),
+                                       (METAL3, 3.0, 1.465, None), (METAL4, 3.6, 1.8, None),
+                                       (METAL5, 3.6, 1.8, None)):
+    allowed = metal_inside - region(layer).sized(microns(0.42))
+    if keepout is not None:
+        allowed -= keepout
+    fill(layer, allowed, lattice(5.0, ROW_PITCH / 3, tile_x, tile_y), 1.0)
+for layer in (TOP_METAL1, TOP_METAL2):
+    fill(layer, block.sized(-microns(3.0)), lattice(SLOT_PITCH / 4, ROW_PITCH, 5.0, 5.0), 4.99)
 
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
+with open(network_output, "w") as handle:
+    json.dump(network, handle, indent=1)
 bbox = top.dbbox()
 print(f"bramp_array: {bbox.width():.1f} um by {bbox.height():.1f} um, {len(devices)} device variants")
