@@ -8,11 +8,12 @@ all: rtl extracted
 
 include rtl/Makefile.inc
 
-# the drawn array, from the kit's pcells
+# the drawn array, from the kit's pcells, and the estimate of its avdd drop
 KLAYOUT ?= klayout
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/bramp_array.py
+	$(PYTHON) layout/avdd_drop.py build/layout/bramp_array.avdd.json
 
 # Magic's netlist of the array, with the parallel fingers of each device merged into one, so that the
 # whole-circuit benches simulate 144 devices instead of about 2500; the array's own configuration

@@ -433,10 +433,10 @@ box(NWELL, X_AVDD - 1.0, y_bottom, X_EDGE, y_top)
 box(THICK_OX, X_AVDD - 1.0, y_bottom, X_EDGE, y_top)
 
 # fill
-# Each layer's fill is a lattice of tiles with the grid's column and row pitch, centred on the array
-# centre, cut back from the drawn shapes by the kit's filler spacings. So every source unit, and its
-# twin across the centre, sees the same fill. Diffusion, poly and the first two metals keep out of
-# the devices' implant by 0.3 um more. Filler layers are not extracted.
+# Tiles on a lattice of the grid's pitch, centred on the array centre and cut back from the drawn
+# shapes by the kit's filler spacings, so every unit and its twin see the same diffusion and poly
+# fill. Metal1 and Metal2 fill stay 0.3 um outside the devices' implant. Magic does not extract
+# the filler layers.
 def region(layer):
     return pya.Region(top.begin_shapes_rec(layer)).merged()
 
@@ -474,16 +474,22 @@ poly_fill = fill(POLY, well_inside - front.sized(microns(1.1)),
 activ_allowed = (well_inside - region(ACTIV).sized(microns(0.42))
                  - (region(CONT) + region(POLY) + poly_fill).sized(microns(1.1)))
 fill(ACTIV, activ_allowed, lattice(5.0, ROW_PITCH, 4.4, 7.0), 1.0)
+
+# the layers above the avdd buses stay clear for the vias that reach the pins
 metal_inside = block.sized(-microns(0.5))
+buses = pya.Region()
+for a, b in bus_y.values():
+    buses.insert(pya.DBox(X_AVDD, a, X_AVDD_RIGHT + RIGHT_STRAP, b).to_itype(layout.dbu))
 for layer, tile_x, tile_y, keepout in ((METAL1, 4.4, 2.065, devices_keepout), (METAL2, 4.0, 2.065, devices_keepout),
                                        (METAL3, 3.0, 1.465, None), (METAL4, 3.6, 1.8, None),
-                                       (METAL5, 3.6, 1.8, None)):
+                                       (METAL5, 3.6, 1.8, buses.sized(microns(1.0)))):
     allowed = metal_inside - region(layer).sized(microns(0.42))
     if keepout is not None:
         allowed -= keepout
     fill(layer, allowed, lattice(5.0, ROW_PITCH / 3, tile_x, tile_y), 1.0)
 for layer in (TOP_METAL1, TOP_METAL2):
-    fill(layer, block.sized(-microns(3.0)), lattice(SLOT_PITCH / 4, ROW_PITCH, 5.0, 5.0), 4.99)
+    fill(layer, block.sized(-microns(3.0)) - buses.sized(microns(3.0)),
+         lattice(SLOT_PITCH / 4, ROW_PITCH, 5.0, 5.0), 4.99)
 
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
