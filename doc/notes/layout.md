@@ -112,15 +112,17 @@ The mesh adds wiring capacitance and the fill adds none:
 
 | Figure | Value | Run |
 |---|---|---|
-| DRC errors (kit deck) | 0 | `signoff run signoff/bramp_array.toml` |
+| DRC errors (kit decks), density rules missed | 0, 0 | `signoff run signoff/bramp_array.toml` |
 | LVS | 144 devices and 77 ports match | same run |
-| area | 1.236e5 µm² | same run, bramp_array.area_um2 |
-| devices, Magic per finger / merged | 2494 / 144 | `make extracted` |
-| wiring capacitance, all nets | 7.66 pF in 1477 capacitors | same |
-| wiring capacitance on vbp, vcp, out, dump | 3.66, 0.63, 0.12, 0.16 pF | same |
-| merged netlist, as judged by the pex check | accepted, 7657 fF of wiring | same run |
-| unary current spread, sigma over mean (limit 0.42 %) | 0.135 to 0.200 % over 4 samples at tt | same run, row unary_matching |
-| dnl at tt, 8 samples, extracted / schematic | 0.105 to 0.250 / 0.116 to 0.200 LSB | `signoff sim signoff/bramp.toml linearity --corner tt`, and with `--schematic` |
-| inl at tt, 8 samples, extracted / schematic | 0.230 to 0.365 / 0.166 to 0.427 LSB | same runs |
+| area | 1.2431e5 µm² (444.9 µm by 279.4 µm) | same run, bramp_array.area_um2 |
+| wiring capacitance of Magic's netlist | 7881 fF | same run, bramp_array.wiring_fF |
+| unary current spread, sigma over mean (limit 0.42 %) | 0.162 to 0.214 % over 4 samples at tt, 0.187 % rms | same run, row unary_matching, Magic's per-finger netlist |
+| gm/Id of a unary source at tt | 3.83 to 3.85 /V | same run, array bench, unary_gm_over_id |
+| layout fault cascode_gate_unstrapped | caught by LVS | same run |
+| dnl at tt, 8 samples | 0.120 to 0.218 LSB | `signoff sim signoff/bramp.toml linearity --corner tt`, merged netlist |
+| inl at tt, 8 samples | 0.160 to 0.476 LSB | same run |
+| ramp fit error at tt | 0.0577 LSB | `signoff sim signoff/bramp.toml ramp --corner tt`, merged netlist |
 
-Every figure comes from the extracted layout, with the merged netlist, except the schematic column of the linearity rows. The schematic there no longer carries its estimated wire loads. The limit of unary_matching is the one-sigma current mismatch of a unary source that the architecture's matching budget allows at ss_cold (2.3 %·µm over the square root of 30 µm²). The array bench (benches/array.sp) holds out and dump at 0.5 V, drives vbp from a cascoded diode of a quarter unary cell and vcp from a copy of the bias cell's self-cascode, each through 5 kΩ, and steers one unary cell at a time to out in a DC sweep.
+The mesh and fill left the linearity bench's figures unchanged to the last digit, and moved the ramp's fit error from 0.0572 to 0.0577 LSB. Run side by side on the netlists before and after, each with one ngspice thread on a loaded machine, the linearity bench took 58 and 59 s and the ramp bench 498 and 487 s, so the merged netlist costs the whole-circuit benches no time.
+
+The limit of unary_matching is the one-sigma current mismatch of a unary source that the architecture's matching budget allows at ss_cold (2.3 %·µm over the square root of 30 µm²). The array bench (benches/array.sp) holds out and dump at 0.5 V, drives vbp from a cascoded diode of a quarter unary cell and vcp from a copy of the bias cell's self-cascode, each through 5 kΩ, and steers one unary cell at a time to out in a DC sweep. It then steers unary0 to out and raises vbp by 1 mV for gm/Id.
