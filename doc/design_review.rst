@@ -133,6 +133,66 @@ The first cut, as built, was reviewed by one reader who had the specification, t
      - The loop bench loads iref with bramp_trim and the array. The noise bench measures the comparator's first-stage corner in conversion (its gates held at their auto-zero levels through 1 TΩ) and integrates up to pi/2 times that corner, about 1.3 MHz. The ramp bench runs up and straight back down and holds the worse fit to the ramp_midscale row.
      - loop (phase_margin), noise (noise, stretch) and ramp (ramp_midscale) benches
 
+Review of the signed-off design
+-------------------------------
+
+The design as signed off (both configurations SIGNOFF PASS, array drawn and extracted, model and flow built) was reviewed by four readers side by side: circuits and benches, the drawn array and its extraction, the model and the sensor figures against the pixel paper, and the project as a new user meets it. None of the findings broke a row of the specification. Figures in the last column come from single runs of ``signoff sim`` at the corner named, unless the sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The pixel bench reset its sense node to avdd with the row select's gate on avdd, so the select device dropped 31 mV at reset and the chain's gain rose from 0.695 to 0.848 over the first 0.3 V. That set the measured gain ratio (3.19 against 3.02), the stitch step and the transfer error, which the datasheet put down to the follower.
+     - high
+     - The sense gate resets 0.45 V below avdd (2.9 V as in the pixel paper leaves the select in triode at ss_cold). From reset to the knee the chain's gain then changes by 0.56 % at tt, 0.98 % at ss_cold and 0.86 % at ff_hot. follower_gain is now chain_gain, and the datasheet says where the step came from.
+     - comp bench at tt, ss_cold and ff_hot (column 1.45 to 2.10 V at reset, every decision right); function bench at tt (gain ratio 3.019 from the column steps); tests/test_pixel.py (stored run within 1 % of 3.02)
+   * - SR2
+     - The read noise was referred through the large-signal high-gain gain (37.9 µV/e- against 32.7 at dark), and its formula sqrt(LSB²/12 + 2σ²) was not what the model's own conversions give.
+     - medium
+     - Read noise is the standard deviation of the model's own stitched output at zero and at seven charges within one high-gain code, over 20 000 rows each, referred at the gain at dark. The closed form sqrt(LSB²/6 + 2σ²) is held to that Monte Carlo in a test.
+     - model bench (read_noise_e, fine_read_noise_e, printed); tests/test_sensor.py
+   * - SR4
+     - The stitch error was a percentage with the ratio fitted over 200 to 12 500 e- and the knee interpolated between two pixel instances. At the 18 ke- knee 1.06 % is 192 e-, 1.4 shot-noise sigmas.
+     - medium
+     - The ratio is fitted on 4000 converted rows across the overlap window (50 to 95 % of the high-gain codes), and the step is the mean over 4000 rows within two low-gain codes of the knee, in e- and in shot-noise sigmas. The pixel paper's figures are cited from its section IV.
+     - model bench (stitch_step_e, stitch_step_sigma); tests/test_sensor.py (an expanding-gain pixel with a known step)
+   * - SR5
+     - Every synthetic pixel of the tests was linear, the stored-run bounds could not tell 3.02 from 3.2, two assertions could not fail, and four planted mutations survived every test.
+     - medium
+     - An expanding-gain pixel case with a known ratio and step, stored-run bounds of ±1 % around 3.02, the two assertions removed, and a test for each mutation. Each mutation, applied to a scratch copy, was caught (ramp-noise sample shared, ratio from one charge on both the pixel and the sensor side, kTC halved in the model and in the deck, leak sign flipped).
+     - tests/test_pixel.py, tests/test_sensor.py
+   * - SR6
+     - avdd reached every array row through one 1 µm Metal3 strap and one pin, with an estimated drop of 0.18 to 3.0 mV, 0.11 LSB of INL and full scale 0.75 % low, which no run saw because extraction is C only.
+     - medium
+     - Each row's avdd rail is fed from Metal3 straps at both ends and over the nine column gaps, joined to two Metal4 buses that each carry an avdd pin. layout/avdd_drop.py solves the drawn network with the kit's sheet and via resistances: drop 0.003 to 0.095 mV, INL at most 0.0034 LSB, DNL 0.0023 LSB and full scale at most 0.031 % low, taking the maximum sheet and via resistance.
+     - ``make layout`` (the estimate), tests/test_avdd_drop.py, Array layout notes
+   * - SR7
+     - The array was far below the kit's density minimums (Activ 11.6 %, Metal3 2.2 %), so chip-level fill would drop unsymmetric shapes into the matched grid.
+     - medium
+     - Fill on the kit's filler layers, on a lattice of the grid's pitch centred on the array, so every active unit sees the same diffusion and poly fill. The array configuration runs the kit's density rules: Activ 36.9 %, GatPoly 15.5 %, Metal1 to Metal5 38 to 50 %, top metals 32 %. The notes say what DRC covers.
+     - array configuration (DRC with density, ``signoff run signoff/bramp_array.toml``)
+   * - SR8
+     - The merged netlist understated unary mismatch by 10 to 20 %, and the merge dropped devices silently and compared lengths as text.
+     - low
+     - The matching row runs on Magic's per-finger netlist. The merge drops only devices whose terminals all sit on one port net (376 dummies on avdd) and prints them, compares sizes as numbers, and a test checks that every capacitor carries over.
+     - array bench (unary_matching, 0.162 to 0.214 % over four samples at tt); tests/test_merge_fingers.py
+   * - SR9
+     - ``make function`` printed nothing for ten minutes and ended with one key=value line, the plots could not be drawn from its run, and the function plot spent its axis on a dip and put a logic trace on a volt axis.
+     - medium
+     - The bench's sequencer prints each command with its simulated time into the run's log, and ``make function`` shows those lines as they come and ends with a table of the four codes, the CDS codes and errors, the gain ratio, the worst error against the limit and the blocks that ran extracted. ``make function-plot`` draws the row from that run, with the windows shaded and cmp on a logic axis.
+     - ``make function`` (its time is in the README); tests/test_progress.py
+   * - SR10
+     - The datasheet lacked what an integrator needs: key figures over the corners, pin levels, timing diagrams, power-up order, loading and reference needs, views and a licence.
+     - medium
+     - The datasheet opens with key figures (minimum, typical and maximum over the corners, written by doc/key_figures.py from the sign-off run), pin tables of bramp and bramp_ctrl, timing diagrams of a row in both modes and of a trim trial drawn from an Icarus run of the logic, the power-up order, ramp-line loading, vref and vcal needs, the views delivered and the known limitations. LICENSE is Apache-2.0, as the kit's.
+     - tests/test_key_figures.py; the plain deck of the top cell in tests/cases/plain_top (two runs at tt)
+
 Calibration coverage
 --------------------
 
@@ -197,9 +257,25 @@ The departures below were made during design. They have not had a review of thei
    * - The model takes switch skew from one transient of all 36 latch drivers on the extracted array, stepping from code 0 to 1023 and back, and the output pole from the output impedance of the same circuit as its block runs.
      - All cells switching on one edge give every cell's delay in both directions from one 190 ns run.
      - model bench (ramp_fit_error_lsb, printed)
-   * - The sensor model stitches at 75 % of the 959 codes below the auto-zero code, with the small-signal gain ratio of the pixel model's own run, and its stitch error is the step of the stitched transfer at the knee.
-     - The knee leaves a quarter of the high-gain range as margin for the reset level's spread. The pixel's follower gain grows with the swing, so a line through the origin would mostly measure the follower and not the stitch.
-     - model bench (stitch_error_pct, printed)
+   * - The sensor model stitches at 75 % of the 959 codes below the auto-zero code, with the gain ratio fitted on converted rows across the overlap window around the knee, and reports the step at the knee in electrons and in shot-noise sigmas.
+     - The knee leaves a quarter of the high-gain range as margin for the reset level's spread. A ratio fitted away from the knee, or at small signal, leaves the chain's remaining curvature in the step (SR4).
+     - model bench (stitch_step_e, stitch_step_sigma, printed)
    * - The planted circuit fault that moves a model figure is a unary cell entered with 28 fingers in the array's netlist, caught by ``make model-check`` (the model bench on the schematic at tt without mismatch, its DNL and INL held to the specification's limits).
      - A command fault runs once at typical, so it does not rerun the model at every corner.
      - faults check of ``signoff run signoff/bramp.toml``
+   * - Gain mode: the load has four like 4 kΩ segments, each with an hv NMOS foot switch of 400 µm, the first always on. bramp_ctrl takes its gain from gain_select only when an auto-zero starts, and the trim search runs at gain 1. The level shifter of the trim bits is its own cell, bramp_shift, which the load uses too.
+     - The always-on switch matches the three gain switches, so the gain ratio is a ratio of like parts whatever the on-resistance (0.09 % of a segment at tt). Taking the gain with the auto-zero is what makes every read after a change auto-zeroed at its own slope.
+     - load bench (gain_switch), linearity bench (gain_ratio, dnl_fine, inl_fine), drift bench (gain_ratio_drift), logic bench
+   * - The row in gain mode auto-zeroes the high-gain read at gain 4 while the sense node is still held in reset with dcg on, and its signal window is 64 codes long, started 32 codes above the expected crossing.
+     - A zero taken after dcg opens stores the sense node's kTC offset, so nothing dithers the fine codes (3.6 e- and 86.0 dB at tt in the model, see Design failures). A fine code is a quarter of the volts, so the window needs more codes for the same spread.
+     - function_gain bench (function_gain_mode), model bench (gain_mode_dynamic_range)
+   * - The gain mode's fine ramp is held to its fall alone, at ss_cold.
+     - Conversions and the trim search run the ramp down only. ss_cold is the ramp row's worst corner.
+     - ramp_fine bench (ramp_fine_midscale)
+   * - The pixel bench model resets its sense gate 0.45 V below avdd instead of the pixel paper's fixed 2.9 V.
+     - A fixed 2.9 V leaves the row select in triode at ss_cold with avdd at 3.0 V (chain gain 0.79 at reset). 0.45 V below avdd holds the chain's gain within 1 % from reset to the knee at every corner.
+     - function bench (gain_ratio_input), comp bench at every corner, model bench (chain_gain)
+   * - The array's matching row runs on Magic's per-finger netlist, every unary cell's current taken from one operating point through its own output switch.
+     - The merged netlist understates the width and length terms of the unary mismatch (SR8). With out and dump forced, each cell's current into out does not depend on the other cells, so one operating point replaces a sweep of 31.
+     - array bench (unary_matching)
+
