@@ -55,7 +55,7 @@ bramp_pixel (benches/pixel.sp) is a bench model of the floating-gate pixel, with
 | sense | 3.42 fF, of which `cgate` (0.82 fF) is the follower's own gate | sense node, follower gate |
 | gate | 6.88 fF | floating sense gate, joined to sense by dcg for 10.3 fF |
 
-rst resets the sense gate to avdd, and dcg joins the sense node to it, both through ideal conductances. The reset level carries a kTC offset drawn once by `agauss` from the fixed seed: 0.63 mV for the first reset, which leaves 10.3 fF floating, and 1.1 mV once the packet has been read at low gain, when the sense node is left alone. The photodiode fills to `packet` while sel is low. A tx pulse with dcg high moves the packet under the sense gate, where it couples onto the joined node without being destroyed (15.5 uV/e-). A tx pulse with dcg low moves the same packet on to the sense node (46.8 uV/e-). Transfers have a 10 ns time constant, so a 100 ns pulse moves the whole packet. Both nodes carry a 10 fS leak to avdd, which defines them at DC. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd.
+rst resets the sense gate to `reset_drop` (0.45 V) below avdd, and dcg joins the sense node to it, both through ideal conductances. The reset level carries a kTC offset drawn once by `agauss` from the fixed seed: 0.63 mV for the first reset, which leaves 10.3 fF floating, and 1.1 mV once the packet has been read at low gain, when the sense node is left alone. The photodiode fills to `packet` while sel is low. A tx pulse with dcg high moves the packet under the sense gate, where it couples onto the joined node without being destroyed (15.5 uV/e-). A tx pulse with dcg low moves the same packet on to the sense node (46.8 uV/e-). Transfers have a 10 ns time constant, so a 100 ns pulse moves the whole packet. Both nodes carry a 10 fS leak to the reset level, which defines them at DC. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd.
 
 | Read | rst, tx, dcg | Step |
 |---|---|---|
