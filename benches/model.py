@@ -6,9 +6,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import dac, pixel, sensor  # noqa: E402
+from model import dac, pixel, sensor, virtual  # noqa: E402
 from model.linearity import CODES, read_sweeps, read_wrdata, rising_edges, selected, split_total, transfer_errors, worst  # noqa: E402
-from model.ramp import ramp_errors  # noqa: E402
+from model.check import DNL_LIMIT, INL_LIMIT  # noqa: E402
+from model.ramp import STEP_RANGE, WINDOW, ramp_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 from decks import command_deck, command_inputs, fail, measured, output_switches, reference_path, simulate  # noqa: E402
@@ -18,10 +19,13 @@ TOP = 1.1
 FORCED = 0.5
 CHECKED = 4
 SPACING = 16
-EDGE = 20
+EDGE = 10
 PERIOD = 50e-9
 RAMP_FROM = 448
 RAMP_COUNT = 128
+GLITCH_SPAN = 24e-9
+GLITCH_BIN = 0.5e-9
+VIRTUAL_ARRAYS = 10000
 
 folder, header, netlist_path = command_inputs()
 netlist = netlist_path.read_text()
@@ -40,7 +44,7 @@ def circuit(title):
     switches = " ".join([f"sw{cell}" for cell in range(36)] + [f"swb{cell}" for cell in range(36)])
     lines += ["", "* array, its load and the other columns, out forced until rforce opens",
               f"xarray avdd vbp vcp {switches} out dump bramp_array",
-              "vtie out loadout 0", "xload avdd 0 dvdd 0 loadout dump bramp_load",
+              "vtie out loadout 0", "vgain gain 0 0", "xload avdd 0 dvdd gain loadout dump bramp_load",
               "xcolumns out 0 cap_cmim w=81.65u l=81.65u",
               f"vforce drive 0 {FORCED}", "rforce drive out 1m", "iprobe 0 out dc 0 ac 0", ""]
     return lines
@@ -55,34 +59,60 @@ def steer(old, new):
     return lines
 
 
+def switching_patterns():
+    """Select patterns of the switching run: code 511 at the operating point, then one for each
+    driver clock edge. An idle edge, the midscale carry up and back, and the other unary lines
+    swapped and back give every cell a delay in each direction and the carry its charge."""
+    start = selected(511)
+    swapped = start.copy()
+    swapped[:15] = 0
+    swapped[16:31] = 1
+    return start, [start, selected(512), start, swapped, start]
+
+
 def skew_deck():
-    """Every latch driver on its own cell of the array, all selects stepping together from code 0 to
-    1023 and back, clocked as in the top cell."""
-    lines = [line for line in circuit("")[3:] if not line.startswith(("vsel", "rsel", "vforce", "rforce", "iprobe", "vtie", "xload"))]
-    lines += ["xload avdd 0 dvdd 0 out dump bramp_load", "",
+    """Every latch driver on its own cell of the array, clocked as in the top cell, and out held at
+    the midscale level by a source whose current gives the charge of each edge."""
+    start, patterns = switching_patterns()
+    lines = [line for line in circuit("")[3:] if not line.startswith(("vsel", "rsel", "vforce", "rforce", "iprobe", "vtie", "vgain", "xload", "xcolumns"))]
+    lines += ["xload avdd 0 dvdd 0 loadout dump bramp_load", f"vload loadout 0 {FORCED}", f"vhold out 0 {FORCED}", "",
               "* clock and selects through standard cells at dvdd",
               f"vclk clksrc 0 pulse(0 {{dvdd}} {EDGE}n 0.2n 0.2n 24.8n 50n)", "rclk clksrc clkin 100",
               "xclkbuf clk clkin dvdd 0 sg13g2_buf_8", "xclock clkd clk dvdd 0 sg13g2_inv_4",
-              "xwclkd clkd 0 cparasitic c=150f",
-              f"vdata datasrc 0 pwl(0 0 {EDGE + 0.2}n 0 {EDGE + 0.4}n {{dvdd}} {EDGE + 100.2}n {{dvdd}} {EDGE + 100.4}n 0)",
-              "rdata datasrc datain 100"]
+              "xwclkd clkd 0 cparasitic c=150f"]
+
+    # one data source for each distinct sequence of a select, changed just after the clock rises
+    sequences = {}
     for cell in range(36):
-        lines += [f"xbuf{cell} d{cell} datain dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
-                  f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
+        sequences.setdefault(tuple([start[cell]] + [pattern[cell] for pattern in patterns]), []).append(cell)
+    for index, (levels, cells) in enumerate(sequences.items()):
+        level = ["0", "{dvdd}"]
+        points = [f"0 {level[int(levels[0])]}"]
+        for clock, (old, new) in enumerate(zip(levels, levels[1:])):
+            if old != new:
+                at = EDGE + 50 * clock
+                points += [f"{at + 0.2:g}n {level[int(old)]}", f"{at + 0.4:g}n {level[int(new)]}"]
+        lines += [f"vdata{index} datasrc{index} 0 pwl({' '.join(points)})", f"rdata{index} datasrc{index} datain{index} 100"]
+        for cell in cells:
+            lines += [f"xbuf{cell} d{cell} datain{index} dvdd 0 sg13g2_buf_1", f"xinv{cell} db{cell} d{cell} dvdd 0 sg13g2_inv_1",
+                      f"xdriver{cell} avdd 0 clkd d{cell} db{cell} sw{cell} swb{cell} bramp_driver"]
     nodes = " ".join(f"v(sw{cell}) v(swb{cell})" for cell in range(36))
+    stop = EDGE + 50 * len(patterns) - 21.5
+
     # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took 2.7
     # times as long without it. A ceiling of 0.5 ns or more moved the steering delays by up to 46 ps.
-    lines += ["", ".option rshunt=1e12", f".tran 0.1n {EDGE + 170}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) v(out) {nodes}",
-              "run", f"wrdata skew.txt v(clkd) {nodes}", ".endc", ".end", ""]
+    lines += ["", ".option rshunt=1e12", f".tran 0.1n {stop}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) i(vhold) {nodes}",
+              "run", f"wrdata skew.txt v(clkd) {nodes}", "wrdata held.txt i(vhold)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def crossings(time, difference, after):
-    """First time after a given instant at which a switch pair's gate difference rises through zero."""
+    """First time within half a clock of a given instant at which a switch pair's gate difference
+    rises through zero."""
     times = rising_edges(time, difference, 0.0)
-    times = times[times > after]
+    times = times[(times > after) & (times < after + PERIOD / 2)]
     if times.size == 0:
-        fail(f"a switch pair does not steer after {after * 1e9:.1f} ns")
+        fail(f"a switch pair does not steer within half a clock after {after * 1e9:.1f} ns")
     return times[0]
 
 
@@ -98,18 +128,23 @@ def pole(frequency, impedance):
     return 1 / (2 * np.pi * corner)
 
 
-# block runs: each cell's current and the load against the output voltage, leakage, source noise
+# block runs: each cell's current and the load against the output voltage, leakage, source noise,
+# and at gain 4 the load, the noise and the output impedance again
 ones = np.ones(36)
 control = [".control", "set num_threads=1", "option reltol=1e-6",
            "alter rforce r=1e12", "noise v(out) vref dec 20 1k 100meg", "setplot noise1",
            "wrdata noise.txt onoise_spectrum",
            "alter vref ac=0", "alter iprobe ac=1", "ac dec 20 1k 1g", "wrdata impedance.txt vm(out)",
-           "alter iprobe ac=0", "alter rforce r=1m",
+           f"alter vgain dc={dvdd}", "alter iprobe ac=0", "alter vref ac=1", "noise v(out) vref dec 20 1k 100meg",
+           "setplot previous", "wrdata noise_gain.txt onoise_spectrum",
+           "alter vref ac=0", "alter iprobe ac=1", "ac dec 20 100k 1g", "wrdata impedance_gain.txt vm(out)",
+           "alter vgain dc=0", "alter iprobe ac=0", "alter rforce r=1m",
            "save " + " ".join(probes) + " i(vtie) i(vforce) v(out)",
            f"dc vforce 0 {TOP} {STEP}", "let total = i(vtie) + i(vforce)",
            "wrdata cells.txt " + " ".join(probes), "wrdata load.txt i(vtie)", "wrdata total.txt total"]
 control += steer(ones, 0 * ones)
 control += [f"dc vforce 0 {TOP} {STEP}", "let total = i(vtie) + i(vforce)", "wrdata leak.txt total"]
+control += [f"alter vgain dc={dvdd}", f"dc vforce 0 {TOP} {STEP}", "wrdata load_gain.txt i(vtie)"]
 control += [".endc", ".end", ""]
 simulate(folder, "blocks", "\n".join(circuit("model block runs: cells, load, leakage and noise") + control))
 
@@ -133,6 +168,22 @@ print(f"lsb_mv = {lsb * 1e3:.5f}")
 print(f"unary_sigma_pct = {100 * np.std(i0[:31]) / np.mean(i0[:31]):.3f}")
 print(f"output_resistance_mohm = {1e-6 / np.sum(g):.3f}")
 (folder / "levels.txt").write_text("".join(f"{code} {level:.9e} {error:.5f}\n" for code, (level, error) in enumerate(zip(levels, inl))))
+
+# many arrays drawn with this sample's unit mismatch, on the same bow
+sigma = virtual.unit_sigma(i0)
+matched = virtual.WEIGHTS * np.mean(i0[:31]) / 32
+bow = transfer_errors(dac.code_levels(matched, g, load_polynomial, leak_terms))[2]
+seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+virtual_dnl, virtual_inl = virtual.virtual_arrays(sigma, VIRTUAL_ARRAYS, seed, bow)
+print(f"virtual_arrays = {VIRTUAL_ARRAYS}")
+for name, values in (("dnl", virtual_dnl), ("inl", virtual_inl)):
+    median, low, high = virtual.band(values)
+    print(f"virtual_{name}_median_lsb = {median:.4f}")
+    print(f"virtual_{name}_p5_lsb = {low:.4f}")
+    print(f"virtual_{name}_p95_lsb = {high:.4f}")
+print(f"virtual_yield_pct = {virtual.yield_pct(virtual_dnl, virtual_inl, DNL_LIMIT, INL_LIMIT):.2f}")
+(folder / "virtual.txt").write_text(f"# unit sigma {sigma:.6f}, seed {seed}, worst dnl and inl in lsb of each array\n"
+                                    + "".join(f"{dnl:.5f} {inl:.5f}\n" for dnl, inl in zip(virtual_dnl, virtual_inl)))
 
 # the same sample on transistors, at the codes that set the model's worst inl
 codes = dac.extreme_codes(inl, CHECKED, SPACING)
@@ -162,15 +213,29 @@ print(f"checked_codes = {len(codes)}")
 (folder / "checked.txt").write_text("".join(f"{code} {levels_at[code]:.9e} {transistor_inl[code]:.5f} {inl[code]:.5f}\n" for code in codes))
 
 
-# switch skew and the output pole, for the clocked ramp
+# switch skew, the carry's charge and the output pole, for the clocked ramp
 simulate(folder, "skew", command_deck("model block run: latch drivers on the array", header, netlist_path, folder, skew_deck()))
 time, waves = read_wrdata(folder / "skew.txt", vectors=73)
 edges = rising_edges(time, waves[0], dvdd / 2)
 edges = edges[edges > EDGE * 1e-9]
-if edges.size < 3:
-    fail("the skew run has fewer than three driver clock edges")
-turn_on = np.array([crossings(time, waves[2 + 2 * cell] - waves[1 + 2 * cell], edges[0]) - edges[0] for cell in range(36)])
-turn_off = np.array([crossings(time, waves[1 + 2 * cell] - waves[2 + 2 * cell], edges[2]) - edges[2] for cell in range(36)])
+start, patterns = switching_patterns()
+if edges.size < len(patterns):
+    fail(f"the skew run has fewer than {len(patterns)} driver clock edges")
+turn_on, turn_off = np.full(36, np.nan), np.full(36, np.nan)
+moves = []
+pattern = start
+for edge, target in zip(edges, patterns):
+    moved = []
+    for cell in np.nonzero(target != pattern)[0]:
+        on = target[cell] > pattern[cell]
+        pair = waves[2 + 2 * cell] - waves[1 + 2 * cell]
+        delay = crossings(time, pair if on else -pair, edge) - edge
+        (turn_on if on else turn_off)[cell] = delay
+        moved.append((delay, cell, on))
+    moves.append(moved)
+    pattern = target
+if np.any(np.isnan(turn_on)) or np.any(np.isnan(turn_off)):
+    fail("the switching run leaves a cell without a delay in each direction")
 frequency_z, (impedance,) = read_sweeps(folder / "impedance.txt", 1)
 tau = pole(frequency_z, impedance)
 print(f"skew_ns = {1e9 * (max(turn_on.max(), turn_off.max()) - min(turn_on.min(), turn_off.min())):.4f}")
@@ -178,12 +243,48 @@ print(f"turn_on_ns = {1e9 * turn_on.mean():.4f}")
 print(f"turn_off_ns = {1e9 * turn_off.mean():.4f}")
 print(f"output_pole_ns = {tau * 1e9:.3f}")
 
+# the carry's charge beyond the cells' own steps, less that of the idle edge
+held_time, held = read_wrdata(folder / "held.txt")
+static = i0 - g * FORCED
+_, idle = dac.excess_charge(held_time, held, edges[0], [], GLITCH_SPAN, GLITCH_BIN)
+glitches = {}
+for kind, index in (("join", 1), ("leave", 2)):
+    steps = [(delay, static[cell] if on else -static[cell]) for delay, cell, on in moves[index]]
+    bins, charges = dac.excess_charge(held_time, held, edges[index], steps, GLITCH_SPAN, GLITCH_BIN)
+    glitches[kind] = (bins, charges - idle)
+    print(f"carry_{kind}_charge_fc = {1e15 * np.sum(charges - idle):.3f}")
+capacitance = tau / impedance[0]
+print(f"output_capacitance_pf = {capacitance * 1e12:.3f}")
+
 codes = [RAMP_FROM] * 4 + list(range(RAMP_FROM, RAMP_FROM + RAMP_COUNT + 1)) + list(range(RAMP_FROM + RAMP_COUNT, RAMP_FROM - 1, -1))
 samples = dac.ramp_samples(codes, i0, g, load_polynomial, leak_terms, tau, PERIOD, turn_on, turn_off, PERIOD / 2)
 ramp = ramp_errors(samples)
 print(f"ramp_fit_error_lsb = {max(error for error, _, _ in ramp.values()):.4f}")
+for name, currents in (("glitch", i0), ("matched", matched)):
+    samples = dac.ramp_samples(codes, currents, g, load_polynomial, leak_terms, tau, PERIOD, turn_on, turn_off, PERIOD / 2, glitches, capacitance)
+    print(f"ramp_{name}_fit_error_lsb = {max(error for error, _, _ in ramp_errors(samples).values()):.4f}")
 ramp_noise = dac.band_noise(frequency, noise, frequency[0], frequency[-1])
 print(f"ramp_noise_uv = {ramp_noise * 1e6:.2f}")
+
+# gain 4: the same cells on the load of four segments
+_, (load_gain,) = read_sweeps(folder / "load_gain.txt", 1)
+fine_load = dac.load_curve(volts, load_gain)
+fine_levels = dac.code_levels(i0, g, fine_load, leak_terms)
+fine_lsb, fine_dnl, fine_inl = transfer_errors(fine_levels)
+print(f"fine_inl_lsb = {worst(fine_inl):.4f}")
+print(f"fine_dnl_lsb = {worst(fine_dnl):.4f}")
+print(f"fine_lsb_mv = {fine_lsb * 1e3:.5f}")
+print(f"fine_scale_ratio = {lsb / fine_lsb:.5f}")
+frequency_gain, (noise_gain,) = read_sweeps(folder / "noise_gain.txt", 1)
+fine_ramp_noise = dac.band_noise(frequency_gain, noise_gain, frequency[0], frequency[-1])
+print(f"fine_ramp_noise_uv = {fine_ramp_noise * 1e6:.2f}")
+frequency_gain_z, (impedance_gain,) = read_sweeps(folder / "impedance_gain.txt", 1)
+fine_tau = pole(frequency_gain_z, impedance_gain)
+print(f"fine_output_pole_ns = {fine_tau * 1e9:.3f}")
+samples = dac.ramp_samples(codes, i0, g, fine_load, leak_terms, fine_tau, PERIOD, turn_on, turn_off, PERIOD / 2, glitches, fine_tau / impedance_gain[0])
+scale = fine_lsb / lsb
+fine_ramp = ramp_errors(samples, tuple(edge * scale for edge in WINDOW), tuple(edge * scale for edge in STEP_RANGE))
+print(f"fine_ramp_fit_error_lsb = {max(error for error, _, _ in fine_ramp.values()):.4f}")
 
 # the sensor: the pixel model's own run, and a charge sweep through both reads on the model's ramp
 simulate(folder, "pixel", pixel.deck(header))

@@ -63,13 +63,17 @@ def code_levels(i0, g, load, leak=(0.0, 0.0)):
     return pattern_levels([selected(code) for code in range(CODES)], i0, g, load, leak)
 
 
-def ramp_samples(codes, i0, g, load, leak, tau, period, turn_on, turn_off, sample_after):
+def ramp_samples(codes, i0, g, load, leak, tau, period, turn_on, turn_off, sample_after, glitches=None, capacitance=None):
     """Clocked samples of a ramp that steps through codes, one a clock.
 
     Each cell steers at its own delay after the clock edge that changes its select (turn_on and
     turn_off, seconds), so on a carry the cells that leave and the cells that join move at different
     times. Between those instants the output relaxes to the level of the pattern that stands,
-    through the output pole tau. Every sample is taken sample_after the edge that changed the code."""
+    through the output pole tau. Every sample is taken sample_after the edge that changed the code.
+
+    glitches maps "join" and "leave" to (times, charges): packets of charge that a carry puts on out
+    after its clock edge when a unary cell joins or leaves. Each packet moves out by its charge over
+    capacitance, the output node's, and then relaxes with the rest."""
     codes = [int(code) for code in codes]
     turn_on = np.asarray(turn_on, dtype=float)
     turn_off = np.asarray(turn_off, dtype=float)
@@ -77,26 +81,62 @@ def ramp_samples(codes, i0, g, load, leak, tau, period, turn_on, turn_off, sampl
         raise ValueError("a ramp needs three codes and a delay of each cell in each direction")
     if not 0 < sample_after < period or max(turn_on.max(), turn_off.max()) >= sample_after or tau <= 0:
         raise ValueError("every cell must steer after its clock edge and before the sample")
+    packets = {}
+    if glitches:
+        if not capacitance or capacitance <= 0 or set(glitches) != {"join", "leave"}:
+            raise ValueError("glitches need a positive output capacitance and packets for join and leave")
+        for kind, (times, charges) in glitches.items():
+            times = np.asarray(times, dtype=float)
+            charges = np.asarray(charges, dtype=float)
+            if times.shape != charges.shape or not np.all(np.isfinite(charges)) or np.any((times < 0) | (times >= period)):
+                raise ValueError(f"the {kind} glitch needs a finite charge at each time inside one clock")
+            packets[kind] = (times, charges / capacitance)
 
     pattern = selected(codes[0])
-    volts = pattern_levels(pattern, i0, g, load, leak)[0]
+    level = pattern_levels(pattern, i0, g, load, leak)[0]
+    volts = level
     samples = []
-    for previous, code in zip(codes, codes[1:]):
+    for code in codes[1:]:
         target = selected(code)
-        delays = np.where(target > pattern, turn_on, turn_off)
         moving = np.nonzero(target != pattern)[0]
+        events = [(turn_on[cell] if target[cell] > pattern[cell] else turn_off[cell], cell, 0.0) for cell in moving]
+        for kind, sign in (("join", 1), ("leave", -1)):
+            if kind in packets and np.any(sign * (target[:31] - pattern[:31]) > 0):
+                events += [(time, None, jump) for time, jump in zip(*packets[kind])]
+        events.append((sample_after, "sample", 0.0))
+        events.append((period, None, 0.0))
         now = 0.0
-        for cell in moving[np.argsort(delays[moving])]:
-            level = pattern_levels(pattern, i0, g, load, leak)[0]
-            volts = level + (volts - level) * np.exp(-(delays[cell] - now) / tau)
-            now = delays[cell]
-            pattern = pattern.copy()
-            pattern[cell] = target[cell]
-        level = pattern_levels(pattern, i0, g, load, leak)[0]
-        volts = level + (volts - level) * np.exp(-(sample_after - now) / tau)
-        samples.append(volts)
-        volts = level + (volts - level) * np.exp(-(period - sample_after) / tau)
+        for time, cell, jump in sorted(events, key=lambda event: event[0]):
+            volts = level + (volts - level) * np.exp(-(time - now) / tau)
+            now = time
+            if cell == "sample":
+                samples.append(volts)
+            elif cell is not None:
+                pattern = pattern.copy()
+                pattern[cell] = target[cell]
+                level = pattern_levels(pattern, i0, g, load, leak)[0]
+            volts += jump
     return np.array(samples)
+
+
+def excess_charge(time, current, edge, steps, span, width):
+    """Charge into a held output in bins of width after a clock edge, beyond its current just before
+    the edge and the static steps of the cells that steer at it (pairs of delay and current).
+
+    Returns the bins' middles after the edge and their charges."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 3 or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise ValueError("the held output's current needs rising times and a finite value at each")
+    if not 0 < width <= span or edge - width < time[0] or edge + span > time[-1]:
+        raise ValueError("the clock edge and its span are not inside the waveform")
+    count = int(round(span / width))
+    grid = np.linspace(0.0, count * width, 20 * count + 1)
+    before = np.interp(edge - width, time, current)
+    ideal = before + sum((step * (grid >= delay) for delay, step in steps), np.zeros_like(grid))
+    excess = np.interp(edge + grid, time, current) - ideal
+    charges = np.array([np.trapezoid(excess[20 * k:20 * k + 21], grid[20 * k:20 * k + 21]) for k in range(count)])
+    return (np.arange(count) + 0.5) * width, charges
 
 
 def band_noise(frequency, density, low, high):

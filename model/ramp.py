@@ -30,7 +30,8 @@ def direction_error(samples, direction, window=WINDOW, least=LEAST_SAMPLES, step
     return worst(fit_error(chosen, abs(step))), abs(step), chosen.size
 
 
-def ramp_errors(samples):
+def ramp_errors(samples, window=WINDOW, step_range=STEP_RANGE):
     """Fit error, step and count for the rising and the falling ramp."""
     rising, falling = split_directions(samples)
-    return {"rising": direction_error(rising, "rising"), "falling": direction_error(falling, "falling")}
+    return {direction: direction_error(part, direction, window, LEAST_SAMPLES, step_range)
+            for direction, part in (("rising", rising), ("falling", falling))}

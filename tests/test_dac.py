@@ -166,3 +166,72 @@ def test_model_check_fails_on_a_missing_short_or_garbled_file(tmp_path):
     (tmp_path / "levels.txt").write_text(text)
     with pytest.raises(ValueError):
         check.read_levels(tmp_path / "levels.txt")
+
+
+def held_current(step_at=1e-9, step=-2e-6, pulse_at=3e-9, pulse=1e-6):
+    """A held output's current: 100 ua, a step at step_at after an edge at 10 ns, and a 1 ns pulse."""
+    time = np.linspace(0, 60e-9, 60001)
+    current = np.full(time.size, 100e-6)
+    current += step * (time >= 10e-9 + step_at)
+    current += pulse * ((time >= 10e-9 + pulse_at) & (time < 11e-9 + pulse_at))
+    return time, current
+
+
+def test_excess_charge_of_a_pulse_beside_a_step():
+    time, current = held_current()
+    bins, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9)
+    assert bins[0] == pytest.approx(0.25e-9) and bins.size == 48
+    assert np.sum(charges) == pytest.approx(1e-15, rel=0.01)
+    assert np.sum(charges[6:8]) == pytest.approx(1e-15, rel=0.01)
+    # the step given with the wrong sign leaves 4 ua over the 23 ns after it
+    _, wrong = dac.excess_charge(time, current, 10e-9, [(1e-9, 2e-6)], 24e-9, 0.5e-9)
+    assert np.sum(wrong) == pytest.approx(1e-15 - 4e-6 * 23e-9, rel=0.01)
+
+
+def test_a_late_step_shows_as_its_missing_charge():
+    time, current = held_current(step_at=1.1e-9, pulse=0.0)
+    _, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9)
+    assert np.sum(charges) == pytest.approx(2e-6 * 0.1e-9, rel=0.02)
+
+
+def test_excess_charge_fails_outside_or_on_a_garbled_waveform():
+    time, current = held_current()
+    with pytest.raises(ValueError):
+        dac.excess_charge(time, current, 50e-9, [], 24e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        dac.excess_charge(time[::-1], current, 10e-9, [], 24e-9, 0.5e-9)
+    broken = current.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        dac.excess_charge(time, broken, 10e-9, [], 24e-9, 0.5e-9)
+
+
+def glitched(join, leave, capacitance=10e-12):
+    packets = {"join": ([0.1e-9], [join]), "leave": ([0.1e-9], [leave])}
+    codes = [448] * 3 + list(range(448, 577)) + list(range(576, 447, -1))
+    return dac.ramp_samples(codes, WEIGHTS * UNIT, np.zeros(36), LOAD, (0.0, 0.0), 40e-9, 50e-9,
+                            np.full(36, 1e-9), np.full(36, 1e-9), 25e-9, packets, capacitance)
+
+
+def test_a_carry_charge_moves_its_own_sample_and_decays_after():
+    straight = ramp(np.full(36, 1e-9), np.full(36, 1e-9))
+    for join, leave in ((1e-15, 0.0), (0.0, -2e-15)):
+        difference = glitched(join, leave) - straight
+        up = 512 - 448 + 2
+        down = 2 + 129 + (576 - 511)
+        # 1 fc on 10 pf is 0.1 mv, seen 24.9 ns later through a 40 ns pole, and a clock later again
+        assert difference[up] == pytest.approx(join / 10e-12 * np.exp(-24.9 / 40), rel=1e-6)
+        assert difference[up + 1] == pytest.approx(join / 10e-12 * np.exp(-74.9 / 40), rel=1e-6)
+        assert difference[down] == pytest.approx(leave / 10e-12 * np.exp(-24.9 / 40), rel=1e-6)
+        assert abs(difference[up - 1]) < 1e-12 and abs(difference[down - 1]) < 1e-12
+
+
+def test_glitches_without_capacitance_or_with_a_packet_outside_the_clock_fail():
+    with pytest.raises(ValueError):
+        glitched(1e-15, 0.0, capacitance=None)
+    with pytest.raises(ValueError):
+        dac.ramp_samples([448, 449, 450], WEIGHTS * UNIT, np.zeros(36), LOAD, (0.0, 0.0), 40e-9, 50e-9,
+                         np.full(36, 1e-9), np.full(36, 1e-9), 25e-9, {"join": ([60e-9], [1e-15]), "leave": ([0.0], [0.0])}, 10e-12)
+    with pytest.raises(ValueError):
+        dac.ramp_samples([448, 449, 450], WEIGHTS * UNIT, np.zeros(36), LOAD, (0.0, 0.0), 40e-9, 50e-9,
+                         np.full(36, 1e-9), np.full(36, 1e-9), 25e-9, {"join": ([0.0], [1e-15])}, 10e-12)

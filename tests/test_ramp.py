@@ -72,3 +72,12 @@ def test_garbled_samples_fail():
     samples[10] = np.nan
     with pytest.raises(ValueError):
         ramp_errors(samples)
+
+
+def test_a_quarter_step_needs_its_own_window_and_range():
+    fine = up_and_down(lsb=LSB / 4)
+    with pytest.raises(ValueError):
+        ramp_errors(fine)
+    results = ramp_errors(fine, (0.45 / 4, 0.55 / 4), (0.2e-3, 0.3e-3))
+    assert results["rising"][1] == pytest.approx(LSB / 4)
+    assert results["rising"][0] < 1e-9

@@ -57,6 +57,12 @@ figure.tight_layout()
 figure.savefig(here / "model_inl_tt.png", dpi=90)
 plt.close(figure)
 
+# worst dnl and inl of many arrays drawn from the model's unit mismatch, and the linearity samples, tt
+sys.path.insert(0, str(here))
+import arrays  # noqa: E402
+
+arrays.main(runs, here / "model_virtual_tt.png")
+
 # the sensor's stitched transfer, tt sample 1
 sys.path.insert(0, str(here))
 import sensor  # noqa: E402
