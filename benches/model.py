@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import dac, pixel, sensor, virtual  # noqa: E402
-from model.linearity import CODES, read_sweeps, read_wrdata, rising_edges, selected, split_total, transfer_errors, worst  # noqa: E402
+from model.linearity import CODES, read_nested_sweeps, read_sweeps, read_wrdata, rising_edges, selected, split_total, transfer_errors, worst  # noqa: E402
 from model.check import DNL_LIMIT, INL_LIMIT  # noqa: E402
 from model.ramp import STEP_RANGE, WINDOW, ramp_errors  # noqa: E402
 
@@ -23,8 +23,13 @@ EDGE = 10
 PERIOD = 50e-9
 RAMP_FROM = 448
 RAMP_COUNT = 128
+# the carry's charge is taken up to just before the data of the next clock change, because those
+# kicks come on every clock of a ramp and settle within 3 ns
 GLITCH_SPAN = 24e-9
 GLITCH_BIN = 0.5e-9
+# the level before an edge is read 2 ns ahead of it, because at ss_cold the clock's kick on out
+# starts half a nanosecond before the clock crosses its middle
+GLITCH_LEAD = 2e-9
 VIRTUAL_ARRAYS = 10000
 
 folder, header, netlist_path = command_inputs()
@@ -101,7 +106,7 @@ def skew_deck():
 
     # a 1 tohm shunt on every node, as in the whole-circuit decks, because at -40 c the run took 2.7
     # times as long without it. A ceiling of 0.5 ns or more moved the steering delays by up to 46 ps.
-    lines += ["", ".option rshunt=1e12", f".tran 0.1n {stop}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) i(vhold) {nodes}",
+    lines += ["", ".option rshunt=1e12 noopiter", f".tran 0.1n {stop}n 0 0.2n", ".control", "set num_threads=1", f"save v(clkd) i(vhold) {nodes}",
               "run", f"wrdata skew.txt v(clkd) {nodes}", "wrdata held.txt i(vhold)", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -131,27 +136,36 @@ def pole(frequency, impedance):
 # block runs: each cell's current and the load against the output voltage, leakage, source noise,
 # and at gain 4 the load, the noise and the output impedance again
 ones = np.ones(36)
-control = [".control", "set num_threads=1", "option reltol=1e-6",
+
+# every operating point of these decks ends in gmin stepping, so the plain newton pass before it is
+# skipped: the dc decks ran 2.5 times as fast at ss_cold, with the same answers to 1e-10
+control = [".control", "set num_threads=1", "option reltol=1e-6", "option noopiter",
            "alter rforce r=1e12", "noise v(out) vref dec 20 1k 100meg", "setplot noise1",
            "wrdata noise.txt onoise_spectrum",
            "alter vref ac=0", "alter iprobe ac=1", "ac dec 20 1k 1g", "wrdata impedance.txt vm(out)",
            f"alter vgain dc={dvdd}", "alter iprobe ac=0", "alter vref ac=1", "noise v(out) vref dec 20 1k 100meg",
            "setplot previous", "wrdata noise_gain.txt onoise_spectrum",
-           "alter vref ac=0", "alter iprobe ac=1", "ac dec 20 100k 1g", "wrdata impedance_gain.txt vm(out)",
+           "alter vref ac=0", "alter iprobe ac=1", "ac dec 10 300k 300meg", "wrdata impedance_gain.txt vm(out)",
            "alter vgain dc=0", "alter iprobe ac=0", "alter rforce r=1m",
            "save " + " ".join(probes) + " i(vtie) i(vforce) v(out)",
            f"dc vforce 0 {TOP} {STEP}", "let total = i(vtie) + i(vforce)",
            "wrdata cells.txt " + " ".join(probes), "wrdata load.txt i(vtie)", "wrdata total.txt total"]
 control += steer(ones, 0 * ones)
-control += [f"dc vforce 0 {TOP} {STEP}", "let total = i(vtie) + i(vforce)", "wrdata leak.txt total"]
-control += [f"alter vgain dc={dvdd}", f"dc vforce 0 {TOP} {STEP}", "wrdata load_gain.txt i(vtie)"]
+
+# the leakage sweep steps on to gain 4 for the load, which saves an operating point
+control += [f"dc vforce 0 {TOP} {STEP} vgain 0 {dvdd} {dvdd}", "let total = i(vtie) + i(vforce)",
+            "wrdata leak.txt total", "wrdata load_gain.txt i(vtie)"]
 control += [".endc", ".end", ""]
 simulate(folder, "blocks", "\n".join(circuit("model block runs: cells, load, leakage and noise") + control))
 
 volts, channels = read_sweeps(folder / "cells.txt", 36)
 _, (load,) = read_sweeps(folder / "load.txt", 1)
 _, (total,) = read_sweeps(folder / "total.txt", 1)
-_, (leak,) = read_sweeps(folder / "leak.txt", 1)
+leak_volts, (leak, _) = read_nested_sweeps(folder / "leak.txt", 1, 2)
+load_volts, (_, load_gain) = read_nested_sweeps(folder / "load_gain.txt", 1, 2)
+if np.any(leak_volts != volts) or np.any(load_volts != volts):
+    fail("the leakage sweep does not step as the cells' sweep")
+leak, load_gain = leak[0], load_gain[0]
 cells = split_total(np.abs(channels), total)
 i0, g = dac.cell_lines(volts, cells)
 load_polynomial = dac.load_curve(volts, load)
@@ -187,7 +201,7 @@ print(f"virtual_yield_pct = {virtual.yield_pct(virtual_dnl, virtual_inl, DNL_LIM
 
 # the same sample on transistors, at the codes that set the model's worst inl
 codes = dac.extreme_codes(inl, CHECKED, SPACING)
-control = [".control", "set num_threads=1", "set numdgt=12", "option reltol=1e-6",
+control = [".control", "set num_threads=1", "set numdgt=12", "option reltol=1e-6", "option noopiter",
            "save " + " ".join(probes) + " v(out)", "op"]
 control += [f"let check_{cell} = abs({probe})" for cell, probe in enumerate(probes)]
 control += ["print " + " ".join(f"check_{cell}" for cell in range(36)), "alter rforce r=1e12"]
@@ -246,11 +260,11 @@ print(f"output_pole_ns = {tau * 1e9:.3f}")
 # the carry's charge beyond the cells' own steps, less that of the idle edge
 held_time, held = read_wrdata(folder / "held.txt")
 static = i0 - g * FORCED
-_, idle = dac.excess_charge(held_time, held, edges[0], [], GLITCH_SPAN, GLITCH_BIN)
+_, idle = dac.excess_charge(held_time, held, edges[0], [], GLITCH_SPAN, GLITCH_BIN, GLITCH_LEAD)
 glitches = {}
 for kind, index in (("join", 1), ("leave", 2)):
     steps = [(delay, static[cell] if on else -static[cell]) for delay, cell, on in moves[index]]
-    bins, charges = dac.excess_charge(held_time, held, edges[index], steps, GLITCH_SPAN, GLITCH_BIN)
+    bins, charges = dac.excess_charge(held_time, held, edges[index], steps, GLITCH_SPAN, GLITCH_BIN, GLITCH_LEAD)
     glitches[kind] = (bins, charges - idle)
     print(f"carry_{kind}_charge_fc = {1e15 * np.sum(charges - idle):.3f}")
 capacitance = tau / impedance[0]
@@ -267,7 +281,6 @@ ramp_noise = dac.band_noise(frequency, noise, frequency[0], frequency[-1])
 print(f"ramp_noise_uv = {ramp_noise * 1e6:.2f}")
 
 # gain 4: the same cells on the load of four segments
-_, (load_gain,) = read_sweeps(folder / "load_gain.txt", 1)
 fine_load = dac.load_curve(volts, load_gain)
 fine_levels = dac.code_levels(i0, g, fine_load, leak_terms)
 fine_lsb, fine_dnl, fine_inl = transfer_errors(fine_levels)

@@ -119,8 +119,8 @@ def ramp_samples(codes, i0, g, load, leak, tau, period, turn_on, turn_off, sampl
     return np.array(samples)
 
 
-def excess_charge(time, current, edge, steps, span, width):
-    """Charge into a held output in bins of width after a clock edge, beyond its current just before
+def excess_charge(time, current, edge, steps, span, width, lead):
+    """Charge into a held output in bins of width after a clock edge, beyond its current lead before
     the edge and the static steps of the cells that steer at it (pairs of delay and current).
 
     Returns the bins' middles after the edge and their charges."""
@@ -128,11 +128,11 @@ def excess_charge(time, current, edge, steps, span, width):
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or time.size < 3 or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
         raise ValueError("the held output's current needs rising times and a finite value at each")
-    if not 0 < width <= span or edge - width < time[0] or edge + span > time[-1]:
-        raise ValueError("the clock edge and its span are not inside the waveform")
+    if not 0 < width <= span or lead < 0 or edge - lead < time[0] or edge + span > time[-1]:
+        raise ValueError("the clock edge, its lead and its span are not inside the waveform")
     count = int(round(span / width))
     grid = np.linspace(0.0, count * width, 20 * count + 1)
-    before = np.interp(edge - width, time, current)
+    before = np.interp(edge - lead, time, current)
     ideal = before + sum((step * (grid >= delay) for delay, step in steps), np.zeros_like(grid))
     excess = np.interp(edge + grid, time, current) - ideal
     charges = np.array([np.trapezoid(excess[20 * k:20 * k + 21], grid[20 * k:20 * k + 21]) for k in range(count)])

@@ -137,3 +137,23 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("no finite values")
     return float(np.max(np.abs(values)))
+
+
+def read_nested_sweeps(path, vectors, steps):
+    """The inner swept voltage, and for each of the outer sweep's steps a row of values for each
+    vector, from an ngspice dc wrdata file of a nested sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise ValueError(f"{path} is not numeric") from None
+    if table.shape[1] != 2 * vectors or table.shape[0] < 2 * steps or table.shape[0] % steps or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} does not hold {steps} sweeps of {vectors} finite vectors")
+    count = table.shape[0] // steps
+    sweeps = table[:, 0].reshape(steps, count)
+    if np.any(np.diff(sweeps, axis=1) <= 0) or np.any(sweeps != sweeps[0]):
+        raise ValueError(f"{path}: the inner sweeps do not rise alike")
+    values = table[:, 1::2].T
+    return sweeps[0], [values[:, step * count:(step + 1) * count] for step in range(steps)]

@@ -179,31 +179,31 @@ def held_current(step_at=1e-9, step=-2e-6, pulse_at=3e-9, pulse=1e-6):
 
 def test_excess_charge_of_a_pulse_beside_a_step():
     time, current = held_current()
-    bins, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9)
+    bins, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9, 2e-9)
     assert bins[0] == pytest.approx(0.25e-9) and bins.size == 48
     assert np.sum(charges) == pytest.approx(1e-15, rel=0.01)
     assert np.sum(charges[6:8]) == pytest.approx(1e-15, rel=0.01)
     # the step given with the wrong sign leaves 4 ua over the 23 ns after it
-    _, wrong = dac.excess_charge(time, current, 10e-9, [(1e-9, 2e-6)], 24e-9, 0.5e-9)
+    _, wrong = dac.excess_charge(time, current, 10e-9, [(1e-9, 2e-6)], 24e-9, 0.5e-9, 2e-9)
     assert np.sum(wrong) == pytest.approx(1e-15 - 4e-6 * 23e-9, rel=0.01)
 
 
 def test_a_late_step_shows_as_its_missing_charge():
     time, current = held_current(step_at=1.1e-9, pulse=0.0)
-    _, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9)
+    _, charges = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9, 2e-9)
     assert np.sum(charges) == pytest.approx(2e-6 * 0.1e-9, rel=0.02)
 
 
 def test_excess_charge_fails_outside_or_on_a_garbled_waveform():
     time, current = held_current()
     with pytest.raises(ValueError):
-        dac.excess_charge(time, current, 50e-9, [], 24e-9, 0.5e-9)
+        dac.excess_charge(time, current, 50e-9, [], 24e-9, 0.5e-9, 2e-9)
     with pytest.raises(ValueError):
-        dac.excess_charge(time[::-1], current, 10e-9, [], 24e-9, 0.5e-9)
+        dac.excess_charge(time[::-1], current, 10e-9, [], 24e-9, 0.5e-9, 2e-9)
     broken = current.copy()
     broken[100] = np.nan
     with pytest.raises(ValueError):
-        dac.excess_charge(time, broken, 10e-9, [], 24e-9, 0.5e-9)
+        dac.excess_charge(time, broken, 10e-9, [], 24e-9, 0.5e-9, 2e-9)
 
 
 def glitched(join, leave, capacitance=10e-12):
@@ -235,3 +235,11 @@ def test_glitches_without_capacitance_or_with_a_packet_outside_the_clock_fail():
     with pytest.raises(ValueError):
         dac.ramp_samples([448, 449, 450], WEIGHTS * UNIT, np.zeros(36), LOAD, (0.0, 0.0), 40e-9, 50e-9,
                          np.full(36, 1e-9), np.full(36, 1e-9), 25e-9, {"join": ([0.0], [1e-15])}, 10e-12)
+
+
+def test_the_level_before_an_edge_is_read_clear_of_a_kick_that_leads_it():
+    time, current = held_current(pulse_at=-1e-9, pulse=5e-6)
+    _, clear = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9, 2e-9)
+    assert abs(np.sum(clear)) < 1e-16
+    _, inside = dac.excess_charge(time, current, 10e-9, [(1e-9, -2e-6)], 24e-9, 0.5e-9, 0.5e-9)
+    assert np.sum(inside) == pytest.approx(-5e-6 * 24e-9, rel=0.01)
