@@ -35,11 +35,11 @@ def scaled(gain):
     return {"window": (WINDOW[0] / gain, WINDOW[1] / gain), "step_range": (STEP_RANGE[0] / gain, STEP_RANGE[1] / gain)}
 
 
-def ramp_errors(samples, gain=1):
+def ramp_errors(samples, window=WINDOW, step_range=STEP_RANGE):
     """Fit error, step and count for the rising and the falling ramp."""
     rising, falling = split_directions(samples)
-    return {"rising": direction_error(rising, "rising", **scaled(gain)),
-            "falling": direction_error(falling, "falling", **scaled(gain))}
+    return {direction: direction_error(part, direction, window, LEAST_SAMPLES, step_range)
+            for direction, part in (("rising", rising), ("falling", falling))}
 
 
 def falling_errors(samples, gain):
