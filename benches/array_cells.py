@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 from decks import command_deck, command_inputs, fail, measured, output_switches, simulate  # noqa: E402
 
 UNARY = 31

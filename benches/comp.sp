@@ -11,7 +11,7 @@ column comparator with the pixel model, driven by the bramp_ctrl sequence
 * operating point unsolved
 .ic v(xdut.gate_ramp)=1.6 v(xdut.gate_pix)=1.6
 
-.param charge = 23500
+.param charge = 23000
 .param vcal_level = 1.000
 
 * trim code that the search must end on, and the bench's full scale on either side of it, so

@@ -59,6 +59,8 @@ Comparator and pixel model
 
 **Plain deck of the top cell.** A deck of the top cell written without the benches' harness started neither its operating point nor its transient at tt, because with az low the comparator's input gates have no dc path. An ``.ic`` alone does not rescue a plain ``op``, since it acts on the transient only. Such a deck must set an initial level of 1.6 V on both input gates, hold az high from time zero, or shunt every node. The datasheet lists this among its known limitations, and tests/cases/plain_top holds the deck.
 
+**Comparator bench past the ramp's range.** With the chain's gain no longer compressed near reset, the comparator bench's 23 500-electron packet made the column fall 0.942 V in the high-gain read at ss, -40 C and 3.6 V, more than the ramp can fall below the auto-zero code (0.939 V at code 0), and its measure of the crossing found nothing. The packet is now 23 000 electrons (falls of 0.896 to 0.922 V at the corners and crossings).
+
 Logic and co-simulation
 -----------------------
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
 from progress import follow  # noqa: E402
 from row_table import table, views  # noqa: E402
 
