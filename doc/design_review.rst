@@ -157,6 +157,11 @@ The design as signed off (both configurations SIGNOFF PASS, array drawn and extr
      - medium
      - Read noise is the standard deviation of the model's own stitched output at zero and at seven charges within one high-gain code, over 20 000 rows each, referred at the gain at dark. The closed form sqrt(LSB²/6 + 2σ²) is held to that Monte Carlo in a test.
      - model bench (read_noise_e, fine_read_noise_e, printed); tests/test_sensor.py
+   * - SR3
+     - Both sides of model_agreement were built from the same cell currents, so the row could fail only if superposition broke, and the model's nominal ramp fit error at tt was 0.004 LSB against 0.042 to 0.070 LSB on the ramp bench, because switching glitches were not modelled.
+     - medium
+     - model_agreement stays as locked. The model bench's switching run holds out at the midscale level and measures the charge that the midscale carry puts on out in each direction, beyond the cells' own steps and less that of an idle clock edge, and the clocked ramp adds it through the output pole. The bench also draws 10 000 arrays from each sample's unary sigma and prints the median and 5 to 95 % band of their worst DNL and INL and the yield at 0.8 and 2 LSB.
+     - model bench in the sign-off run: matched-cell ramp fit error 0.044 to 0.067, 0.016 to 0.049 and 0.073 to 0.081 LSB against the ramp bench's 0.056, 0.041 and 0.069 at tt, ss_cold and ff_hot; yield 100 % at every corner; doc/plots/model_virtual_tt.png; tests/test_virtual.py, tests/test_dac.py, tests/test_sweeps.py
    * - SR4
      - The stitch error was a percentage with the ratio fitted over 200 to 12 500 e- and the knee interpolated between two pixel instances. At the 18 ke- knee 1.06 % is 192 e-, 1.4 shot-noise sigmas.
      - medium

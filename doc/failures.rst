@@ -167,8 +167,18 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 
 **Model check of the narrow unary cell.** The first command fault printed its expected words on a clean copy too, because the passing line also began with "model dnl", and signoff refused it. With that fixed, the model bench stopped on the faulty copy, because the sensor model refused a ramp that falls at one code (the 28-finger cell makes the step at code 447 fall by 3 LSB). A conversion now latches the first code, counting down, at which the ramp has fallen far enough, which is what the column counter does on such a ramp, and only a ramp with no positive full scale is refused.
 
-Gain mode
----------
+Gain mode and the model
+-----------------------
+
+**Carry charge read inside the clock's kick.** The first carry charges of the model's switching run came out at -3.0 and -3.9 fC at ss_cold (ramp fit error 0.25 LSB), because the level before each edge was read 0.5 ns ahead of it, inside the clock's kick, which starts earlier at ss_cold. It is now read 2 ns ahead.
+
+**Leakage at gain 4.** The off cells' leakage swept with the load at gain 4 came out 10 % off, because it is a sum of nA taken from two mA currents. The leakage is now taken from the gain-1 half of a nested sweep.
+
+**Second noise run without a spectrum.** A second .noise run in the model's block deck wrote no spectrum, because the save list of the earlier dc sweeps carries over to later analyses. The gain-4 noise and impedance runs now come before the save.
+
+**Slow operating points in the model's dc decks.** Every operating point of the model's dc decks ended in gmin stepping after a failed Newton pass. ``option noopiter`` cut the codes deck from 38.7 to 15.5 s at ss_cold and from 32.9 to 17.3 s at ff_hot, with the same answers to 1e-10.
+
+**Model agreement at ff_hot.** With the gain segments on the load, model_agreement at ff_hot rose from about 2e-5 to 0.002 LSB. At 85 C the three open foot switches leak near 0 V, and the cubic fit of the load's curve does not follow that. A fit of higher order would remove it, and was not made because it would move the gain-1 figures. The row's limit is 0.3 LSB.
 
 **Gain-4 auto-zero after dcg opens.** The first row sequence in gain mode auto-zeroed the high-gain read at gain 4 after dcg had opened, with the sense node already floating. The comparator then stored the sense node's kTC offset, both dark conversions of the high-gain read sat on its trip point, and nothing dithered the fine codes. The sensor model gave 3.6 e- of read noise and 86.0 dB at tt against at least 87 dB. The gain-4 auto-zero now ends while the sense node is still held in reset with dcg on, as the low-gain one does, so the offset dithers the codes again (2.6 e-, 88.7 dB in the same model run with the fine ramp taken as a quarter of the normal one).
 
@@ -184,3 +194,13 @@ Array layout
 **Finger-by-finger extraction.** Magic extracts each finger as a device of its own, and signoff simulates its netlist as it is: 2494 devices in the array against 144 in the schematic. The power bench at tt took 1707 s with that netlist against 297 s with the schematic array, so every whole-circuit bench would run about six times longer. The array's extracted netlist is now Magic's with parallel fingers merged and shorted dummies dropped (layout/merge_fingers.py), which has every one of Magic's capacitors. It took 311 s in the same bench, and the schematic array 313 s in the run after it. Neither of two linearity runs at tt with the per-finger netlist finished within signoff's 30-minute limit, where the merged netlist takes about 2 minutes a run.
 
 **Gate rail beside the supply rail.** With a row pitch of 7.4 µm the vbp rail of each row ran 0.25 µm from the avdd rail of the row below for 440 µm, and vbp carried 5.3 pF of wiring capacitance, 4.8 pF of it to avdd, against the 0.1 pF estimated before. That capacitance adds to the time constant of the vbp filter. A pitch of 8.0 µm brought vbp down to 3.7 pF.
+
+**Fill over the density maximum.** The first fill put Metal3, Metal4 and Metal5 over the 60 % maximum (64.9, 62.5 and 61.7 %) and Activ under its 35 % minimum (34.4 %), because the tiles had been sized without counting the drawn metal. Smaller upper-metal tiles, 1 µm n-tap strips and a smaller poly tile fixed both.
+
+**TopMetal fill lost.** The TopMetal fill came out empty, because removing slivers at the tile's own 5 µm width erased every tile. The sliver width is now 4.99 µm.
+
+**Fill over the avdd buses.** Metal5 and top-metal fill over the avdd buses would have blocked the top level's vias to the pins. It is now kept clear of them.
+
+**Sign of gm/Id.** The array bench's gm/Id first read negative, because the added source lowered vbp instead of raising it. Its nodes are now the other way round.
+
+**Drop solve on many threads.** The avdd drop estimate took 88 CPU-seconds through multithreaded BLAS on the shared machine. Pinned to one thread, it takes 2 s.
