@@ -275,7 +275,7 @@ The departures below were made during design. They have not had a review of thei
      - A zero taken after dcg opens stores the sense node's kTC offset, so nothing dithers the fine codes (3.6 e- and 86.0 dB at tt in the model, see Design failures). A fine code is a quarter of the volts, so the window needs more codes for the same spread.
      - function_gain bench (function_gain_mode), model bench (gain_mode_dynamic_range)
    * - The gain mode's fine ramp is held to its fall alone, at ss_cold.
-     - Conversions and the trim search run the ramp down only. ss_cold is the ramp row's worst corner.
+     - Conversions and the trim search run the ramp down only. ss_cold has the slowest output pole and the largest switch skew (model bench).
      - ramp_fine bench (ramp_fine_midscale)
    * - The pixel bench model resets its sense gate 0.45 V below avdd instead of the pixel paper's fixed 2.9 V.
      - A fixed 2.9 V leaves the row select in triode at ss_cold with avdd at 3.0 V (chain gain 0.79 at reset). 0.45 V below avdd holds the chain's gain within 1 % from reset to the knee at every corner.
