@@ -75,7 +75,7 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents and the plots drawn from that run), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1591 s (27 minutes), and both configurations ended SIGNOFF PASS (the stretch row gain_mode_dynamic_range_aim is printed as missed, 88.2 dB against 90 aimed at, and gates nothing). Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 111.8 core-minutes and those of signoff/bramp_array.toml 3.3. The checks that keep no run folder add 3.9: DRC 21 s, LVS 7 s, extraction 7 s, the four planted faults of signoff/bramp.toml 135 s and the array's layout fault 66 s, each counted as if it had run on one core. The sign-off run used about 119 of the 160 core-minutes. The longest single run was the function bench in gain mode at tt, 8.7 minutes, and the longest ramp run 8.1 minutes (ff_hot). The flow bench runs the flow on one core. Run times on this machine vary: in the two recorded runs before this one the longest ramp runs took 11.8 and 13.4 minutes.
+The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents, the plots drawn from that run and the wording of the fine ramp row's reason), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1591 s (27 minutes), and both configurations ended SIGNOFF PASS (the stretch row gain_mode_dynamic_range_aim is printed as missed, 88.2 dB against 90 aimed at, and gates nothing). Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 111.8 core-minutes and those of signoff/bramp_array.toml 3.3. The checks that keep no run folder add 3.9: DRC 21 s, LVS 7 s, extraction 7 s, the four planted faults of signoff/bramp.toml 135 s and the array's layout fault 66 s, each counted as if it had run on one core. The sign-off run used about 119 of the 160 core-minutes. The longest single run was the function bench in gain mode at tt, 8.7 minutes, and the longest ramp run 8.1 minutes (ff_hot). The flow bench runs the flow on one core. Run times on this machine vary: in the two recorded runs before this one the longest ramp runs took 11.8 and 13.4 minutes.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
