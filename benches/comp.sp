@@ -42,7 +42,7 @@ alogic [clk_d cmp_d]
 + therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d therm14_d therm13_d
 + therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d therm5_d therm4_d therm3_d
 + therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d bin0_d trim4_d trim3_d trim2_d
-+ trim1_d trim0_d az_d cal_sel_d cal_low_d gain_d pix_sel_d pix_rst_d pix_tx_d pix_dcg_d cal_done_d
++ trim1_d trim0_d az_d preset_d cal_sel_d cal_low_d gain_d pix_sel_d pix_rst_d pix_tx_d pix_dcg_d cal_done_d
 + window_d lg_reset9_d lg_reset8_d lg_reset7_d lg_reset6_d lg_reset5_d lg_reset4_d lg_reset3_d
 + lg_reset2_d lg_reset1_d lg_reset0_d lg_signal9_d lg_signal8_d lg_signal7_d lg_signal6_d
 + lg_signal5_d lg_signal4_d lg_signal3_d lg_signal2_d lg_signal1_d lg_signal0_d hg_reset9_d
@@ -111,10 +111,11 @@ vcalsrc vcal_source 0 {vcal_level}
 rcal vcal_source vcal 1k
 
 * comparator and pixel controls through dvdd cells
-acontrols [az_d cal_sel_d cal_low_d pix_sel_d pix_rst_d pix_tx_d pix_dcg_d]
-+ [az_source cal_sel_source cal_low_source row_source rst_source tx_source dcg_source] to_dvdd
+acontrols [az_d preset_d cal_sel_d cal_low_d pix_sel_d pix_rst_d pix_tx_d pix_dcg_d]
++ [az_source preset_source cal_sel_source cal_low_source row_source rst_source tx_source dcg_source] to_dvdd
 .model to_dvdd dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
 xbufaz az az_source dvdd 0 sg13g2_buf_1
+xbufpreset preset preset_source dvdd 0 sg13g2_buf_1
 xbufsel cal_sel cal_sel_source dvdd 0 sg13g2_buf_1
 xbuflow cal_low cal_low_source dvdd 0 sg13g2_buf_1
 xbufrow sel row_source dvdd 0 sg13g2_buf_1
@@ -127,7 +128,7 @@ xpixel avdd 0 col rst tx dcg sel vbn bramp_pixel packet={charge} cgate=0.82f shu
 ccolumn col 0 1p
 
 * comparator and its synchroniser input
-xdut avdd_comp 0 dvdd ibias ramp col vcal cal_sel cal_low az cmp bramp_comp
+xdut avdd_comp 0 dvdd ibias ramp col vcal cal_sel cal_low az preset cmp bramp_comp
 xsync sync cmp dvdd 0 sg13g2_inv_1
 
 * trim code for the measures

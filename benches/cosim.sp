@@ -22,7 +22,7 @@ actl [clk_d cmp_d]
 + therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d
 + therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
 + therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d
-+ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d gain_d pix_sel_d
++ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d preset_d cal_sel_d cal_low_d gain_d pix_sel_d
 + pix_rst_d pix_tx_d pix_dcg_d cal_done_d window_d lg_reset9_d lg_reset8_d lg_reset7_d
 + lg_reset6_d lg_reset5_d lg_reset4_d lg_reset3_d lg_reset2_d lg_reset1_d lg_reset0_d
 + lg_signal9_d lg_signal8_d lg_signal7_d lg_signal6_d lg_signal5_d lg_signal4_d

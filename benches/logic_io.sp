@@ -19,7 +19,7 @@ alogic [clk_d cmp_d]
 + therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d
 + therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
 + therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d
-+ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d gain_d pix_sel_d
++ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d preset_d cal_sel_d cal_low_d gain_d pix_sel_d
 + pix_rst_d pix_tx_d pix_dcg_d cal_done_d window_d lg_reset9_d lg_reset8_d lg_reset7_d
 + lg_reset6_d lg_reset5_d lg_reset4_d lg_reset3_d lg_reset2_d lg_reset1_d lg_reset0_d
 + lg_signal9_d lg_signal8_d lg_signal7_d lg_signal6_d lg_signal5_d lg_signal4_d
@@ -34,13 +34,13 @@ aselect
 + therm22_d therm21_d therm20_d therm19_d therm18_d therm17_d therm16_d therm15_d
 + therm14_d therm13_d therm12_d therm11_d therm10_d therm9_d therm8_d therm7_d therm6_d
 + therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d bin4_d bin3_d bin2_d bin1_d
-+ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d cal_sel_d cal_low_d gain_d pix_sel_d
++ bin0_d trim4_d trim3_d trim2_d trim1_d trim0_d az_d preset_d cal_sel_d cal_low_d gain_d pix_sel_d
 + pix_rst_d pix_tx_d pix_dcg_d]
 + [therm30_a therm29_a therm28_a therm27_a therm26_a therm25_a therm24_a therm23_a
 + therm22_a therm21_a therm20_a therm19_a therm18_a therm17_a therm16_a therm15_a
 + therm14_a therm13_a therm12_a therm11_a therm10_a therm9_a therm8_a therm7_a therm6_a
 + therm5_a therm4_a therm3_a therm2_a therm1_a therm0_a bin4_a bin3_a bin2_a bin1_a
-+ bin0_a trim4_a trim3_a trim2_a trim1_a trim0_a az_a cal_sel_a cal_low_a gain_a pix_sel_a
++ bin0_a trim4_a trim3_a trim2_a trim1_a trim0_a az_a preset_a cal_sel_a cal_low_a gain_a pix_sel_a
 + pix_rst_a pix_tx_a pix_dcg_a] to_dvdd
 .model to_dvdd dac_bridge out_low={dvdd} out_high=0 out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
 xdrive_therm30 therm30 therm30_a dvdd 0 sg13g2_inv_1
@@ -85,6 +85,7 @@ xdrive_trim2 trim2 trim2_a dvdd 0 sg13g2_inv_1
 xdrive_trim1 trim1 trim1_a dvdd 0 sg13g2_inv_1
 xdrive_trim0 trim0 trim0_a dvdd 0 sg13g2_inv_1
 xdrive_az az az_a dvdd 0 sg13g2_inv_1
+xdrive_preset preset preset_a dvdd 0 sg13g2_inv_1
 xdrive_cal_sel cal_sel cal_sel_a dvdd 0 sg13g2_inv_1
 xdrive_cal_low cal_low cal_low_a dvdd 0 sg13g2_inv_1
 xdrive_gain gain gain_a dvdd 0 sg13g2_inv_1

@@ -21,7 +21,7 @@ rlow lowsrc low 200
 vclk clksrc 0 0
 rclk clksrc clk 200
 
-xdut avdd dvdd 0 vref clk high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high low low low low high low low low low pix vcal ramp cmp bramp
+xdut avdd dvdd 0 vref clk high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high high low low low low high low low low low low pix vcal ramp cmp bramp
 xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
 
 * comparator in conversion, its gates held at their auto-zero levels through 1 tohm, so the

@@ -387,7 +387,7 @@ module bramp_bench_top
 (
     input  logic [1:0]  inputs,
     output logic [30:0] therm_out,
-    output logic [19:0] select_out,
+    output logic [20:0] select_out,
     output logic [19:0] lg_codes,
     output logic [19:0] hg_codes
 );
@@ -418,7 +418,7 @@ module bramp_bench_top
     logic [9:0] ramp_from, ramp_count, code;
     logic [30:0] therm;
     logic [4:0] bin, trim;
-    logic az, cal_sel, cal_low, gain_select, gain;
+    logic az, preset, cal_sel, cal_low, gain_select, gain;
     logic pix_sel, pix_rst, pix_tx, pix_dcg, window_open;
     logic [1:0] window;
     logic [9:0] lg_reset, lg_signal, hg_reset, hg_signal;
@@ -456,6 +456,7 @@ module bramp_bench_top
         .bin(bin),
         .trim(trim),
         .az(az),
+        .preset(preset),
         .cal_sel(cal_sel),
         .cal_low(cal_low),
         .gain(gain),
@@ -499,9 +500,9 @@ module bramp_bench_top
     );
 
     // ivlng passes at most 32 bits a port, so the outputs are split, and ngspice
-    // lists their bits in port order as one 91-bit vector
+    // lists their bits in port order as one 92-bit vector
     assign therm_out = therm;
-    assign select_out = {bin, trim, az, cal_sel, cal_low, gain, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open};
+    assign select_out = {bin, trim, az, preset, cal_sel, cal_low, gain, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open};
     assign lg_codes = {lg_reset, lg_signal};
     assign hg_codes = {hg_reset, hg_signal};
 

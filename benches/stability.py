@@ -111,7 +111,7 @@ for side, device in (("pix", "xazpix"), ("ramp", "xazramp")):
               "vramp ramplevel 0 0.94", "xrramp ramplevel ramp 0 rppd w=2u l=30.7u", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u",
               "vpix pixsrc 0 2.1", "rpix pixsrc pix 10k", "vcal vcalsrc 0 1.0", "rcal vcalsrc vcal 1k",
               "vhigh high 0 {dvdd}", "raz high az 200", "rcal_sel 0 cal_sel 200", "rcal_low 0 cal_low 200",
-              "xcomp avdd 0 dvdd ibias ramp pix vcal cal_sel cal_low az cmp fb sense bramp_comp_probed"]
+              "xcomp avdd 0 dvdd ibias ramp pix vcal cal_sel cal_low az cal_sel cmp fb sense bramp_comp_probed"]
     simulate(f"comparator_{side}", lines + middlebrook(f"comparator_{side}", [[]]))
     margins[f"comparator_{side}"] = read_loop_gain(folder / f"comparator_{side}_0.txt")
 
@@ -121,7 +121,7 @@ lines += ["vref vrefsrc 0 1.0", "rref vrefsrc vref 1k",
           "xbias avdd 0 ibias vcp fb sense bramp_bias_probed",
           "xvtoi avdd 0 vref ibias iref sense_vi sense_vi bramp_vtoi", "xdiode iref iref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u",
           "vlevel level 0 1.0", "vlow low 0 0", "vhigh high 0 {dvdd}", "vcal vcal 0 1.0",
-          "xcomp avdd 0 dvdd ibias level level vcal low low high cmp bramp_comp"]
+          "xcomp avdd 0 dvdd ibias level level vcal low low high low cmp bramp_comp"]
 simulate("bias", lines + middlebrook("bias", [[]]))
 bias_margin = phase_margin(*read_loop_gain(folder / "bias_0.txt"))
 

@@ -67,7 +67,7 @@ rpix pixsrc pix 1k
 vcal vcalsrc 0 1.0
 rcal vcalsrc vcal 1k
 
-xdut avdd dvdd 0 vref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 trim4 az cal_sel cal_low gain pix vcal ramp cmp bramp
+xdut avdd dvdd 0 vref clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 trim4 az low cal_sel cal_low gain pix vcal ramp cmp bramp
 
 * other columns
 xcolumns ramp 0 cap_cmim w=81.65u l=81.65u

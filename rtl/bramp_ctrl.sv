@@ -21,6 +21,7 @@ module bramp_ctrl #(
     output logic [4:0]  bin,
     output logic [4:0]  trim,
     output logic        az,
+    output logic        preset,
     output logic        cal_sel,
     output logic        cal_low,
     output logic        gain,
@@ -53,7 +54,7 @@ module bramp_ctrl #(
     logic [4:0] trial, trial_next;
     logic [9:0] code_next;
     logic [4:0] trim_next;
-    logic az_next, cal_sel_next, cal_low_next, gain_next, busy_next, cal_done_next;
+    logic az_next, preset_next, cal_sel_next, cal_low_next, gain_next, busy_next, cal_done_next;
     logic [4:0] segment_next;
     logic [30:0] therm_next;
     logic cmp_meta, cmp_sync;
@@ -77,6 +78,7 @@ module bramp_ctrl #(
         code_next = code;
         trim_next = trim;
         az_next = az;
+        preset_next = 1'b0;
         cal_sel_next = cal_sel;
         cal_low_next = cal_low;
         gain_next = gain;
@@ -113,6 +115,7 @@ module bramp_ctrl #(
                     if (ramp_count != 10'd0) begin
                         state_next = RAMP;
                         busy_next = 1'b1;
+                        preset_next = 1'b1;
                     end
                 end
             end
@@ -225,6 +228,7 @@ module bramp_ctrl #(
             bin <= 5'd0;
             trim <= TRIM_RESET;
             az <= 1'b0;
+            preset <= 1'b0;
             cal_sel <= 1'b0;
             cal_low <= 1'b0;
             gain <= 1'b0;
@@ -239,6 +243,7 @@ module bramp_ctrl #(
             bin <= code_next[4:0];
             trim <= trim_next;
             az <= az_next;
+            preset <= preset_next;
             cal_sel <= cal_sel_next;
             cal_low <= cal_low_next;
             gain <= gain_next;

@@ -36,7 +36,7 @@ module tb_bramp_ctrl;
     logic [30:0] therm;
     logic [4:0] bin;
     logic [4:0] trim;
-    logic az, cal_sel, cal_low, gain;
+    logic az, preset, cal_sel, cal_low, gain;
     logic [9:0] code;
     logic busy, cal_done;
 
@@ -64,6 +64,7 @@ module tb_bramp_ctrl;
         .bin(bin),
         .trim(trim),
         .az(az),
+        .preset(preset),
         .cal_sel(cal_sel),
         .cal_low(cal_low),
         .gain(gain),
@@ -120,9 +121,9 @@ module tb_bramp_ctrl;
     endtask
 
     task automatic count_unknowns(input string where);
-        logic [56:0] outputs;
-        outputs = {therm, bin, trim, az, cal_sel, cal_low, gain, code, busy, cal_done};
-        for (int i = 0; i < 57; i++)
+        logic [57:0] outputs;
+        outputs = {therm, bin, trim, az, preset, cal_sel, cal_low, gain, code, busy, cal_done};
+        for (int i = 0; i < 58; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 reset_unknowns++;
                 $display("UNKNOWN %0t ns: output bit %0d %s", $time, i, where);
@@ -141,6 +142,7 @@ module tb_bramp_ctrl;
         ramp_start = 1'b1;
         step;
         ramp_start = 1'b0;
+        if (preset !== (count != 10'd0)) fail($sformatf("preset %b at the start of a ramp of %0d codes", preset, count));
     endtask
 
     // rst_n starts unknown so that its fall is an event, as at power-up
@@ -148,7 +150,7 @@ module tb_bramp_ctrl;
         rst_n = 1'b0;
         #5;
         count_unknowns("in reset");
-        if (code !== 10'd0 || therm !== 31'd0 || bin !== 5'd0 || trim !== 5'd16 || az !== 1'b0
+        if (code !== 10'd0 || therm !== 31'd0 || bin !== 5'd0 || trim !== 5'd16 || az !== 1'b0 || preset !== 1'b0
             || cal_sel !== 1'b0 || cal_low !== 1'b0 || gain !== 1'b0 || busy !== 1'b0 || cal_done !== 1'b0)
             fail("reset values");
         @(negedge clk);
@@ -358,6 +360,25 @@ module tb_bramp_ctrl;
         plate_seen = plate_now;
         code_seen = code;
         az_seen = az;
+    end
+
+    // preset is high for exactly the first clock of every ramp that runs, at its first code, and
+    // never during an auto-zero or a trim trial
+    logic ramp_was_busy = 1'b0;
+    logic [9:0] preset_code;
+    int preset_run = 0;
+    always @(posedge clk) if (rst_n === 1'b1) begin
+        #1;
+        if (preset === 1'b1) begin
+            preset_run++;
+            if (preset_run == 1) preset_code = code;
+            if (az || cal_sel) fail("preset: high during an auto-zero or a trim trial");
+            if (!busy) fail("preset: high while idle");
+            if (preset_run > 1) fail($sformatf("preset: high for %0d clocks", preset_run));
+            if (ramp_was_busy && preset_run == 1) fail("preset: high in the middle of a ramp");
+        end else
+            preset_run = 0;
+        ramp_was_busy = busy && !az && !cal_sel;
     end
 
     // each trial holds az for its full count and the end code long enough to settle

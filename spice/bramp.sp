@@ -1,4 +1,4 @@
-.subckt bramp avdd dvdd avss vref clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 trim0 trim1 trim2 trim3 trim4 az cal_sel cal_low gain pix vcal ramp cmp
+.subckt bramp avdd dvdd avss vref clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 bin0 bin1 bin2 bin3 bin4 trim0 trim1 trim2 trim3 trim4 az preset cal_sel cal_low gain pix vcal ramp cmp
 * reference path
 xbias avdd avss ibias vcp bramp_bias
 xvtoi avdd avss vref ibias iref sense sense bramp_vtoi
@@ -85,5 +85,5 @@ xdriver35 avdd avss clkd bin4 bin4_b sw35 swb35 bramp_driver
 * array, load and comparator
 xarray avdd vbp vcp sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 sw32 sw33 sw34 sw35 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 swb8 swb9 swb10 swb11 swb12 swb13 swb14 swb15 swb16 swb17 swb18 swb19 swb20 swb21 swb22 swb23 swb24 swb25 swb26 swb27 swb28 swb29 swb30 swb31 swb32 swb33 swb34 swb35 ramp dump bramp_array
 xload avdd avss dvdd gain ramp dump bramp_load
-xcomp avdd avss dvdd ibias ramp pix vcal cal_sel cal_low az cmp bramp_comp
+xcomp avdd avss dvdd ibias ramp pix vcal cal_sel cal_low az preset cmp bramp_comp
 .ends bramp

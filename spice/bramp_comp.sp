@@ -9,7 +9,7 @@ xwout out avss cparasitic c=2f
 xwoutb outb avss cparasitic c=2f
 .ends bramp_comp_shift
 
-.subckt bramp_comp avdd avss dvdd ibias ramp pix vcal cal_sel cal_low az cmp
+.subckt bramp_comp avdd avss dvdd ibias ramp pix vcal cal_sel cal_low az preset cmp
 * control decode at dvdd
 xlowb cal_lowb cal_low dvdd avss sg13g2_inv_1
 xvcalsel vcal_en cal_sel cal_lowb dvdd avss sg13g2_and2_1
@@ -17,6 +17,7 @@ xgndsel gnd_en cal_sel cal_low dvdd avss sg13g2_and2_1
 
 * level shifters
 xshaz avdd avss dvdd az az_h az_hb bramp_comp_shift
+xshpre avdd avss dvdd preset preset_h preset_hb bramp_comp_shift
 xshsel avdd avss dvdd cal_sel sel_h sel_hb bramp_comp_shift
 xshvcal avdd avss dvdd vcal_en vcal_h vcal_hb bramp_comp_shift
 xshgnd avdd avss dvdd gnd_en gnd_h gnd_hb bramp_comp_shift
@@ -45,6 +46,7 @@ xinramp drain_ramp gate_ramp tail tail sg13_hv_pmos w=10u l=1u as=3.8p ad=3.8p p
 xinpix out gate_pix tail tail sg13_hv_pmos w=10u l=1u as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xloadramp drain_ramp drain_ramp avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ wide, for a low reset level
 xloadpix out drain_ramp avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u
+xpreset out preset_hb avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ lifts out onto the clamp at the start of a window
 xclamp out out avss avss sg13_hv_nmos w=0.5u l=4u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ 1/64 of the load, holds out within about 0.15 v above its trip level at any common mode
 
 * compensation, during auto-zero only

@@ -17,8 +17,8 @@ rpix pixsrc pix 1k
 * 20 mhz clock
 vclk clk 0 pulse(0 1.2 100n 0.2n 0.2n 24.8n 50n)
 
-* static selects: code 959 (therm0 to therm28 and bin0 to bin4 high), trim code 16, az, cal_sel,
-* cal_low and gain low
+* static selects: code 959 (therm0 to therm28 and bin0 to bin4 high), trim code 16, az, preset,
+* cal_sel, cal_low and gain low
 vhigh high 0 1.2
 vlow low 0 0
 
@@ -27,7 +27,7 @@ xdut avdd dvdd 0 vref clk
 + high high high high high high high high high high low low
 + high high high high high
 + low low low low high
-+ low low low low pix vcal ramp cmp bramp
++ low low low low low pix vcal ramp cmp bramp
 
 * other columns
 xcolumns ramp 0 cap_cmim w=81.65u l=81.65u
