@@ -1,9 +1,9 @@
 .subckt bramp_load avdd avss dvdd gain out dump
 * ramp load, four like segments, the last three joined in by gain for a quarter of the slope
-xrload out foot0 avss rppd w=2u l=30.7u $ 4.00 kohm, the segment that the v-to-i resistor repeats four times
-xrgain1 out foot1 avss rppd w=2u l=30.7u $ like xrload, so full scale at gain 4 is a ratio of like parts
-xrgain2 out foot2 avss rppd w=2u l=30.7u
-xrgain3 out foot3 avss rppd w=2u l=30.7u
+xrload out foot0 avss rppd w=10u l=153.8u $ 4.00 kohm, the segment that the v-to-i resistor repeats four times, 1538 um2 so that the gain-4 ratio matches within about 0.02 % rms
+xrgain1 out foot1 avss rppd w=10u l=153.8u $ like xrload, so full scale at gain 4 is a ratio of like parts
+xrgain2 out foot2 avss rppd w=10u l=153.8u
+xrgain3 out foot3 avss rppd w=10u l=153.8u
 xwout out avss cparasitic c=40f
 
 * foot switches, with the full avdd on their gates

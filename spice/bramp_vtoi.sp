@@ -19,10 +19,10 @@ xcc oz out cap_cmim w=26u l=26u $ 1 pf miller
 xn8 iref out sense avss sg13_hv_nmos w=40u l=1u ng=4 as=8.2p ad=6.8p ps=53.6u pd=41.4u $ moderate inversion at 62.5 ua, keeps out within reach of xp7 at ss_cold
 
 * r_vi, four copies of the load segment
-xr1 sense r1 avss rppd w=2u l=30.7u
-xr2 r1 r2 avss rppd w=2u l=30.7u
-xr3 r2 r3 avss rppd w=2u l=30.7u
-xr4 r3 avss avss rppd w=2u l=30.7u
+xr1 sense r1 avss rppd w=10u l=153.8u
+xr2 r1 r2 avss rppd w=10u l=153.8u
+xr3 r2 r3 avss rppd w=10u l=153.8u
+xr4 r3 avss avss rppd w=10u l=153.8u
 
 * wire loads
 xw1 out avss cparasitic c=10f
