@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/bramp.toml
 PYTHON ?= python3
 
-.PHONY: all function function-plot key-figures timing-plot test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow
+.PHONY: all function function-plot key-figures timing-plot test signoff bench clean dr-calibration crossings layout layout-plot extracted model-check flow startup-fast
 
 all: rtl extracted
 
@@ -52,6 +52,10 @@ BENCH ?= linearity
 CORNER ?= tt
 bench: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# full scale after a 1 us avdd ramp, at the three corners, which no row reads
+startup-fast:
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --at fast_ramp=1 -j 3 --out build/startup-fast
 
 # the model on the schematic at typical, without mismatch, held to the specification's dnl and inl
 model-check:

@@ -6,6 +6,10 @@ full-scale settling after a slow avdd ramp from zero
 
 vdd avdd 0 pwl(0 0 {ramp_time} {vdd})
 .param ramp_time=50u
+
+* the 1 us ramp sets no row, so it runs only when asked for (make startup-fast)
+.param fast_ramp=0
+.csparam fast_ramp={fast_ramp}
 vdvdd dvdd 0 {dvdd}
 vsrc vsrc 0 1.0
 rsrc vsrc vref 1k
@@ -134,19 +138,21 @@ let full_scale_v = final
 print settle_us inband_us bias_inband_us opamp_inband_us comparator_inband_us full_scale_v
 
 * fast ramp
-alterparam ramp_time=1u
-reset
-tran 10n 40u 0 50n
-meas tran early_fast avg v(ramp) from=30u to=35u
-meas tran final_fast avg v(ramp) from=35u to=40u
-let drift_fast = abs(early_fast - final_fast)/final_fast
-if drift_fast gt 2e-4
-  echo "error: full scale still moving at the end of the fast run"
-  quit 1
+if fast_ramp gt 0
+  alterparam ramp_time=1u
+  reset
+  tran 10n 40u 0 50n
+  meas tran early_fast avg v(ramp) from=30u to=35u
+  meas tran final_fast avg v(ramp) from=35u to=40u
+  let drift_fast = abs(early_fast - final_fast)/final_fast
+  if drift_fast gt 2e-4
+    echo "error: full scale still moving at the end of the fast run"
+    quit 1
+  end
+  let error_fast = abs(v(ramp) - final_fast)/final_fast
+  meas tran last_out_fast when error_fast=1e-3 cross=last
+  let settle_fast_us = (last_out_fast - 1u)*1e6
+  print settle_fast_us
 end
-let error_fast = abs(v(ramp) - final_fast)/final_fast
-meas tran last_out_fast when error_fast=1e-3 cross=last
-let settle_fast_us = (last_out_fast - 1u)*1e6
-print settle_fast_us
 .endc
 .end
