@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,13 +7,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import dac, pixel, sensor, virtual  # noqa: E402
+from model import dac, noise as budget, pixel, sensor, virtual  # noqa: E402
 from model.linearity import CODES, read_nested_sweeps, read_sweeps, read_wrdata, rising_edges, selected, split_total, transfer_errors, worst  # noqa: E402
 from model.check import DNL_LIMIT, INL_LIMIT  # noqa: E402
 from model.ramp import STEP_RANGE, WINDOW, ramp_errors  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from decks import command_deck, command_inputs, fail, measured, output_switches, reference_path, simulate  # noqa: E402
+from decks import command_deck, command_inputs, fail, kit_cells, measured, output_switches, reference_path, simulate  # noqa: E402
 
 STEP = 0.05
 TOP = 1.1
@@ -31,6 +32,9 @@ GLITCH_BIN = 0.5e-9
 # starts half a nanosecond before the clock crosses its middle
 GLITCH_LEAD = 2e-9
 VIRTUAL_ARRAYS = 10000
+
+# the delay run's low-gain window crosses this many codes above the ramp's foot, where the top is lost
+TOP_CODE = 16
 
 folder, header, netlist_path = command_inputs()
 netlist = netlist_path.read_text()
@@ -299,17 +303,81 @@ scale = fine_lsb / lsb
 fine_ramp = ramp_errors(samples, tuple(edge * scale for edge in WINDOW), tuple(edge * scale for edge in STEP_RANGE))
 print(f"fine_ramp_fit_error_lsb = {max(error for error, _, _ in fine_ramp.values()):.4f}")
 
-# the sensor in both modes: the pixel model's own run, and a charge sweep through both reads on the model's
-# ramps. In gain mode the high-gain read converts on the fine ramp of the block runs at gain 4.
+# the pixel model's own run
 simulate(folder, "pixel", pixel.deck(header))
 run = pixel.read(folder)
+dark_gain = pixel.dark_gains(run)["hg"]
+print(f"chain_gain = {pixel.chain_gain(run):.4f}")
+print(f"dark_chain_gain = {dark_gain / pixel.HIGH_GAIN:.4f}")
+print(f"small_signal_ratio = {pixel.gain_ratio(run):.4f}")
+
+
+def comparator_run(name, title, body):
+    """A run of the comparator with the bias and whatever else the body holds, with the standard cells
+    that the comparator uses."""
+    if not any(line.lower().startswith(".subckt bramp_comp ") for line in netlist.splitlines()):
+        fail("the netlist has no bramp_comp, which the model bench needs in its cell list")
+    (folder / "comparator_cells.spice").write_text(kit_cells(netlist + body, netlist_path) + "\n")
+    deck = "\n".join([title, header, f".include {netlist_path}", ".include comparator_cells.spice", "", body])
+    return simulate(folder, name, deck)
+
+
+# noise of the comparator in conversion and of the pixel chain through it, at gain 1 and at gain 4
+AZ = sensor.AZ_CODE
+polyval = np.polynomial.polynomial.polyval
+currents = (polyval(levels[AZ], load_polynomial), polyval(fine_levels[AZ], fine_load))
+comparator_run("comparator_noise", "comparator and pixel chain noise in conversion", budget.noise_deck(currents, dvdd))
+frequency_ramp, (noise_ramp,) = read_sweeps(folder / "noise.txt", 1)
+reads = {}
+for prefix, raw, stage, ramp_noise, window in (
+        ("", budget.NOISE_RAW, budget.STAGE, (frequency_ramp, noise_ramp), sensor.GAIN_1_WINDOW),
+        ("fine_", budget.NOISE_GAIN_RAW, budget.STAGE_GAIN, (frequency_gain, noise_gain), sensor.GAIN_4_WINDOW)):
+    interval = budget.cds_interval(window[1])
+    try:
+        shares, gain, corner = budget.budget(folder / raw, folder / stage, *ramp_noise, interval)
+    except ValueError as error:
+        fail(str(error))
+    print(f"{prefix}comparator_gain = {gain:.3f}")
+    print(f"{prefix}comparator_corner_mhz = {corner / 1e6:.4f}")
+    print(f"{prefix}cds_interval_us = {interval * 1e6:.3f}")
+    for source, (single, pair) in shares.items():
+        print(f"{prefix}noise_{source}_e = {math.sqrt(pair) / dark_gain:.3f}")
+    single, pair = budget.total(shares)
+    print(f"{prefix}noise_analog_e = {pair / dark_gain:.3f}")
+    print(f"{prefix}noise_conversion_uv = {single * 1e6:.2f}")
+    reads[prefix] = (single, pair, window)
+
+# the comparator's delay in steady tracking at each slope: the low-gain read's crossing near the ramp's
+# foot on the normal ramp, and the high-gain read's at the knee on the fine ramp
+knee = int(round(sensor.knee_code()))
+windows = [(levels[AZ], lsb / PERIOD, levels[AZ] - levels[TOP_CODE], budget.DELAY_LEAD_CODES * lsb),
+           (fine_levels[AZ], fine_lsb / PERIOD, fine_levels[AZ] - fine_levels[AZ - knee], budget.DELAY_LEAD_CODES * fine_lsb)]
+log = comparator_run("comparator_delay", "comparator delay in steady tracking at both slopes",
+                     budget.delay_deck(float(run.lg_reset[0]), windows, dvdd))
+plan, _ = budget.delay_plan(windows)
+delays = {}
+for index, (prefix, (_, _, crossing)) in enumerate(zip(("", "fine_"), plan)):
+    if measured(log, f"armed{index}") < dvdd / 2:
+        fail(f"cmp is low before the crossing of the delay run's window {index}")
+    delay = measured(log, f"fall{index}") - crossing
+    if delay < -PERIOD:
+        fail(f"cmp falls {-delay * 1e9:.0f} ns before the crossing of the delay run's window {index}")
+    delays[prefix] = max(0, math.ceil(delay / PERIOD))
+    print(f"{prefix}comparator_delay_ns = {delay * 1e9:.1f}")
+    print(f"{prefix}comparator_delay_codes = {delays[prefix]}")
+
+
+def read_ramp(levels, prefix):
+    single, pair, window = reads[prefix]
+    return sensor.Ramp(levels, single, pair, *window, delay_codes=delays[prefix], arming_v=sensor.ARMING_LEAD)
+
+
+# the sensor in both modes, a charge sweep through both reads on the model's ramps. In gain mode the
+# high-gain read converts on the fine ramp of the block runs at gain 4.
 seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-normal = sensor.Ramp(levels, ramp_noise)
+normal = read_ramp(levels, "")
 sweep = sensor.normal_mode(run, normal, seed)
 sensor.write_sweep(folder / sensor.SWEEP, sweep)
-print(f"chain_gain = {sweep['chain_gain']:.4f}")
-print(f"dark_chain_gain = {sweep['dark_gain_v'] / pixel.HIGH_GAIN:.4f}")
-print(f"small_signal_ratio = {sweep['small_signal_ratio']:.4f}")
 
 
 def sensor_figures(prefix, sweep):
@@ -319,8 +387,12 @@ def sensor_figures(prefix, sweep):
     print(f"{prefix}stitch_step_sigma = {sweep['stitch_step_sigma']:.3f}")
     print(f"{prefix}transfer_error_pct = {sweep['transfer_error_pct']:.3f}")
     print(f"{prefix}read_noise_e = {sweep['read_noise_e']:.3f}")
+    print(f"{prefix}read_noise_formula_e = {sweep['read_noise_formula_e']:.3f}")
     print(f"{prefix}quantisation_noise_e = {sweep['quantisation_noise_e']:.3f}")
-    print(f"{prefix}ramp_read_noise_e = {sweep['ramp_read_noise_e']:.3f}")
+    print(f"{prefix}analog_read_noise_e = {sweep['analog_read_noise_e']:.3f}")
+    print(f"{prefix}dark_rows = {sweep['dark_rows']:.0f}")
+    print(f"{prefix}lost_crossings = {sweep['lost_crossings']:.0f}")
+    print(f"{prefix}lost_codes = {sweep['lost_codes']:.0f}")
     print(f"{prefix}largest_charge_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
     if sweep["largest_limit"] == "pixel":
         print(f"{prefix}pixel_saturation_ke = {sweep['largest_charge_e'] / 1e3:.2f}")
@@ -332,7 +404,7 @@ sensor_figures("", sweep)
 # the row sequence zeroes the gain-4 read while the sense node is still held in reset with dcg on, so the
 # sense node's kTC offset dithers the high-gain codes. The open figures are those of a zero taken after
 # dcg opens, which stores that offset, for comparison.
-fine = sensor.Ramp(fine_levels, fine_ramp_noise)
+fine = read_ramp(fine_levels, "fine_")
 fine_sweep = sensor.gain_mode(run, normal, fine, seed, zero="held_reset")
 sensor.write_sweep(folder / f"fine_{sensor.SWEEP}", fine_sweep)
 sensor_figures("fine_", fine_sweep)

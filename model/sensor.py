@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +8,16 @@ from model import pixel
 from model.linearity import CODES
 
 AZ_CODE = 959
-RESET_START, RESET_CODES = 1023, 128
-SIGNAL_START, SIGNAL_CODES = 1023, 1024
+
+# each read's reset window, start code and length, at gain 1 and in gain mode's gain-4 read. The signal
+# conversion runs from the same start code to code 0.
+GAIN_1_WINDOW = (975, 64)
+GAIN_4_WINDOW = (1023, 128)
+
+# a window must start at least this far above its crossing for the comparator to be seen above it: the
+# clamp's level referred to the input (about 9 mV) and the overdrive that the stage needs to rise. It is a
+# planned value until the quiet comparator's own arming run gives it.
+ARMING_LEAD = 10e-3
 
 # sqrt(kT/C) at 300 K on the joined 10.3 fF and on the 3.42 fF sense node alone
 KTC = (0.63e-3, 1.1e-3)
@@ -45,10 +53,10 @@ PAPER_READ_NOISE_E = 2.4
 
 SWEEP = "sensor_sweep.txt"
 COLUMNS = ("charge_e", "stitched_e", "error_pct", "low_code", "high_code")
-FIGURES = ("low_lsb_v", "high_lsb_v", "low_ramp_noise_v", "high_ramp_noise_v", "chain_gain", "dark_gain_v",
+FIGURES = ("low_lsb_v", "high_lsb_v", "low_cds_noise_v", "high_cds_noise_v", "chain_gain", "dark_gain_v",
            "small_signal_ratio", "gain_ratio", "overlap_low_e", "overlap_high_e", "column_gain_v", "knee_code",
-           "knee_charge_e", "read_noise_e", "read_noise_formula_e", "quantisation_noise_e", "ramp_read_noise_e",
-           "dark_spread_min_lsb", "dark_spread_max_lsb", "largest_charge_e",
+           "knee_charge_e", "read_noise_e", "read_noise_formula_e", "quantisation_noise_e", "analog_read_noise_e",
+           "dark_spread_min_lsb", "dark_spread_max_lsb", "dark_rows", "lost_crossings", "lost_codes", "largest_charge_e",
            "dynamic_range_db", "transfer_error_pct", "transfer_error_charge_e", "stitch_step_e",
            "stitch_step_sigma", "stitch_step_pct", "stitch_step_spread_e")
 
@@ -71,32 +79,66 @@ def lsb(levels):
 
 @dataclass(frozen=True)
 class Ramp:
-    """The DC levels of the ramp that one read converts on, and its rms noise in the comparator's band."""
+    """The DC levels of the ramp that one read converts on, with that read's noise, windows and comparator.
+
+    noise_v is the rms noise of one conversion and cds_noise_v that of the difference of the read's two
+    conversions, both at the column (sqrt(2) noise_v, two independent conversions, if not given). The reset
+    window starts at code reset_start and runs reset_codes codes, and the comparator latches delay_codes
+    codes after its crossing once it has started at least arming_v above it."""
 
     levels: np.ndarray
-    noise_v: float
+    noise_v: float = 0.0
+    cds_noise_v: float = None
+    reset_start: int = GAIN_1_WINDOW[0]
+    reset_codes: int = GAIN_1_WINDOW[1]
+    delay_codes: int = 0
+    arming_v: float = 0.0
 
     def __post_init__(self):
         object.__setattr__(self, "levels", ramp(self.levels))
         if not (math.isfinite(self.noise_v) and self.noise_v >= 0):
             raise ValueError(f"the ramp noise {self.noise_v} V is not a finite level of zero or more")
+        if self.cds_noise_v is None:
+            object.__setattr__(self, "cds_noise_v", math.sqrt(2) * self.noise_v)
+        if not (math.isfinite(self.cds_noise_v) and 0 <= self.cds_noise_v <= 2 * self.noise_v):
+            raise ValueError(f"a CDS noise of {self.cds_noise_v} V needs a conversion noise of at least half of it")
+        if not (AZ_CODE < self.reset_start < CODES and 0 < self.reset_codes <= self.reset_start + 1):
+            raise ValueError(f"a reset window from {self.reset_start} over {self.reset_codes} codes does not start "
+                             f"above the auto-zero code inside the ramp")
+        if not (self.delay_codes >= 0 and math.isfinite(self.arming_v) and self.arming_v >= 0):
+            raise ValueError("the comparator's delay and arming lead must be zero or more")
 
     @property
     def lsb(self):
         return lsb(self.levels)
 
+    def noise_pairs(self, generator, rows):
+        """Noise of each row's reset and signal conversions, drawn as one correlated pair, so that their
+        difference has the CDS variance."""
+        first = self.noise_v * generator.standard_normal(rows)
+        if self.noise_v == 0:
+            return first, first.copy()
+        correlation = 1 - self.cds_noise_v ** 2 / (2 * self.noise_v ** 2)
+        second = correlation * first + self.noise_v * math.sqrt(1 - correlation ** 2) * generator.standard_normal(rows)
+        return first, second
 
-def convert(levels, falls, start, count):
+
+def convert(levels, falls, start, count, delay=0, arming=0.0):
     """Codes latched by conversions that run the ramp down from start through count codes, for pixels that
-    have fallen by falls volts from their auto-zero level, and whether each is saturated.
+    have fallen by falls volts from their auto-zero level, whether each latched its window's last code
+    (saturated), and whether that was because its crossing was lost.
 
-    A conversion latches the first code c at which V_959 - V_c >= fall. One that does not flip latches
-    its last code and is flagged."""
+    The comparator crosses at the first code c at which V_959 - V_c >= fall and latches delay codes later.
+    A conversion whose window starts less than arming above its crossing, V_start - V_959 + fall < arming,
+    never sees the comparator above its crossing and latches its last code, as does one that does not
+    latch within the window."""
+    falls = np.asarray(falls, dtype=float)
     codes = start - np.arange(count)
     reached = np.maximum.accumulate(levels[AZ_CODE] - levels[codes])
-    steps = np.searchsorted(reached, np.asarray(falls, dtype=float), side="left")
-    saturated = steps == count
-    return codes[np.minimum(steps, count - 1)], saturated
+    steps = np.searchsorted(reached, falls, side="left") + delay
+    lost = levels[start] - levels[AZ_CODE] + falls < arming
+    saturated = (steps >= count) | lost
+    return np.where(saturated, codes[-1], codes[np.minimum(steps, count - 1)]), saturated, lost
 
 
 def transfer(run, charges):
@@ -117,8 +159,8 @@ def conversions(run, low, high, charges, generator, zero="low_reset", ktc=KTC):
     zero="low_reset" the high-gain reset falls by the run's mean reset step d = V_lg,reset - V_hg,reset
     plus k_lg - k_hg. With "held_reset" the high-gain read is zeroed again while the sense gate is held
     at its reset level, so it falls by d - k_hg, and with "open_reset" it is zeroed after dcg has opened
-    and falls by nothing. A signal falls by its reset's fall plus the swing. Every conversion adds its
-    own ramp noise sample."""
+    and falls by nothing. A signal falls by its reset's fall plus the swing. Each read draws its two
+    conversions' noise as one correlated pair (see Ramp.noise_pairs), and converts in its own windows."""
     if zero not in ZEROS:
         raise ValueError(f"the high-gain read is zeroed on one of {', '.join(ZEROS)}, not {zero}")
     charges = np.asarray(charges, dtype=float)
@@ -139,13 +181,16 @@ def conversions(run, low, high, charges, generator, zero="low_reset", ktc=KTC):
     }
     results = {}
     for read, (source, reset, signal) in falls.items():
-        reset_code, reset_saturated = convert(source.levels, reset + source.noise_v * generator.standard_normal(rows),
-                                              RESET_START, RESET_CODES)
-        signal_code, signal_saturated = convert(source.levels, signal + source.noise_v * generator.standard_normal(rows),
-                                                SIGNAL_START, SIGNAL_CODES)
+        first, second = source.noise_pairs(generator, rows)
+        timing = (source.delay_codes, source.arming_v)
+        reset_code, reset_saturated, reset_lost = convert(source.levels, reset + first, source.reset_start,
+                                                          source.reset_codes, *timing)
+        signal_code, signal_saturated, signal_lost = convert(source.levels, signal + second, source.reset_start,
+                                                             source.reset_start + 1, *timing)
         results[read] = reset_code - signal_code
         results[f"{read}_reset"] = reset_code
         results[f"{read}_saturated"] = reset_saturated | signal_saturated
+        results[f"{read}_lost"] = reset_lost | signal_lost
     return results
 
 
@@ -181,10 +226,10 @@ def stitch(low, high, high_saturated, ratio):
     return np.where((high < knee_code()) & ~high_saturated, high, ratio * low)
 
 
-def read_saturation(run, levels):
-    """The charge at which the low-gain swing reaches V_959 - V_0, the furthest a signal conversion can
-    fall, or None beyond the run."""
-    return crossing(run.charges, pixel.cds_swings(run)["lg"], levels[AZ_CODE] - levels[0])
+def read_saturation(run, low):
+    """The charge at which the low-gain swing reaches V_959 - V_d, the furthest a signal conversion can fall
+    and still latch before the ramp ends d codes later (d the comparator's delay), or None beyond the run."""
+    return crossing(run.charges, pixel.cds_swings(run)["lg"], low.levels[AZ_CODE] - low.levels[low.delay_codes])
 
 
 def pixel_saturation(run):
@@ -248,25 +293,26 @@ def overlap_ratio(run, low, high, generator, zero, rows=FIT_ROWS):
     return float(highs @ lows / (lows @ lows)), (lower, upper)
 
 
-def dithered_noise(step, ramp_noise_v):
-    """Closed form of the dark CDS noise in volts, sqrt(LSB^2 / 6 + 2 sigma^2): two conversions quantised
-    with an offset that dithers them by well over a code, and a ramp noise sample each, averaged over the
-    charge's position within a code."""
-    return math.sqrt(step ** 2 / 6 + 2 * ramp_noise_v ** 2)
+def dithered_noise(step, cds_noise_v):
+    """Closed form of the dark CDS noise in volts, sqrt(LSB^2 / 6 + sigma_cds^2): two conversions quantised
+    with an offset that dithers them by well over a code, and the noise of their difference, averaged over
+    the charge's position within a code."""
+    return math.sqrt(step ** 2 / 6 + cds_noise_v ** 2)
 
 
 def dark_noise(run, low, high, generator, zero, rows=DARK_ROWS, positions=DARK_POSITIONS):
-    """Read noise in e- at the high-gain gain at dark: the standard deviation of the stitched output less
-    the charge, over rows at zero and at evenly spaced charges within one high-gain code. Also the
-    standard deviation of the output at each of those charges, in codes."""
+    """Read noise in e- at the high-gain gain at dark: the standard deviation of the high-gain CDS output less
+    the charge, over rows at zero and at evenly spaced charges within one high-gain code. Also the standard
+    deviation of the output at each of those charges, in codes, and how many rows lost a crossing of the
+    high-gain read. A lost row keeps the code that the column would hand out."""
     gain = pixel.dark_gains(run)["hg"]
     charges = np.repeat(np.arange(positions) / positions * high.lsb / gain, rows)
     codes = conversions(run, low, high, charges, generator, zero)
-    if np.any(codes["hg_saturated"]) or np.any(codes["hg"] >= knee_code()):
+    if np.any(codes["hg_saturated"] & ~codes["hg_lost"]) or np.any((codes["hg"] >= knee_code()) & ~codes["hg_lost"]):
         raise ValueError("a dark row saturated or passed the knee")
     errors = codes["hg"] * high.lsb / gain - charges
     spreads = np.std(codes["hg"].reshape(positions, rows), axis=1)
-    return float(np.std(errors)), spreads
+    return float(np.std(errors)), spreads, int(np.count_nonzero(codes["hg_lost"]))
 
 
 def knee_step(run, low, high, generator, zero, ratio, knee, rows=KNEE_ROWS):
@@ -306,10 +352,10 @@ def charge_sweep(run, low, high, seed, zero, charges=None):
     step_e, spread_e, step_pct = knee_step(run, low, high, generator, zero, ratio, knee)
 
     dark_gain = pixel.dark_gains(run)["hg"]
-    noise, spreads = dark_noise(run, low, high, generator, zero)
-    quiet = (Ramp(low.levels, 0.0), Ramp(high.levels, 0.0))
-    quantisation, _ = dark_noise(run, *quiet, generator, zero)
-    read_limit = read_saturation(run, low.levels)
+    noise, spreads, lost = dark_noise(run, low, high, generator, zero)
+    quiet = [replace(source, noise_v=0.0, cds_noise_v=0.0) for source in (low, high)]
+    quantisation, _, _ = dark_noise(run, *quiet, generator, zero)
+    read_limit = read_saturation(run, low)
     largest, limit = largest_charge(read_limit, pixel_saturation(run))
     return {
         "charge_e": charges,
@@ -321,8 +367,8 @@ def charge_sweep(run, low, high, seed, zero, charges=None):
         "high_saturated": codes["hg_saturated"],
         "low_lsb_v": low.lsb,
         "high_lsb_v": high.lsb,
-        "low_ramp_noise_v": low.noise_v,
-        "high_ramp_noise_v": high.noise_v,
+        "low_cds_noise_v": low.cds_noise_v,
+        "high_cds_noise_v": high.cds_noise_v,
         "chain_gain": pixel.chain_gain(run),
         "dark_gain_v": dark_gain,
         "small_signal_ratio": pixel.gain_ratio(run),
@@ -333,11 +379,14 @@ def charge_sweep(run, low, high, seed, zero, charges=None):
         "knee_code": knee_code(),
         "knee_charge_e": knee,
         "read_noise_e": noise,
-        "read_noise_formula_e": dithered_noise(high.lsb, high.noise_v) / dark_gain,
+        "read_noise_formula_e": dithered_noise(high.lsb, high.cds_noise_v) / dark_gain,
         "quantisation_noise_e": quantisation,
-        "ramp_read_noise_e": math.sqrt(2) * high.noise_v / dark_gain,
+        "analog_read_noise_e": high.cds_noise_v / dark_gain,
         "dark_spread_min_lsb": float(spreads.min()),
         "dark_spread_max_lsb": float(spreads.max()),
+        "dark_rows": DARK_ROWS * DARK_POSITIONS,
+        "lost_crossings": lost,
+        "lost_codes": low.delay_codes,
         "largest_charge_e": largest,
         "largest_limit": limit,
         "read_saturation_e": read_limit if read_limit is not None else math.nan,

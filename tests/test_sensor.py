@@ -18,8 +18,12 @@ def ideal(step=LSB):
     return np.arange(1024) * step
 
 
-def flat(noise=0.0, step=LSB):
-    return sensor.Ramp(ideal(step), noise)
+def flat(noise=0.0, step=LSB, window=sensor.GAIN_1_WINDOW, **comparator):
+    return sensor.Ramp(ideal(step), noise, reset_start=window[0], reset_codes=window[1], **comparator)
+
+
+def fine(noise=0.0, window=sensor.GAIN_4_WINDOW, **comparator):
+    return flat(noise, LSB / 4, window, **comparator)
 
 
 def quiet_codes(run, charges, low=None, high=None, zero="low_reset"):
@@ -37,7 +41,7 @@ def test_known_cds_codes():
 
 
 def test_each_read_converts_on_its_own_ramp():
-    codes = quiet_codes(linear_run(CHARGES), [2000, 10000], high=flat(step=LSB / 4), zero="open_reset")
+    codes = quiet_codes(linear_run(CHARGES), [2000, 10000], high=fine(), zero="open_reset")
     # 0.024 v is 24.6 steps, 0.072 v is 294.6 quarter steps, and 0.36 v is beyond the quarter ramp
     assert list(codes["lg"]) == [25, 123]
     assert codes["hg"][0] == 295
@@ -53,21 +57,36 @@ def test_unknown_zero_fails():
     with pytest.raises(ValueError):
         quiet_codes(linear_run(CHARGES), [1000], zero="signal")
     with pytest.raises(ValueError):
-        sensor.gain_mode(linear_run(CHARGES), flat(), flat(step=LSB / 4), seed=1, zero="low_reset")
+        sensor.gain_mode(linear_run(CHARGES), flat(), fine(), seed=1, zero="low_reset")
 
 
 def test_conversion_latches_the_first_code_that_reaches_the_fall():
-    codes, saturated = sensor.convert(ideal(), [-0.01, 0.0, 0.0005, 0.05], sensor.RESET_START, sensor.RESET_CODES)
+    codes, saturated, lost = sensor.convert(ideal(), [-0.01, 0.0, 0.0005, 0.05], *sensor.GAIN_4_WINDOW)
     assert list(codes) == [969, 959, 958, 907]
-    assert not saturated.any()
+    assert not saturated.any() and not lost.any()
 
 
 def test_conversion_that_never_flips_is_saturated():
     levels = ideal()
-    codes, saturated = sensor.convert(levels, [0.2, 0.9, 0.95], sensor.RESET_START, sensor.RESET_CODES)
-    assert list(codes) == [896, 896, 896] and saturated.all()
-    codes, saturated = sensor.convert(levels, [0.9, 0.95], sensor.SIGNAL_START, sensor.SIGNAL_CODES)
+    codes, saturated, lost = sensor.convert(levels, [0.2, 0.9, 0.95], *sensor.GAIN_1_WINDOW)
+    assert list(codes) == [912, 912, 912] and saturated.all() and not lost.any()
+    codes, saturated, _ = sensor.convert(levels, [0.9, 0.95], 975, 976)
     assert list(codes) == [38, 0] and list(saturated) == [False, True]
+
+
+def test_conversion_latches_its_delay_later_and_loses_the_last_codes():
+    levels = ideal()
+    codes, saturated, _ = sensor.convert(levels, [0.0, 0.9, 959 * LSB - 19.5 * LSB], 975, 976, delay=20)
+    assert list(codes) == [939, 18, 0] and list(saturated) == [False, False, True]
+
+
+def test_conversion_that_starts_inside_the_arming_lead_is_lost():
+    # the window starts 16 codes, 15.6 mv, above the auto-zero level: a reset 6 mv below it leaves 9.6 mv
+    levels = ideal()
+    falls = [0.0, -5.5e-3, -6.0e-3]
+    codes, saturated, lost = sensor.convert(levels, falls, *sensor.GAIN_1_WINDOW, arming=10e-3)
+    assert list(lost) == [False, False, True]
+    assert list(codes) == [959, 964, 912] and list(saturated) == [False, False, True]
 
 
 def test_ktc_is_that_of_the_pixel_capacitances():
@@ -94,7 +113,7 @@ def test_ktc_moves_the_high_gain_reset_by_both_offsets_and_cds_cancels_it():
 
 def test_held_zero_leaves_only_the_sense_node_offset():
     run = linear_run(CHARGES)
-    codes = sensor.conversions(run, flat(), flat(step=LSB / 4), np.full(20000, 1000.0), np.random.default_rng(7),
+    codes = sensor.conversions(run, flat(), fine(), np.full(20000, 1000.0), np.random.default_rng(7),
                                "held_reset")
     chain = pixel.dark_gains(run)["hg"] / pixel.HIGH_GAIN
     spread = chain * sensor.KTC[1] / (LSB / 4)
@@ -122,17 +141,18 @@ def test_dark_noise_of_dithered_conversions_is_the_closed_form():
     run = linear_run(CHARGES)
     gain = pixel.dark_gains(run)["hg"]
     for noise in (0.0, 0.2 * LSB, 1.0 * LSB):
-        found, spreads = sensor.dark_noise(run, flat(noise), flat(noise), np.random.default_rng(5), "low_reset")
-        assert found == pytest.approx(sensor.dithered_noise(LSB, noise) / gain, rel=0.03)
+        found, spreads, lost = sensor.dark_noise(run, flat(noise), flat(noise), np.random.default_rng(5), "low_reset")
+        assert found == pytest.approx(sensor.dithered_noise(LSB, math.sqrt(2) * noise) / gain, rel=0.03)
+        assert lost == 0
     # the closed form without the second conversion's quantisation reads 0.29 lsb, not 0.41
-    quiet, spreads = sensor.dark_noise(run, flat(), flat(), np.random.default_rng(5), "low_reset")
+    quiet, spreads, _ = sensor.dark_noise(run, flat(), flat(), np.random.default_rng(5), "low_reset")
     assert quiet * gain / LSB == pytest.approx(1 / math.sqrt(6), rel=0.03)
     assert spreads.max() == pytest.approx(0.5, abs=0.02) and spreads.min() < 0.05
 
 
 def test_dark_noise_is_referred_at_the_gain_at_dark():
     run = expanding_run(expansion=0.5)
-    found, _ = sensor.dark_noise(run, flat(), flat(), np.random.default_rng(5), "low_reset")
+    found, _, _ = sensor.dark_noise(run, flat(), flat(), np.random.default_rng(5), "low_reset")
     assert found == pytest.approx(LSB / math.sqrt(6) / (0.8 * pixel.HIGH_GAIN), rel=0.03)
     assert pixel.column_gains(run)["hg"] > 1.1 * 0.8 * pixel.HIGH_GAIN
 
@@ -141,7 +161,7 @@ def test_dark_noise_of_a_read_zeroed_on_its_own_reset():
     # both conversions of a zero charge sit on the comparator's trip point, so each flips one code
     # with even odds, and a cds of -1, 0 or 1 has a spread of 1 / sqrt(2) codes
     run = linear_run(CHARGES)
-    found, spreads = sensor.dark_noise(run, flat(), flat(1e-6, LSB / 4), np.random.default_rng(5), "open_reset")
+    found, spreads, _ = sensor.dark_noise(run, flat(), fine(1e-6), np.random.default_rng(5), "open_reset")
     assert spreads[0] == pytest.approx(1 / math.sqrt(2), rel=0.03)
     assert spreads[1:].min() == pytest.approx(0.5, rel=0.03)
 
@@ -159,7 +179,7 @@ def test_known_figures_of_a_linear_pixel():
 
 
 def test_gain_mode_of_a_linear_pixel():
-    result = sensor.gain_mode(linear_run(CHARGES), flat(50e-6), flat(12.5e-6, LSB / 4), seed=1, zero="held_reset")
+    result = sensor.gain_mode(linear_run(CHARGES), flat(50e-6), fine(12.5e-6), seed=1, zero="held_reset")
     assert result["gain_ratio"] == pytest.approx(12.0, rel=2e-4)
     assert result["knee_charge_e"] == pytest.approx(719.25 * LSB / 4 / 36e-6)
     assert result["largest_charge_e"] == pytest.approx(959 * LSB / 12e-6)
@@ -185,7 +205,8 @@ def expanding_figures(run, low, high, expansion):
 @pytest.mark.parametrize("fine, expansion", [(1, 0.5), (4, 3.0)])
 def test_expanding_pixel_has_its_known_ratio(fine, expansion):
     run = expanding_run(expansion=expansion)
-    low, high = flat(50e-6), flat(50e-6 / fine, LSB / fine)
+    low = flat(50e-6)
+    high = flat(50e-6 / fine, LSB / fine, sensor.GAIN_4_WINDOW if fine > 1 else sensor.GAIN_1_WINDOW)
     ratio, _ = expanding_figures(run, low, high, expansion)
     result = sensor.charge_sweep(run, low, high, 3, "low_reset" if fine == 1 else "held_reset")
     # the pixel run is sampled every 500 e-, and its straight pieces move the fit by up to 3e-4
@@ -236,7 +257,7 @@ def test_a_pixel_that_saturates_first_sets_the_largest_charge():
     saturating = pixel.PixelRun(charges, run.lg_reset, run.lg_reset - 12e-6 * np.minimum(charges, 40000),
                                 run.hg_reset, run.hg_signal)
     assert sensor.pixel_saturation(saturating) == 40000
-    assert sensor.read_saturation(saturating, ideal()) is None
+    assert sensor.read_saturation(saturating, flat()) is None
     result = sensor.normal_mode(saturating, flat(), seed=1)
     assert (result["largest_charge_e"], result["largest_limit"]) == (40000, "pixel")
 
@@ -268,7 +289,7 @@ def test_conversion_on_a_ramp_that_steps_back_latches_the_first_code_that_reache
     levels = ideal()
     levels[[400, 401]] = levels[[401, 400]]
     falls = [levels[959] - levels[401], levels[959] - levels[400], levels[959] - levels[399]]
-    codes, saturated = sensor.convert(sensor.ramp(levels), falls, sensor.SIGNAL_START, sensor.SIGNAL_CODES)
+    codes, saturated, _ = sensor.convert(sensor.ramp(levels), falls, 1023, 1024)
     assert list(codes) == [401, 401, 399]
     assert not saturated.any()
 
@@ -301,7 +322,8 @@ def test_stored_pixel_run_at_typical(mode, zero, name, least, most):
     if mode == "normal":
         result = sensor.normal_mode(run, normal, seed=1)
     else:
-        result = sensor.gain_mode(run, normal, flat(STORED_NOISE / 4, STORED_LSB / 4), seed=1, zero=zero)
+        high = flat(STORED_NOISE / 4, STORED_LSB / 4, sensor.GAIN_4_WINDOW)
+        result = sensor.gain_mode(run, normal, high, seed=1, zero=zero)
     assert result["largest_limit"] == "read"
     assert least <= result[name] <= most
 
