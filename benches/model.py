@@ -340,8 +340,9 @@ for prefix, raw, stage, ramp_noise, window in (
     print(f"{prefix}comparator_gain = {gain:.3f}")
     print(f"{prefix}comparator_corner_mhz = {corner / 1e6:.4f}")
     print(f"{prefix}cds_interval_us = {interval * 1e6:.3f}")
-    for source, (single, pair) in shares.items():
+    for source, (single, pair, below) in shares.items():
         print(f"{prefix}noise_{source}_e = {math.sqrt(pair) / dark_gain:.3f}")
+        print(f"{prefix}noise_{source}_below_{budget.SPLIT / 1e3:.0f}khz_e = {math.sqrt(below) / dark_gain:.3f}")
     single, pair = budget.total(shares)
     print(f"{prefix}noise_analog_e = {pair / dark_gain:.3f}")
     print(f"{prefix}noise_conversion_uv = {single * 1e6:.2f}")

@@ -14,6 +14,9 @@ GAP_CLOCKS = 6
 # .noise and .ac sweep of the comparator runs
 SWEEP = (20, 100.0, 1e9)
 
+# each source's CDS noise is split at this frequency, below which flicker noise sets it
+SPLIT = 100e3
+
 # the first stage's low-frequency gain is the largest within this band, above the hold resistors' corner
 # of about a hertz and below any narrowed band
 GAIN_BAND = (300.0, 10e3)
@@ -193,9 +196,9 @@ def corner(frequency, magnitude, gain):
     return float(frequency[above[0]]) if above.size else math.nan
 
 
-def variances(frequency, density, gain, interval, points_per_period=40):
+def variances(frequency, density, gain, interval, points_per_period=40, split=SPLIT):
     """Variance of one conversion and of a CDS pair at the stage's input, from an output power density:
-    the integral of S / A0^2 alone and weighted by 4 sin^2(pi f T).
+    the integral of S / A0^2 alone and weighted by 4 sin^2(pi f T). Also the pair's variance below split.
 
     The weight swings through a period every 1 / T, far faster than a logarithmic sweep samples above a
     few hundred kilohertz, so the density is interpolated (on log scales) onto a linear grid of
@@ -207,9 +210,11 @@ def variances(frequency, density, gain, interval, points_per_period=40):
     step = 1 / (points_per_period * interval)
     grid = np.union1d(frequency, np.arange(frequency[0], frequency[-1], step))
     fine = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(power + 1e-300)))
+    weighted = fine * cds_weight(grid, interval)
+    below = grid <= split
     single = float(np.trapezoid(power, frequency))
-    pair = float(np.trapezoid(fine * cds_weight(grid, interval), grid))
-    return single, pair
+    pair = float(np.trapezoid(weighted, grid))
+    return single, pair, float(np.trapezoid(weighted[below], grid[below]))
 
 
 def ramp_density(frequency, ramp_frequency, ramp_noise, stage_frequency, stage):
@@ -224,8 +229,8 @@ def ramp_density(frequency, ramp_frequency, ramp_noise, stage_frequency, stage):
 
 
 def budget(raw, stage_path, ramp_frequency, ramp_noise, interval):
-    """Variance of one conversion and of a CDS pair, in V^2 at the column, for every source of one load,
-    with the stage's gain and corner."""
+    """Variance of one conversion, of a CDS pair and of the pair below SPLIT, in V^2 at the column, for every
+    source of one load, with the stage's gain and corner."""
     names, values = read_raw(raw)
     frequency, densities = device_densities(names, values)
     groups = group_sources(densities)
@@ -238,7 +243,7 @@ def budget(raw, stage_path, ramp_frequency, ramp_noise, interval):
 
 def total(shares):
     """rms of one conversion and of a CDS pair, summed over sources."""
-    return math.sqrt(sum(single for single, _ in shares.values())), math.sqrt(sum(pair for _, pair in shares.values()))
+    return math.sqrt(sum(share[0] for share in shares.values())), math.sqrt(sum(share[1] for share in shares.values()))
 
 
 def pwl(points):

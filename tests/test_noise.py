@@ -55,15 +55,19 @@ def test_intervals_are_the_reset_window_and_the_gap():
 def test_white_noise_in_a_wide_band_doubles_through_cds():
     # a single pole at 1 mhz, far above 1 / T: the pair's variance is twice one conversion's
     density = 1e-14 / (1 + (FREQUENCY / 1e6) ** 2)
-    single, pair = noise.variances(FREQUENCY, density * 25, 5.0, 6.7e-6)
+    single, pair, below = noise.variances(FREQUENCY, density * 25, 5.0, 6.7e-6)
     assert single == pytest.approx(1e-14 * math.pi / 2 * 1e6, rel=0.01)
     assert pair == pytest.approx(2 * single, rel=0.02)
+    # below 100 khz the weight has not averaged to 2: its integral is 2 F - sin(2 pi F T) / (pi T)
+    edge, interval = noise.SPLIT, 6.7e-6
+    assert below == pytest.approx(1e-14 * (2 * edge - math.sin(2 * math.pi * edge * interval) / (math.pi * interval)),
+                                  rel=0.02)
 
 
 def test_flicker_noise_falls_through_cds():
     density = 1e-10 / FREQUENCY / (1 + (FREQUENCY / 1e5) ** 2)
-    single, pair = noise.variances(FREQUENCY, density, 1.0, 3.5e-6)
-    assert pair < 0.5 * single
+    single, pair, below = noise.variances(FREQUENCY, density, 1.0, 3.5e-6)
+    assert pair < 0.5 * single and 0 < below < pair
 
 
 def test_raw_file_is_read_and_devices_are_split(tmp_path):
@@ -208,3 +212,8 @@ def test_lost_codes_take_the_top_off_the_low_gain_read():
         result = sensor.normal_mode(run, flat(50e-6, delay_codes=delay), seed=1)
         assert result["largest_charge_e"] == pytest.approx((959 - delay) * LSB / 12e-6)
         assert result["lost_codes"] == delay
+
+
+def test_sources_add_as_variances():
+    shares = {"comparator": (9e-8, 4e-8, 1e-8), "follower": (16e-8, 5e-8, 4e-8)}
+    assert noise.total(shares) == pytest.approx((5e-4, 3e-4))

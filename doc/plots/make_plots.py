@@ -65,3 +65,8 @@ arrays.main(runs, here / "model_virtual_tt.png")
 import sensor  # noqa: E402
 
 sensor.main(runs / "model" / "tt_sample_1", here / "sensor_tt.png")
+
+# the sensor's signal-to-noise ratio against charge, tt sample 1
+import snr  # noqa: E402
+
+snr.main(runs / "model" / "tt_sample_1", here / "sensor_snr_tt.png")

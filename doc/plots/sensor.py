@@ -22,10 +22,10 @@ def noise(sweep):
     high = sweep["high_code"] < sweep["knee_code"]
     step = np.where(high, sweep["high_lsb_v"], sweep["gain_ratio"] * sweep["high_lsb_v"]) / sweep["column_gain_v"]
     quantisation = step / np.sqrt(6)
-    ramp = np.where(high, sweep["ramp_read_noise_e"],
-                    sweep["gain_ratio"] * sweep["low_ramp_noise_v"] * np.sqrt(2) * sweep["high_lsb_v"]
-                    / sweep["low_lsb_v"] / sweep["column_gain_v"])
-    read = np.hypot(quantisation, ramp)
+    analog = np.where(high, sweep["analog_read_noise_e"],
+                      sweep["gain_ratio"] * sweep["low_cds_noise_v"] * sweep["high_lsb_v"]
+                      / sweep["low_lsb_v"] / sweep["column_gain_v"])
+    read = np.hypot(quantisation, analog)
     return charge, np.sqrt(charge), read, np.hypot(np.sqrt(charge), read)
 
 
@@ -49,7 +49,7 @@ def main(folder, out_png):
 
         charge, shot, read, total = noise(sweep)
         lower.loglog(charge, shot, color="0.6", lw=0.8, ls="--", label="shot noise")
-        lower.loglog(charge, read, lw=0.8, label="quantisation and ramp noise")
+        lower.loglog(charge, read, lw=0.8, label="quantisation and analog noise")
         lower.loglog(charge, total, lw=1.0, label="total")
         lower.axhline(sweep["read_noise_e"], color="0.3", lw=0.5, ls=":")
         lower.text(charge[0], sweep["read_noise_e"], f" dark {sweep['read_noise_e']:.2f} e- (own conversions)",
