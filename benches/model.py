@@ -337,6 +337,8 @@ for prefix, raw, stage, ramp_noise, window in (
         shares, gain, corner = budget.budget(folder / raw, folder / stage, *ramp_noise, interval)
     except ValueError as error:
         fail(str(error))
+    if not math.isfinite(corner):
+        fail("the comparator's first stage has no corner inside its sweep")
     print(f"{prefix}comparator_gain = {gain:.3f}")
     print(f"{prefix}comparator_corner_mhz = {corner / 1e6:.4f}")
     print(f"{prefix}cds_interval_us = {interval * 1e6:.3f}")
