@@ -2,8 +2,9 @@ start-of-frame trim search through the column comparator
 .include ../spice/bramp.sp
 .include harness.sp
 
-* a looser tolerance than the configuration's, so that the whole row runs within its time budget
-.option reltol=1e-3
+* a looser tolerance than the configuration's and the ramp bench's solver, so that the whole search runs
+* within its time budget
+.option reltol=1e-3 klu
 
 * the reference is moved away from nominal by a different amount at each corner, so that the
 * search has to reach codes near 22, 27 and 5 rather than the 16 that a perfect part needs

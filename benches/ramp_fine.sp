@@ -2,8 +2,8 @@
 .include ../spice/bramp.sp
 .include harness.sp
 
-* tolerances as in the ramp bench
-.option reltol=1e-3
+* tolerances and solver as in the ramp bench
+.option reltol=1e-3 klu
 .include ramp_run.sp
 
 * conversions and the trim search run the ramp down only, so the fine ramp is held to its fall

@@ -167,8 +167,35 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 
 **Model check of the narrow unary cell.** The first command fault printed its expected words on a clean copy too, because the passing line also began with "model dnl", and signoff refused it. With that fixed, the model bench stopped on the faulty copy, because the sensor model refused a ramp that falls at one code (the 28-finger cell makes the step at code 447 fall by 3 LSB). A conversion now latches the first code, counting down, at which the ramp has fallen far enough, which is what the column counter does on such a ramp, and only a ramp with no positive full scale is refused.
 
+**Solver and truncation tolerance.** ngspice sets trtol to 1 whenever XSPICE devices are present, and the ramp deck spends most of its time loading the devices at about four Newton iterations a time point. Each run below is one whole ramp bench at tt (signoff sim, extracted array, load segments of 1538 µm²) on a machine shared with other runs, so the times are only a guide. The fit error of this bench moves by up to 0.02 LSB with any change of time points, which is its resolution. ``klu`` alone gave the default solver's figures to the printed digit. ``klu`` with ``xtrtol=7`` was faster still, but the calibration deck with both options stopped at ff_hot with "timestep too small" 0.5 µs into the run, while each option alone passed there, and the power deck's operating point failed with both. The ramp, fine ramp and calibration decks now use ``klu`` alone, and the power deck neither.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (with gear, chgtol 1e-12, 10 ns ceiling)
+     - Wall time (min)
+     - Fit error rising, falling (LSB)
+   * - reltol 1e-4 (reference)
+     - 22.2
+     - 0.049, 0.046
+   * - reltol 1e-3 (as before)
+     - 11.3
+     - 0.055, 0.053
+   * - reltol 1e-3, klu
+     - 8.0
+     - 0.055, 0.053
+   * - reltol 1e-3, klu, xtrtol 7
+     - 5.7
+     - 0.044, 0.060
+   * - reltol 1e-3, klu, xtrtol 3
+     - 6.4
+     - 0.028, 0.030
+
 Gain mode and the model
 -----------------------
+
+**Gain-4 ratio and the load segments.** The load bench first held gain_switch at the nominal corner without mismatch, where the always-on foot switch makes the ratio 4 by construction (0.0002 %). Over eight mismatch samples at tt the 2 µm by 30.7 µm rppd segments gave 0.007 to 0.295 %, over the row's 0.1 %, because the ratio of one segment to four in parallel carries 0.87 times a segment's own spread. The segments, and the four copies of them in the V-to-I resistor, are now 10 µm by 153.8 µm (25 times the area, same 4.00 kΩ). Over eight samples at each corner the ratio is then within 0.066 % (load bench), fs_drift is unchanged at tt (0.140 %) and the linearity bench's gain_ratio falls from 0.259 % to 0.040 % at tt.
+
 
 **Carry charge read inside the clock's kick.** The first carry charges of the model's switching run came out at -3.0 and -3.9 fC at ss_cold (ramp fit error 0.25 LSB), because the level before each edge was read 0.5 ns ahead of it, inside the clock's kick, which starts earlier at ss_cold. It is now read 2 ns ahead.
 
