@@ -362,23 +362,22 @@ module tb_bramp_ctrl;
         az_seen = az;
     end
 
-    // preset is high for exactly the first clock of every ramp that runs, at its first code, and
-    // never during an auto-zero or a trim trial
-    logic ramp_was_busy = 1'b0;
-    logic [9:0] preset_code;
-    int preset_run = 0;
+    // preset is high in exactly the clock in which a ramp that runs raises busy, which is its first
+    // code, and never during an auto-zero or a trim trial. Every command drops busy for at least one
+    // clock before the next is taken, so a rise of busy without az or cal_sel starts a ramp.
+    logic busy_seen = 1'b0;
+    int ramps_preset = 0;
     always @(posedge clk) if (rst_n === 1'b1) begin
+        logic ramp_starts;
         #1;
-        if (preset === 1'b1) begin
-            preset_run++;
-            if (preset_run == 1) preset_code = code;
-            if (az || cal_sel) fail("preset: high during an auto-zero or a trim trial");
-            if (!busy) fail("preset: high while idle");
-            if (preset_run > 1) fail($sformatf("preset: high for %0d clocks", preset_run));
-            if (ramp_was_busy && preset_run == 1) fail("preset: high in the middle of a ramp");
-        end else
-            preset_run = 0;
-        ramp_was_busy = busy && !az && !cal_sel;
+        ramp_starts = busy === 1'b1 && !busy_seen && az === 1'b0 && cal_sel === 1'b0;
+        if (preset !== ramp_starts && ramp_starts)
+            fail($sformatf("preset: %b at code %0d, where a ramp starts", preset, code));
+        else if (preset !== ramp_starts)
+            fail($sformatf("preset: %b at code %0d, where no ramp starts", preset, code));
+        else if (ramp_starts)
+            ramps_preset++;
+        busy_seen = busy;
     end
 
     // each trial holds az for its full count and the end code long enough to settle
@@ -425,6 +424,8 @@ module tb_bramp_ctrl;
                                  / model_full_scale(1.0, c));
             end
         test_ramp_down;
+
+        if (ramps_preset < 3) fail($sformatf("preset: only %0d ramps seen", ramps_preset));
 
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
