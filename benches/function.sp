@@ -4,15 +4,19 @@ one pixel row, one exposure read at low and high gain
 .include harness.sp
 
 * reltol 1e-3 and a 10 ns step ceiling, as in the ramp bench. chgtol stays at the configuration's,
-* because 1e-11 moved two codes of the row by one lsb.
-.option reltol=1e-3
+* because 1e-11 moved two codes of the row by one lsb. KLU and a truncation tolerance of 7 (ngspice
+* drops it to 1 once XSPICE devices are present) cut the run time and hold every figure of the row
+* against a run at reltol 1e-4 without them.
+.option reltol=1e-3 klu xtrtol=7
 
 * pixel with 8000 electrons
 xpixel avdd 0 pix pix_rst pix_tx pix_dcg pix_sel vbn bramp_pixel packet=8000 cgate=0.82f
 .include row.sp
 
-* signal windows start 24 codes above the expected crossing
-.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=882" "+hg_start=671"] delay=100p
+* signal windows start 24 codes above the expected crossing (847 and 631 at tt)
+.model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/function.vvp" "+lg_start=871" "+hg_start=655"] delay=100p
 
-.tran 2n 11.8u 0 10n
+* the run ends 16 clocks after the high-gain signal's expected crossing, because the column stores a
+* code as it latches it and nothing is read after that. The last window opens at 12.80 us.
+.tran 2n 14.85u 0 10n
 .end

@@ -21,13 +21,28 @@ cfloat gate avss 6.88f
 bjoin sense gate i = (v(sense) - v(gate)) * 20u * v(on_dcg)
 bleak sense avss i = time > 0 ? -2 * v(sense) / shunt : (v(sense) - v(avdd) + reset_drop) * 10f
 
-* reset of the sense gate to reset_drop below avdd, with the kTC offset of whichever capacitance it
-* leaves floating. At avdd the column sat so high that the row select, its gate also on avdd, took
-* the chain's gain from 0.69 at reset to 0.85 within 0.3 V. 0.45 V below avdd keeps the gain within
-* 1 % over the high-gain read up to the knee at every corner, where 0.4 V (2.9 V at typical) left
-* 1.2 % at ff_hot.
-breset gate avss i = (v(gate) - v(avdd) + reset_drop - ktc_lg - (ktc_hg - ktc_lg) * v(read)) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))
+* reset of the sense gate to reset_drop below avdd. At avdd the column sat so high that the row select,
+* its gate also on avdd, took the chain's gain from 0.69 at reset to 0.85 within 0.3 V. 0.45 V below
+* avdd keeps the gain within 1 % over the high-gain read up to the knee at every corner, where 0.4 V
+* (2.9 V at typical) left 1.2 % at ff_hot.
+breset gate avss i = (v(gate) - v(avdd) + reset_drop) * (20u * v(on_rst) + (time > 0 ? 0 : 10f))
 bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
+
+* kTC offsets, each taken where its switch opens and left alone after that: that of the joined node
+* (10.3 fF) when rst opens with dcg on, and that of the sense node alone (3.42 fF) when dcg opens with
+* rst on, so that an auto-zero taken before either opens does not store it. Each state rises from 0 to
+* 1 within about 50 ns once its switch is off, and falls back while it is on, and its node takes the
+* offset's charge as it rises. The rows never open rst with dcg off, which would put 1.5 times ktc_lg
+* on the sense gate alone. ngspice draws agauss again wherever a parameter that holds it is used, so
+* each offset is drawn once, onto a node of its own.
+bktclg ktc_lg_drawn avss v = ktc_lg
+bktchg ktc_hg_drawn avss v = ktc_hg
+creleased released avss 1
+breleased released avss i = 1e8 * (v(released) * v(on_rst) - (1 - v(released)) * (1 - v(on_rst)))
+breleasing gate avss i = -v(ktc_lg_drawn) * 10.3f * 1e8 * (1 - v(released)) * (1 - v(on_rst))
+copened opened avss 1
+bopened opened avss i = 1e8 * (v(opened) * v(on_dcg) - (1 - v(opened)) * (1 - v(on_dcg)))
+bopening sense avss i = -v(ktc_hg_drawn) * 3.42f * 1e8 * (1 - v(opened)) * (1 - v(on_dcg))
 
 * charge, in units of 10k electrons on 1 f
 * the photodiode fills while the row is not selected. The first transfer (tx with dcg) moves the
@@ -35,11 +50,9 @@ bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
 * The second (tx without dcg) moves the same packet on to the sense node.
 cdiode diode avss 1
 cheld held avss 1
-cread read avss 1
 bfill diode avss i = (v(diode) - packet/1e4) * 1e8 * (1 - v(on_sel))
 btransfer diode held i = v(diode) * 1e8 * v(on_tx) * v(on_dcg)
 bheld held avss i = v(held) * (1e8 * v(on_tx) * (1 - v(on_dcg)) + 1e-12)
-bread read avss i = v(read) * 1e-12 - (1 - v(read)) * 1e8 * v(on_tx) * v(on_dcg)
 bcouple gate avss i = electron * 1e4 * 1e8 * v(diode) * v(on_tx) * v(on_dcg)
 bsignal sense avss i = electron * 1e4 * 1e8 * v(held) * v(on_tx) * (1 - v(on_dcg))
 

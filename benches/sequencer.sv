@@ -50,10 +50,23 @@ module bramp_sequencer
 #(
     parameter mode_t MODE = MODE_FUNCTION,
     parameter int AZ_CODE = 959,
-    parameter int RESET_WINDOW = 32,
-    parameter int SIGNAL_WINDOW = 48,
-    parameter int FINE_WINDOW = 64,
+
+    // conversion windows at gain 1 and gain 4: a reset window starts its lead above the auto-zero
+    // code, and a signal window starts where the deck's plusargs put it
+    parameter int RESET_LEAD = 16,
+    parameter int RESET_CODES = 64,
+    parameter int SIGNAL_CODES = 64,
+    parameter int FINE_RESET_LEAD = 64,
+    parameter int FINE_RESET_CODES = 128,
+    parameter int FINE_SIGNAL_CODES = 128,
     parameter int WINDOW_TAIL = 3,
+    parameter int PIXEL_RESET_CLOCKS = 2,
+    parameter int PIXEL_SETTLE_CLOCKS = 2,
+    parameter int SENSE_RESET_CLOCKS = 4,
+    parameter int SENSE_SETTLE_CLOCKS = 4,
+
+    // reset staircase of the comparator bench
+    parameter int RESET_WINDOW = 32,
     parameter int RAMP_FROM = 448,
     parameter int RAMP_COUNT = 128,
     parameter int RAMP_SETTLE = 16,
@@ -94,6 +107,8 @@ module bramp_sequencer
     logic load, waiting;
 
     localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + RESET_WINDOW / 2);
+    localparam logic [9:0] ROW_RESET_FROM = 10'(AZ_CODE + RESET_LEAD);
+    localparam logic [9:0] FINE_RESET_FROM = 10'(AZ_CODE + FINE_RESET_LEAD);
 
     function automatic step_t make_step(input command_t command, input int from, input int count,
                                         input logic down, input logic [3:0] pixel,
@@ -119,29 +134,66 @@ module bramp_sequencer
 
     // one exposure read twice: low gain on the joined sense gate and sense node, then the
     // sense node reset with the packet held under the sense gate, and high gain after the
-    // second transfer
+    // second transfer. Both reads run at gain 1.
+    //
+    // The high-gain reset window has no auto-zero before it, so the ramp is parked at the window's
+    // first code (a ramp of no codes) while the sense node resets. A one-clock preset ends before a
+    // ramp that jumps from the end of the low-gain signal window has passed its crossing, and cmp
+    // then falls back for about two clocks, which the column takes for a crossing.
     function automatic step_t function_step(input logic [4:0] position);
         step_t s;
         case (position)
-            5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
-            5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
+            5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, PIXEL_RESET_CLOCKS, 1'b0);
+            5'd1:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, PIXEL_SETTLE_CLOCKS, 1'b0);
             5'd2:  s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b1, 2, 1'b0);
-            5'd3:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1001,
+            5'd3:  s = make_step(COMMAND_RAMP, ROW_RESET_FROM, RESET_CODES, 1'b1, 4'b1001,
                                   1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
             5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1011, 1'b0, 0, 1'b0, 2, 1'b0);
             5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
-            5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_WINDOW, 1'b1, 4'b1001,
+            5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_CODES, 1'b1, 4'b1001,
                                   1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
-            5'd7:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b0, 4, 1'b0);
-            5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-            5'd9:  s = make_step(COMMAND_RAMP, RESET_FROM, RESET_WINDOW, 1'b1, 4'b1100,
+            5'd7:  s = make_step(COMMAND_RAMP, ROW_RESET_FROM, 0, 1'b1, 4'b1101, 1'b0, 0, 1'b0,
+                                  SENSE_RESET_CLOCKS, 1'b0);
+            5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, SENSE_SETTLE_CLOCKS, 1'b0);
+            5'd9:  s = make_step(COMMAND_RAMP, ROW_RESET_FROM, RESET_CODES, 1'b1, 4'b1100,
                                   1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
             5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 2, 1'b0);
             5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
-            5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_WINDOW, 1'b1, 4'b1100,
+            5'd12: s = make_step(COMMAND_RAMP, hg_start, SIGNAL_CODES, 1'b1, 4'b1100,
                                   1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
             default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
         endcase
+        return s;
+    endfunction
+
+    // the same row in gain mode: the high-gain read is auto-zeroed again, at gain 4 and at code
+    // AZ_CODE of the fine ramp, while the sense node is still held in reset with dcg on, so that its
+    // kTC offset comes after the auto-zero as in a real pixel. Its reset window leads by
+    // FINE_RESET_LEAD fine codes to cover that offset.
+    function automatic step_t gain_step(input logic [4:0] position);
+        step_t s;
+        if (position < 5'd8)
+            s = function_step(position);
+        else if (position == 5'd8)
+            s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b1, 2, 1'b0);
+        else
+            s = function_step(position - 5'd1);
+
+        // the auto-zero that follows moves the ramp and holds the reset for its own 16 clocks
+        if (position == 5'd7) begin
+            s.command = COMMAND_NONE;
+            s.clocks = 8'd1;
+        end
+        if (position == 5'd9)
+            s.clocks = 8'(PIXEL_SETTLE_CLOCKS);
+        if (position >= 5'd8)
+            s.gain = 1'b1;
+        if (position == 5'd10) begin
+            s.from = FINE_RESET_FROM;
+            s.count = 10'(FINE_RESET_CODES);
+        end
+        if (position == 5'd13)
+            s.count = 10'(FINE_SIGNAL_CODES);
         return s;
     endfunction
 
@@ -153,21 +205,8 @@ module bramp_sequencer
             MODE_FUNCTION:
                 s = function_step(position);
 
-            // the same row in gain mode: the high-gain read is auto-zeroed again, at gain 4, while the
-            // sense node is still held in reset with dcg on, so that its kTC offset dithers the
-            // high-gain codes as in normal mode. Its signal window is wider because a code is a
-            // quarter of the volts.
             MODE_GAIN:
-                if (position < 5'd8)
-                    s = function_step(position);
-                else if (position == 5'd8) begin
-                    s = make_step(COMMAND_AZ, AZ_CODE, 0, 1'b0, 4'b1101, 1'b0, 0, 1'b1, 2, 1'b0);
-                    s.gain = 1'b1;
-                end else begin
-                    s = function_step(position - 5'd1);
-                    s.gain = 1'b1;
-                    if (position == 5'd13) s.count = 10'(FINE_WINDOW);
-                end
+                s = gain_step(position);
 
             MODE_CALIBRATION:
                 case (position)
@@ -260,7 +299,9 @@ module bramp_sequencer
     function automatic string described(input step_t s);
         case (s.command)
             COMMAND_AZ: return $sformatf("auto-zero at code %0d, gain %0d", s.from, s.gain ? 4 : 1);
-            COMMAND_RAMP: return $sformatf("ramp %s from code %0d over %0d codes", s.down ? "down" : "up", s.from, s.count);
+            COMMAND_RAMP:
+                if (s.count == 0) return $sformatf("ramp to code %0d", s.from);
+                else return $sformatf("ramp %s from code %0d over %0d codes", s.down ? "down" : "up", s.from, s.count);
             COMMAND_CAL: return "trim search";
             default: return "wait";
         endcase
@@ -335,9 +376,18 @@ module bramp_column (
     logic [9:0] value;
     logic take;
 
-    // a crossing counts only once cmp has been seen high in this window, because
-    // it is still low from the last window for the first few clocks
-    assign take = window_open && armed && !latched && !cmp_sync;
+    // a crossing counts only once cmp has been seen high in this window, because it can still be
+    // low from the last window for the first few clocks
+    assign take = window_open && was_open && armed && !latched && !cmp_sync;
+
+    task automatic store(input logic [1:0] where, input logic [9:0] latched_code);
+        case (where)
+            2'd0: lg_reset <= latched_code;
+            2'd1: lg_signal <= latched_code;
+            2'd2: hg_reset <= latched_code;
+            default: hg_signal <= latched_code;
+        endcase
+    endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -366,17 +416,15 @@ module bramp_column (
                 if (take) latched <= 1'b1;
             end
 
-            // no crossing in the window reads as its last code
-            if (take || (window_open && !latched))
+            if (window_open)
                 value <= code;
 
-            if (!window_open && was_open)
-                case (slot)
-                    2'd0: lg_reset <= value;
-                    2'd1: lg_signal <= value;
-                    2'd2: hg_reset <= value;
-                    default: hg_signal <= value;
-                endcase
+            // the code is stored as it is latched, so that a run can end soon after its last
+            // crossing. A window without a crossing reads as its last code.
+            if (take)
+                store(slot, code);
+            else if (!window_open && was_open && !latched)
+                store(slot, value);
         end
     end
 

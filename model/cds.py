@@ -124,3 +124,35 @@ def sense_hold(time, sense, window, guard):
         droop = max(droop, abs(float(np.interp(end - guard, time, sense) - first)))
         excursion = max(excursion, float(np.max(np.abs(sense[inside] - first))))
     return droop, excursion
+
+
+def falls(time, level, threshold):
+    """Times at which a waveform falls through the threshold, interpolated."""
+    level = np.asarray(level, dtype=float)
+    above = level > threshold
+    starts = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level[starts] - threshold) / (level[starts] - level[starts + 1])
+    return time[starts] + share * (time[starts + 1] - time[starts])
+
+
+def sense_ktc_step(time, sense, az, dcg, threshold, settle):
+    """The sense node's step as dcg opens for the high-gain read, and its distance then from the level that the
+    last auto-zero saw, in volts.
+
+    The step is taken from just before the last fall of dcg to settle seconds after it, and the auto-zero's level
+    at the last fall of az, which must come before dcg opens.
+    """
+    sense = np.asarray(sense, dtype=float)
+    if not np.all(np.isfinite(sense)):
+        raise ValueError("the sense node holds a value that is not finite")
+    opened, zeroed = falls(time, dcg, threshold), falls(time, az, threshold)
+    if opened.size == 0 or zeroed.size == 0:
+        raise ValueError("dcg never opens or az never falls in the row")
+    opened, zeroed = opened[-1], zeroed[zeroed < opened[-1]]
+    if zeroed.size == 0:
+        raise ValueError("no auto-zero ends before dcg opens")
+    if opened + settle > time[-1]:
+        raise ValueError("the run ends before the sense node has settled after dcg opens")
+    before = np.interp(opened - 1e-9, time, sense)
+    after = np.interp(opened + settle, time, sense)
+    return float(after - before), float(after - np.interp(zeroed[-1], time, sense))

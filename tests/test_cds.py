@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.cds import cds_errors, gain_ratio, printed_codes, sense_hold, windows, worst_error
+from model.cds import cds_errors, gain_ratio, printed_codes, sense_hold, sense_ktc_step, windows, worst_error
 
 PERIOD = 50e-9
 STEP = 0.978e-3
@@ -176,3 +176,41 @@ def test_droop_with_a_missing_window_or_garbled_node_fails():
     sense[5] = np.inf
     with pytest.raises(ValueError):
         sense_hold(time, sense, window, PERIOD)
+
+
+def ktc_row(step=1.0e-3, from_zero=0.0, dcg_opens=True):
+    """An auto-zero that ends at 1 us, then a sense node that moves by from_zero before dcg opens at 2 us and
+    then steps by step with a 10 ns time constant."""
+    time = np.arange(0, 3e-6, 1e-9)
+    az = ((time > 0.2e-6) & (time < 1e-6)).astype(float) * 1.2
+    dcg = np.where(time < 2e-6, 1.2, 0.0) if dcg_opens else np.full_like(time, 1.2)
+    sense = 2.85 + from_zero * (time > 1.5e-6) + step * (1 - np.exp(-np.clip(time - 2e-6, 0, None) / 10e-9))
+    return time, sense, az, dcg
+
+
+def test_ktc_step_and_distance_from_the_zeroed_level():
+    time, sense, az, dcg = ktc_row(step=0.8e-3, from_zero=0.3e-3)
+    step, from_zero = sense_ktc_step(time, sense, az, dcg, 0.6, 75e-9)
+    assert step == pytest.approx(0.8e-3, rel=1e-3)
+    assert from_zero == pytest.approx(1.1e-3, rel=1e-3)
+
+
+def test_ktc_step_needs_dcg_to_open():
+    time, sense, az, dcg = ktc_row(dcg_opens=False)
+    with pytest.raises(ValueError):
+        sense_ktc_step(time, sense, az, dcg, 0.6, 75e-9)
+
+
+def test_ktc_step_needs_the_run_to_last_past_the_settling():
+    time, sense, az, dcg = ktc_row()
+    inside = time < 2.05e-6
+    with pytest.raises(ValueError):
+        sense_ktc_step(time[inside], sense[inside], az[inside], dcg[inside], 0.6, 75e-9)
+
+
+def test_run_may_end_inside_the_last_window_after_its_crossing():
+    time, clock, window, column, ramp, decision = synthetic_row()
+    last_start = (10 + 64 + 10 + 128 + 10 + 64 + 10) * PERIOD
+    kept = time < last_start + 90 * PERIOD
+    results = cds_errors(*(wave[kept] for wave in (time, clock, window, column, ramp, decision)), codes(), 0.5)
+    assert results["hg"]["input"] == pytest.approx(0.036 / STEP, rel=1e-3)

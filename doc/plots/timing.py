@@ -125,12 +125,12 @@ def first(changes, name, value, after=0.0):
     return next(time for time, state in changes if time >= after and state[name] == value)
 
 
-ROW_LANES = ["clk", "az", "cal_sel", "cal_low", "gain", "code", "pix_sel", "pix_rst", "pix_tx", "pix_dcg",
+ROW_LANES = ["clk", "az", "preset", "cal_sel", "cal_low", "gain", "code", "pix_sel", "pix_rst", "pix_tx", "pix_dcg",
              "window_open", "cmp", "busy"]
 
 
 def row(mode, deck, name, title):
-    changes, codes = simulate(mode, deck_arguments(deck) + ["+stop_ns=16000"])
+    changes, codes = simulate(mode, deck_arguments(deck) + ["+stop_ns=26000"])
     start = first(changes, "pix_sel", 1) - 100
     end = max(time for time, state in changes if state["window_open"]) + 300
     low = int(codes["lg_reset"]) - int(codes["lg_signal"])

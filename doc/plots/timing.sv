@@ -65,12 +65,12 @@ module timing_top;
     always @(cmp_now) cmp <= #(DECISION_NS) cmp_now;
 
     // one line a change
-    wire [31:0] watched = {clk, cmp, bench.az, bench.cal_sel, bench.cal_low, bench.gain, bench.code, bench.trim,
+    wire [32:0] watched = {clk, cmp, bench.az, bench.preset, bench.cal_sel, bench.cal_low, bench.gain, bench.code, bench.trim,
                            bench.pix_sel, bench.pix_rst, bench.pix_tx, bench.pix_dcg, bench.window_open,
                            bench.window, bench.busy, bench.cal_done, bench.rst_n, bench.gain_select};
     always @(watched)
-        $display("%0.1f clk=%0d cmp=%0d az=%0d cal_sel=%0d cal_low=%0d gain=%0d code=%0d trim=%0d pix_sel=%0d pix_rst=%0d pix_tx=%0d pix_dcg=%0d window_open=%0d window=%0d busy=%0d cal_done=%0d rst_n=%0d gain_select=%0d",
-                 $realtime, clk, cmp, bench.az, bench.cal_sel, bench.cal_low, bench.gain, bench.code,
+        $display("%0.1f clk=%0d cmp=%0d az=%0d preset=%0d cal_sel=%0d cal_low=%0d gain=%0d code=%0d trim=%0d pix_sel=%0d pix_rst=%0d pix_tx=%0d pix_dcg=%0d window_open=%0d window=%0d busy=%0d cal_done=%0d rst_n=%0d gain_select=%0d",
+                 $realtime, clk, cmp, bench.az, bench.preset, bench.cal_sel, bench.cal_low, bench.gain, bench.code,
                  bench.trim, bench.pix_sel, bench.pix_rst, bench.pix_tx, bench.pix_dcg,
                  bench.window_open, bench.window, bench.busy, bench.cal_done, bench.rst_n,
                  bench.gain_select);

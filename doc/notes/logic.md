@@ -8,6 +8,8 @@ The comparator decision `cmp` is asynchronous and passes through two flip-flops 
 
 The auto-zero sequences follow the comparator's timing rules (Column comparator and pixel model, Control). The plate is on its level before `az` rises, `az` lasts long enough for the ramp and the auto-zero loop to settle, and neither the plate nor the ramp moves for HOLD_CLOCKS after `az` falls. After `az_start`, `busy` stays high through that hold, so no command can move the ramp or the plate early.
 
+`preset` is high for exactly the first clock of every ramp command that runs, the clock in which `code` holds `ramp_from`. The comparator then holds its first stage's output at its clamp, so that every conversion leaves the clamp along the same path whatever the last one left behind. A ramp command with `ramp_count` = 0 only moves the code and raises neither `busy` nor `preset`, and `preset` stays low through auto-zero and the trim search. Note that the latch drivers put `ramp_from` on the ramp half a clock after `preset` rises, and the ramp then settles with its output pole (53 ns at ss), so after a jump from far below its crossing the ramp has not passed it when `preset` falls. A window that has no auto-zero before it must therefore have its ramp parked at its first code beforehand (see Bench sequencer).
+
 | Port | Dir | Width | Use |
 |---|---|---|---|
 | clk, rst_n | in | 1 | 20 MHz clock, asynchronous active-low reset |
@@ -15,10 +17,13 @@ The auto-zero sequences follow the comparator's timing rules (Column comparator 
 | az_start | in | 1 | auto-zero at `ramp_from` with the plate on pix |
 | ramp_start, ramp_down | in | 1 | starts a ramp from `ramp_from`, down when `ramp_down` is 1 |
 | ramp_from, ramp_count | in | 10 | first code and number of steps |
+| gain_select | in | 1 | gain for the next auto-zero, 1 for gain 4 |
 | cmp | in | 1 | comparator decision, asynchronous |
 | therm, bin | out | 31, 5 | `therm[k]` is 1 when `code[9:5] > k`, `bin` is `code[4:0]` |
 | trim | out | 5 | trim code |
 | az, cal_sel, cal_low | out | 1 | comparator auto-zero and plate select |
+| preset | out | 1 | comparator preset, high in the first clock of every ramp that runs |
+| gain | out | 1 | load at gain 4 when 1, taken from `gain_select` with `az_start` |
 | code | out | 10 | current code, for the column counters |
 | busy, cal_done | out | 1 | status |
 
@@ -32,7 +37,7 @@ The auto-zero sequences follow the comparator's timing rules (Column comparator 
 
 The trim DAC settles from the start of a trial to the fall of `az`, which is TRIM_SETUP_CLOCKS + TRIM_AZ_CLOCKS = 14 clocks (700 ns). The vbp time constant is about 120 ns at ss, so the largest step of the search (8 codes, 4.3% of full scale) has settled to about 0.01% when the comparator stores full scale.
 
-After reset the code is 0, `trim` is 16 and `az`, `cal_sel`, `cal_low`, `busy` and `cal_done` are 0.
+After reset the code is 0, `trim` is 16 and `az`, `preset`, `cal_sel`, `cal_low`, `gain`, `busy` and `cal_done` are 0.
 
 ## Command timing
 
@@ -40,13 +45,14 @@ Clock counts are from the edge E0 that samples the command.
 
 | Command | Edge | Outputs |
 |---|---|---|
-| ramp_start | E0 | `code` = `ramp_from`, `busy` = 1 (stays 0 when `ramp_count` = 0) |
+| ramp_start | E0 | `code` = `ramp_from`, `busy` = 1, `preset` = 1 (with `ramp_count` = 0 only the code moves) |
+| | E1 | `preset` = 0 |
 | | E1 to EN | one step a clock, up or down, N = `ramp_count` |
 | | EN | `busy` = 0, the last code is held |
-| az_start | E0 | `code` = `ramp_from`, `az` = 1, `cal_sel` = 0, `cal_low` = 0, `busy` = 1 |
+| az_start | E0 | `code` = `ramp_from`, `gain` = `gain_select`, `az` = 1, `cal_sel` = 0, `cal_low` = 0, `busy` = 1 |
 | | E14 | `az` = 0 |
 | | E16 | `busy` = 0, the next command can move the code at E17 at the earliest |
-| cal_start | E0 + 28k | trial k (0 to 4): `trim` = kept bits with bit 4-k set, `code` = 1023, `cal_sel` = 1, `cal_low` = 0 |
+| cal_start | E0 + 28k | trial k (0 to 4): `trim` = kept bits with bit 4-k set, `code` = 1023, `gain` = 0, `cal_sel` = 1, `cal_low` = 0 |
 | | E3 + 28k | `az` = 1 |
 | | E14 + 28k | `az` = 0 |
 | | E17 + 28k | `code` = 3, `cal_low` = 1 |
@@ -64,7 +70,7 @@ rtl/tb_bramp_ctrl.sv drives bramp_ctrl against a model of the DAC and comparator
 
 It checks the reset values and reports any unknown output, decodes every code of a full ramp up, checks a windowed ramp down and the stop at code 0, and checks `az_start` with a ramp command already waiting as `az` falls. It then runs the search for 121 gain errors from 0.85 to 1.15, for the same gains in an order that makes every search start from the far end of the trim range, and for gains that put each code's decision 0.15% above and below vcal, each after a search that ended at a rail. Each search must end on the code that the code-3 rule gives, with full scale within ±0.3% of vcal inside the trim range. The one exception is a decision within 0.1% of vcal, where the neighbouring code is accepted and full scale must be within ±0.4%. Each trial must hold `az` for TRIM_AZ_CLOCKS and the end code for at least 11 clocks.
 
-A monitor checks the comparator's timing rules on every clock, whatever the sequence.
+A monitor checks the comparator's timing rules on every clock, whatever the sequence. Another holds `preset` on every clock to the clock in which `busy` rises without `az` or `cal_sel`, which is the first clock of a ramp that runs, because every command leaves `busy` low for at least one clock before the next is taken. It therefore covers the ramp that waits through the auto-zero hold as well as those that the tasks start, and a preset that lasts two clocks, comes during an auto-zero or a trial, or is missing on a single window is a failure.
 
 | Rule | Minimum (clocks) |
 |---|---|
@@ -76,61 +82,80 @@ A monitor checks the comparator's timing rules on every clock, whatever the sequ
 
 With the trial shortened to 1 clock of setup and 10 of `az` (550 ns from the trim change to the store, against 500 ns in the first cut), the same testbench reports 1812 failures, among them a search that ends on code 16 where 15 is right (full scale 0.45% high).
 
-The testbench prints `failures = N` and `reset_unknowns = N` for the logic rows.
+The testbench prints `failures = N` and `reset_unknowns = N` for the logic rows. tests/test_logic_faults.py applies each preset patch to a copy of rtl/ and requires a failure. The second patch raises `preset` only when the ramp jumps, so it is missing on the one window of the testbench that starts at the code the ramp already holds.
 
 | Result | Value |
 |---|---|
 | failures | 0 |
 | reset_unknowns | 0 |
 | failures with tests/faults/trim_decision_inverted.patch applied | 551 |
+| failures with tests/faults/preset_held_two_clocks.patch applied | 8 |
+| failures with tests/faults/preset_missing_on_a_jumpless_start.patch applied | 2 |
 | run time | 2 s |
 
 ## Bench sequencer
 
-benches/sequencer.sv contains the bench-only sequencer, a column counter and the top module `bramp_bench_top` that ngspice loads through d_cosim. The mode is chosen when the image is built (`BENCH_FUNCTION`, `BENCH_CALIBRATION`, `BENCH_RAMP`, `BENCH_POWER` or `BENCH_COMP`). A power-on counter asserts `rst_n` at 1 ns and releases it on the seventh clock edge.
+benches/sequencer.sv contains the bench-only sequencer, a column counter and the top module `bramp_bench_top` that ngspice loads through d_cosim. The mode is chosen when the image is built (`BENCH_FUNCTION`, `BENCH_GAIN`, `BENCH_CALIBRATION`, `BENCH_RAMP`, `BENCH_FINE`, `BENCH_POWER` or `BENCH_COMP`). A power-on counter asserts `rst_n` at 1 ns and releases it on the seventh clock edge.
 
-The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` is still low from the previous window for the first few clocks. A window without a crossing reads as its last code. The CDS code of a read is the reset code less the signal code.
+The column counter has its own two-flip-flop synchroniser. In each conversion window it latches `code` at the first clock where the synchronised `cmp` falls after it has been seen high in that window, because `cmp` can still be low from the previous window for the first few clocks. The latched code goes to the window's output register on that clock, so a run can end soon after its last crossing. A window without a crossing reads as its last code, stored as the window closes. The CDS code of a read is the reset code less the signal code.
 
-Function mode reads one exposure at both gains. The steps follow each other as the sequencer sees `busy` fall, so their clock counts follow the timing of `az_start` in bramp_ctrl.
+Function mode reads one exposure at both gains, and gain mode reads it with the high-gain read at gain 4. The steps follow each other as the sequencer sees `busy` fall, so their clock counts follow the timing of `az_start` in bramp_ctrl.
 
-| Step | Content |
-|---|---|
-| reset | `pix_sel`, `pix_dcg` and `pix_rst` = 1 for 4 clocks, then `pix_rst` = 0 for 4 clocks of settling |
-| auto-zero | `az_start` at AZ_CODE (959), az held 14 clocks |
-| low-gain reset | 32 codes down from AZ_CODE + 16 |
-| low-gain transfer | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling |
-| low-gain signal | 48 codes down from LG_START |
-| sense-node reset | `pix_rst` = 1 for 4 clocks, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 |
-| high-gain reset | 32 codes down |
-| high-gain transfer | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling |
-| high-gain signal | 48 codes down from HG_START |
+| Step | Function mode | Gain mode |
+|---|---|---|
+| pixel reset | `pix_sel`, `pix_dcg` and `pix_rst` = 1 for 2 clocks, then `pix_rst` = 0 for 2 clocks | same |
+| auto-zero | `az_start` at AZ_CODE (959), gain 1, `az` held 14 clocks | same |
+| low-gain reset | RESET_CODES (64) down from AZ_CODE + RESET_LEAD (975) | same |
+| low-gain transfer | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling | same |
+| low-gain signal | SIGNAL_CODES (64) down from `lg_start` | same |
+| sense-node reset | `pix_rst` = 1 for 4 clocks with the ramp parked at 975, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 | `pix_rst` = 1 for 1 clock, then `az_start` at 959 with gain 4 and `pix_dcg` = 1, then `pix_dcg` = 0 for 2 clocks, `pix_rst` staying 1 |
+| high-gain reset | RESET_CODES (64) down from 975 | FINE_RESET_CODES (128) down from AZ_CODE + FINE_RESET_LEAD (1023) |
+| high-gain transfer | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling | same |
+| high-gain signal | SIGNAL_CODES (64) down from `hg_start` | FINE_SIGNAL_CODES (128) down from `hg_start` |
 
-Each conversion window closes 3 clocks after its ramp ends, on the clock that starts the next pixel step.
+Each conversion window opens on the clock that loads its ramp command, one clock before `preset`, and closes WINDOW_TAIL (3) clocks after its ramp ends, on the clock that starts the next pixel step.
 
-LG_START and HG_START default to 900. They can be set at build time (`-DLG_START=...`) or at run time with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args`.
+A reset window leads the auto-zero level by the comparator's clamp referred to its input (about 9 mV), five sigma of the reset level's kTC spread about that level (0.93 mV rms at the column for the sense node alone) and the overdrive that the comparator needs to rise. At gain 1 that is 16 codes (15.6 mV), and at gain 4 it is 64 fine codes (15.6 mV), where 16 fine codes (3.9 mV) lost about 0.4 % of high-gain reads. The window lengths cover the lead and the comparator's delay in steady tracking, which the quiet comparator raises to about 1 us (20 codes), and they are parameters so that they can follow the delay once it is measured.
+
+In the sensor a signal conversion starts at its read's reset start code and runs to code 0. The function benches shorten it instead, and start each signal window a lead above its expected crossing with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args` (24 codes at gain 1 and 64 fine codes at gain 4). LG_START and HG_START default to 900 and can also be set at build time (`-DLG_START=...`).
+
+The high-gain reset window in function mode is the one window with no auto-zero before it. Its ramp comes from the end of the low-gain signal window, far below its crossing, and the latch drivers and the output pole bring it to 975 only after `preset` has fallen. With the ramp moved in the window's own first clock, `cmp` rose with `preset`, fell back for about 110 ns and rose again, and the column latched code 972 instead of about 955 (CDS error 18.7 LSB at tt). The sequencer therefore moves the ramp to 975 with a ramp command of no codes as the sense-node reset starts, 8 clocks before the window, which leaves a jump from code 0 about seven output time constants at ss.
+
+| Parameter | Default | Use |
+|---|---|---|
+| AZ_CODE | 959 | auto-zero code at both gains |
+| RESET_LEAD, RESET_CODES | 16, 64 | reset window at gain 1 |
+| SIGNAL_CODES | 64 | signal window at gain 1 |
+| FINE_RESET_LEAD, FINE_RESET_CODES | 64, 128 | reset window at gain 4 |
+| FINE_SIGNAL_CODES | 128 | signal window at gain 4 |
+| WINDOW_TAIL | 3 | clocks from the end of a ramp to the close of its window |
+| PIXEL_RESET_CLOCKS, PIXEL_SETTLE_CLOCKS | 2, 2 | pixel reset before the first auto-zero, and the sense node's settling after dcg opens in gain mode |
+| SENSE_RESET_CLOCKS, SENSE_SETTLE_CLOCKS | 4, 4 | sense-node reset in function mode, with the ramp parked |
+| RESET_WINDOW | 32 | reset staircase of the comp mode, from AZ_CODE + RESET_WINDOW / 2 |
 
 | Mode | Sequence |
 |---|---|
 | calibration | code 0 from reset, search from edge 9, `cal_done` at edge 149, then code 1023 is held |
-| comp | auto-zero at 959 from code 0 (edges 17 to 31), 150 quiet clocks for the offset slope, staircases of 64, 80 and 78 codes down from 991, 681 and 80, then the search from edge 446 to `cal_done` at edge 586 |
+| comp | auto-zero at 959 from code 0 (edges 17 to 31), 150 quiet clocks for the offset slope, staircases of 32, 80 and 78 codes down from 975, 700 and 80, then the trim search |
 | ramp | code 448 from edge 9, ramp up 128 codes at edges 26 to 153, then down 128 codes from 576 to 448 |
+| fine | auto-zero at gain 4 at code 576, then 128 codes down from 576 |
 | power | ramps down from 1023 over 1023 codes, restarting every 1025 clocks |
 
 ### Port order
 
-ivlng passes at most 32 bits a port, so the top module has one input vector and four output vectors. ngspice lists the bits of all output ports in port order, MSB first, which gives one 90-node list.
+ivlng passes at most 32 bits a port, so the top module has one input vector and four output vectors. ngspice lists the bits of all output ports in port order, MSB first, which gives one 92-node list.
 
 | Nodes | Port | Signals, MSB first |
 |---|---|---|
 | 1 to 2 (inputs) | inputs[1:0] | clk, cmp |
 | 1 to 31 | therm_out[30:0] | therm30 ... therm0 |
-| 32 to 50 | select_out[18:0] | bin4 ... bin0, trim4 ... trim0, az, cal_sel, cal_low, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open |
-| 51 to 70 | lg_codes[19:0] | lg_reset9 ... lg_reset0, lg_signal9 ... lg_signal0 |
-| 71 to 90 | hg_codes[19:0] | hg_reset9 ... hg_reset0, hg_signal9 ... hg_signal0 |
+| 32 to 52 | select_out[20:0] | bin4 ... bin0, trim4 ... trim0, az, preset, cal_sel, cal_low, gain, pix_sel, pix_rst, pix_tx, pix_dcg, cal_done, window_open |
+| 53 to 72 | lg_codes[19:0] | lg_reset9 ... lg_reset0, lg_signal9 ... lg_signal0 |
+| 73 to 92 | hg_codes[19:0] | hg_reset9 ... hg_reset0, hg_signal9 ... hg_signal0 |
 
 ## Building
 
-`make -f rtl/Makefile.inc rtl` builds build/rtl/function.vvp, calibration.vvp, ramp.vvp, power.vvp, comp.vvp and tb_bramp_ctrl.vvp with Icarus. `make -f rtl/Makefile.inc rtl-test` runs the unit testbench and fails on any failure or unknown output. A deck loads an image with
+`make rtl` builds build/rtl/function.vvp, gain.vvp, calibration.vvp, ramp.vvp, fine.vvp, power.vvp, comp.vvp and tb_bramp_ctrl.vvp with Icarus. `make rtl-test` runs the unit testbench and fails on any failure or unknown output. A deck loads an image with
 
     .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ramp.vvp"] delay=100p
 
