@@ -139,7 +139,7 @@ module bramp_sequencer
     // The high-gain reset window has no auto-zero before it, so the ramp is parked at the window's
     // first code (a ramp of no codes) while the sense node resets. A one-clock preset ends before a
     // ramp that jumps from the end of the low-gain signal window has passed its crossing, and cmp
-    // then falls back for about two clocks, which the column takes for a crossing.
+    // then falls back for about 110 ns, which the column takes for a crossing.
     function automatic step_t function_step(input logic [4:0] position);
         step_t s;
         case (position)
