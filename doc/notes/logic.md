@@ -204,19 +204,19 @@ The constraints are in flow/bramp_ctrl.sdc.
 
 After the flow, flow/figures.tcl opens the final database in OpenROAD with the slow, fast and typical Liberty and the flow's own SPEF, sets the derate again and prints the figures. route_violations is the number of the detailed router's markers kept in the final database. Each slack is the worst of the slow and fast corners, and a comment line names the corner. Power is taken at the typical corner (1.20 V, 25 C) with every input at an activity of 0.1 of the clock and a duty of 0.5, propagated through the logic. The figures are written only when every one of them was computed. A failed step, a missing file or a time-out (20 minutes for the flow, 5 for the figures) makes the script exit non-zero without printing any figure.
 
-The flow bench in the clean-clone sign-off run of the revision that added the gain output (`signoff run signoff/bramp.toml`) printed:
+The flow bench of the revision that added the preset output (`signoff sim signoff/bramp.toml flow --corner tt`, one core, 169 s with two simulations running beside it) printed:
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | at most 0 |
-| setup_slack_ns | 37.115 (slow) | at least 0 |
-| hold_slack_ns | 0.0955 (fast) | at least 0 |
+| setup_slack_ns | 37.132 (slow) | at least 0 |
+| hold_slack_ns | 0.0933 (fast) | at least 0 |
 | slew, capacitance and fanout violations | 0, 0, 0 | |
-| power_mw | 0.170 | |
-| cells (without fillers) | 647 | |
+| power_mw | 0.192 | |
+| cells (without fillers) | 612 | |
 | core_area_um2 | 14005 | |
 
-The run before the gain output gave 608 cells and 0.246 mW. The earlier run's cells covered 64 % of the core. It took 4.5 minutes on one core (2.6 minutes in this sign-off run), of which detailed routing took 2.6 minutes and its pin access, which global routing also runs, about 20 seconds each. The worst hold path is a count register's loop at the fast corner, with the 0.2 ns uncertainty counted. `make lvs` of the flow fails as installed and is not run.
+The clean-clone sign-off run of the revision before, which added the gain output, gave 647 cells, 0.170 mW and a hold slack of 0.0955 ns. The run before the gain output gave 608 cells and 0.246 mW. The earlier run's cells covered 64 % of the core. It took 4.5 minutes on one core (2.6 minutes in that sign-off run), of which detailed routing took 2.6 minutes and its pin access, which global routing also runs, about 20 seconds each. The worst hold path is a count register's loop at the fast corner, with the 0.2 ns uncertainty counted. `make lvs` of the flow fails as installed and is not run.
 
 ## Design failures
 
