@@ -119,7 +119,7 @@ A reset window leads the auto-zero level by the comparator's clamp referred to i
 
 In the sensor a signal conversion starts at its read's reset start code and runs to code 0. The function benches shorten it instead, and start each signal window a lead above its expected crossing with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args` (24 codes at gain 1 and 64 fine codes at gain 4). LG_START and HG_START default to 900 and can also be set at build time (`-DLG_START=...`).
 
-The high-gain reset window in function mode is the one window with no auto-zero before it. Its ramp comes from the end of the low-gain signal window, far below its crossing, and the latch drivers and the output pole bring it to 975 only after `preset` has fallen. With the ramp moved in the window's own first clock, `cmp` rose with `preset`, fell back for about 110 ns and rose again, and the column latched code 972 instead of about 955 (CDS error 18.7 LSB at tt). The sequencer therefore moves the ramp to 975 with a ramp command of no codes as the sense-node reset starts, 8 clocks before the window, which leaves a jump from code 0 about seven output time constants at ss.
+The high-gain reset window in function mode is the one window with no auto-zero before it. Its ramp comes from the end of the low-gain signal window, far below its crossing, and the latch drivers and the output pole bring it to 975 only after `preset` has fallen. With the ramp moved in the window's own first clock (function bench at tt, extracted array, on the revision that added `preset`), `cmp` rose with `preset`, fell back for about 110 ns and rose again, and the column latched code 972 instead of about 955, a CDS error of 18.7 LSB. The sequencer therefore moves the ramp to 975 with a ramp command of no codes as the sense-node reset starts, 8 clocks before the window, which leaves a jump from code 0 about seven output time constants at ss.
 
 | Parameter | Default | Use |
 |---|---|---|
