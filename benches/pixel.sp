@@ -30,19 +30,23 @@ bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
 
 * kTC offsets, each taken where its switch opens and left alone after that: that of the joined node
 * (10.3 fF) when rst opens with dcg on, and that of the sense node alone (3.42 fF) when dcg opens with
-* rst on, so that an auto-zero taken before either opens does not store it. Each state rises from 0 to
-* 1 within about 50 ns once its switch is off, and falls back while it is on, and its node takes the
-* offset's charge as it rises. The rows never open rst with dcg off, which would put 1.5 times ktc_lg
-* on the sense gate alone. ngspice draws agauss again wherever a parameter that holds it is used, so
-* each offset is drawn once, onto a node of its own.
+* rst on, so that an auto-zero taken before either opens does not store it. A level node follows its
+* node while the switch is more than half on and holds after that, and once the switch is less than
+* half on the node is pulled to that level plus the offset through 20 uS that fade within about 50 ns, so the step is the drawn offset whatever the
+* follower's gate adds to the node. ngspice draws agauss again wherever a parameter that holds it is
+* used, so each offset is drawn once, onto a node of its own.
 bktclg ktc_lg_drawn avss v = ktc_lg
 bktchg ktc_hg_drawn avss v = ktc_hg
+cgatelevel gate_level avss 1
+bgatelevel gate_level avss i = 1e9 * (v(gate_level) - v(gate)) * max(2 * v(on_rst) - 1, 0)
 creleased released avss 1
 breleased released avss i = 1e8 * (v(released) * v(on_rst) - (1 - v(released)) * (1 - v(on_rst)))
-breleasing gate avss i = -v(ktc_lg_drawn) * 10.3f * 1e8 * (1 - v(released)) * (1 - v(on_rst))
+breleasing gate avss i = 20u * (v(gate) - v(gate_level) - v(ktc_lg_drawn)) * (1 - v(released)) * max(1 - 2 * v(on_rst), 0)
+csenselevel sense_level avss 1
+bsenselevel sense_level avss i = 1e9 * (v(sense_level) - v(sense)) * max(2 * v(on_dcg) - 1, 0)
 copened opened avss 1
 bopened opened avss i = 1e8 * (v(opened) * v(on_dcg) - (1 - v(opened)) * (1 - v(on_dcg)))
-bopening sense avss i = -v(ktc_hg_drawn) * 3.42f * 1e8 * (1 - v(opened)) * (1 - v(on_dcg))
+bopening sense avss i = 20u * (v(sense) - v(sense_level) - v(ktc_hg_drawn)) * (1 - v(opened)) * max(1 - 2 * v(on_dcg), 0)
 
 * charge, in units of 10k electrons on 1 f
 * the photodiode fills while the row is not selected. The first transfer (tx with dcg) moves the
