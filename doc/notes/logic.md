@@ -115,7 +115,7 @@ Function mode reads one exposure at both gains, and gain mode reads it with the 
 
 Each conversion window opens on the clock that loads its ramp command, one clock before `preset`, and closes WINDOW_TAIL (3) clocks after its ramp ends, on the clock that starts the next pixel step.
 
-A reset window leads the auto-zero level by the comparator's clamp referred to its input (about 9 mV), five sigma of the reset level's kTC spread about that level (0.93 mV rms at the column for the sense node alone) and the overdrive that the comparator needs to rise. At gain 1 that is 16 codes (15.6 mV), and at gain 4 it is 64 fine codes (15.6 mV), where 16 fine codes (3.9 mV) lost about 0.4 % of high-gain reads. The window lengths cover the lead and the comparator's delay in steady tracking, which the quiet comparator raises to about 1 us (20 codes), and they are parameters so that they can follow the delay once it is measured.
+A reset window leads the auto-zero level by the comparator's clamp referred to its input (about 9 mV), five sigma of the reset level's kTC spread about that level (0.93 mV rms at the column for the sense node alone) and the overdrive that the comparator needs to rise. At gain 1 that is 16 codes (15.6 mV), and at gain 4 it is 64 fine codes (15.6 mV), where 16 fine codes (3.9 mV) lost about 0.4 % of high-gain reads. The window lengths cover the lead and the comparator's delay in steady tracking, which narrowing the comparator's first stage in conversion raises to about 1 us (20 codes), and they are parameters so that they can follow the delay once it is measured.
 
 In the sensor a signal conversion starts at its read's reset start code and runs to code 0. The function benches shorten it instead, and start each signal window a lead above its expected crossing with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args` (24 codes at gain 1 and 64 fine codes at gain 4). LG_START and HG_START default to 900 and can also be set at build time (`-DLG_START=...`).
 
