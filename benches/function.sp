@@ -5,8 +5,9 @@ one pixel row, one exposure read at low and high gain
 
 * reltol 1e-3 and a 10 ns step ceiling, as in the ramp bench. chgtol stays at the configuration's,
 * because 1e-11 moved two codes of the row by one lsb. KLU and a truncation tolerance of 7 (ngspice
-* drops it to 1 once XSPICE devices are present) cut the run time and hold every figure of the row
-* against a run at reltol 1e-4 without them.
+* drops it to 1 once XSPICE devices are present) took the run at tt from 19023 time points and 587 s
+* of analysis to 12684 and 379 s. Against the run without them, the codes, CDS codes and gain ratio
+* stayed the same, the CDS inputs moved by at most 0.06 lsb and the ramp steps by 0.05 %.
 .option reltol=1e-3 klu xtrtol=7
 
 * pixel with 8000 electrons

@@ -3,7 +3,10 @@ one pixel row in gain mode, the high-gain read on the quarter-slope ramp
 .include pixel.sp
 .include harness.sp
 
-* tolerances as in the function bench
+* tolerances as in the function bench. Without KLU and the truncation tolerance the run at tt took
+* 26703 time points and 807 s of analysis, against 17828 and 519 s. The high-gain signal then latched
+* one code lower (CDS code 485 against 484, inputs 484.33 and 484.36 lsb), the other codes stayed the
+* same and the CDS inputs moved by at most 0.03 lsb.
 .option reltol=1e-3 klu xtrtol=7
 
 * pixel with 3000 electrons, which the high-gain read at gain 4 converts below its knee
