@@ -106,8 +106,9 @@ def sense_hold(time, sense, window, guard):
     """Worst net change of the sense node across a conversion window, and its worst excursion there, in volts.
 
     No charge moves during a window, so a net change is charge lost or gained, while an excursion that
-    comes back is coupling from the column. The pixel's next step starts on the clock that closes a
-    window, and the ramp jumps on the clock that opens it, so guard seconds at each end are left out.
+    comes back is coupling from the column. A window opens a clock before bramp_ctrl raises preset and moves
+    the code, and the ramp jumps half a clock after that, so the hold starts half a guard after the opening.
+    The pixel's next step starts on the clock that closes a window, so a guard before the close is left out.
     """
     spans = windows(time, window)
     if len(spans) != 4:
@@ -119,8 +120,8 @@ def sense_hold(time, sense, window, guard):
     for start, end in spans:
         if end - start < 4 * guard:
             raise ValueError("a conversion window is too short for its guards")
-        first = np.interp(start + guard, time, sense)
-        inside = (time >= start + guard) & (time <= end - guard)
+        first = np.interp(start + guard / 2, time, sense)
+        inside = (time >= start + guard / 2) & (time <= end - guard)
         droop = max(droop, abs(float(np.interp(end - guard, time, sense) - first)))
         excursion = max(excursion, float(np.max(np.abs(sense[inside] - first))))
     return droop, excursion
