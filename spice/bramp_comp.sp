@@ -14,6 +14,7 @@ xwoutb outb avss cparasitic c=2f
 xlowb cal_lowb cal_low dvdd avss sg13g2_inv_1
 xvcalsel vcal_en cal_sel cal_lowb dvdd avss sg13g2_and2_1
 xgndsel gnd_en cal_sel cal_low dvdd avss sg13g2_and2_1
+xbandsel band_en az cal_sel dvdd avss sg13g2_nor2_1
 
 * level shifters
 xshaz avdd avss dvdd az az_h az_hb bramp_comp_shift
@@ -21,6 +22,7 @@ xshpre avdd avss dvdd preset preset_h preset_hb bramp_comp_shift
 xshsel avdd avss dvdd cal_sel sel_h sel_hb bramp_comp_shift
 xshvcal avdd avss dvdd vcal_en vcal_h vcal_hb bramp_comp_shift
 xshgnd avdd avss dvdd gnd_en gnd_h gnd_hb bramp_comp_shift
+xshband avdd avss dvdd band_en band_h band_hb bramp_comp_shift
 
 * pixel-side plate select
 xpixn pix sel_hb plate avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ transmission gate, pix runs up to about 2.5 v
@@ -30,8 +32,8 @@ xvcalp vcal vcal_hb plate avdd sg13_hv_pmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.
 xgnd plate gnd_h avss avss sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ pulls the plate 1 v down within a clock
 
 * input capacitors
-xcinramp gate_ramp ramp cap_cmim w=11.55u l=11.55u $ 200 ff, 2% of the ramp node and far above the bootstrapped pair gate
-xcinpix gate_pix plate cap_cmim w=11.55u l=11.55u
+xcinramp gate_ramp ramp cap_cmim w=18.3u l=18.3u $ 500 ff, well above the larger pair's gate
+xcinpix gate_pix plate cap_cmim w=18.3u l=18.3u
 
 * local low-overdrive bias
 * the pair's tail needs under 0.3 v at ss_cold, and a plain copy of ibias needs 0.55 v
@@ -42,15 +44,33 @@ xbias bias bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8
 
 * input pair
 xtail tail bias avdd avdd sg13_hv_pmos w=16u l=2u as=6.08p ad=6.08p ps=32.76u pd=32.76u $ four times the bias diode, 10 ua
-xinramp drain_ramp gate_ramp tail tail sg13_hv_pmos w=10u l=1u as=3.8p ad=3.8p ps=20.76u pd=20.76u $ well on the tail, so body effect takes no headroom
-xinpix out gate_pix tail tail sg13_hv_pmos w=10u l=1u as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xloadramp drain_ramp drain_ramp avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ wide, for a low reset level
-xloadpix out drain_ramp avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xpreset out preset_hb avdd avdd sg13_hv_pmos w=0.5u l=2u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ lifts out onto the clamp at the start of a window
-xclamp out out avss avss sg13_hv_nmos w=0.5u l=4u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ 1/64 of the load, holds out within about 0.15 v above its trip level at any common mode
+xinramp drain_ramp gate_ramp tail tail sg13_hv_pmos w=40u l=2u as=15.2p ad=15.2p ps=80.76u pd=80.76u $ 80 um2 against flicker noise, near weak inversion for gm, well on the tail
+xinpix out gate_pix tail tail sg13_hv_pmos w=40u l=2u as=15.2p ad=15.2p ps=80.76u pd=80.76u
+xloadramp drain_ramp drain_ramp avss avss sg13_hv_nmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ long, so its gm and noise stay well under the pair's
+xloadpix out drain_ramp avss avss sg13_hv_nmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* clamp
+* the clamp's gate hangs one pmos vgs below the mirror diode, which sits at the trip level, so the clamp
+* conducts about 40 na at trip and all of the tail about 0.25 v above it at every corner
+xclamp avss clamp_gate out out sg13_hv_pmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ half the replica, wide enough to stay near weak inversion at 10 ua
+xclampref clamp_gate clamp_gate drain_ramp drain_ramp sg13_hv_pmos w=16u l=1u as=6.08p ad=6.08p ps=32.76u pd=32.76u $ own well, like the clamp
+xclampsink clamp_gate sink avss avss sg13_hv_nmos w=0.3u l=20u as=0.114p ad=0.114p ps=1.36u pd=1.36u $ 1/33 of the sink, about 75 na
+
+* band limit
+* on out in conversion only. While az or cal_sel is high it sits on the mirror diode, which is at the trip
+* level, so it joins out with no charge from the last conversion and the trim search keeps its timing.
+xband band avss cap_cmim w=28.3u l=28.3u $ 1.2 pf, about 180 khz with the clamp's 2 us at trip
+xbandon out band_h band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ a few kohm, far below the cap's 1/gm
+xbandhold drain_ramp band_hb band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+
+* preset
+* for the first clock of a window out and the band cap are lifted onto the clamp, so that every conversion
+* leaves the clamp along the same path whatever the last one left
+xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=16u l=1u as=6.08p ad=6.08p ps=32.76u pd=32.76u $ about 20 ua, 1.2 v over 1.3 pf within a clock
+xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * compensation, during auto-zero only
-xcomp out hold cap_cmim w=14.1u l=14.1u $ 300 ff keeps the auto-zero loop through the follower stable
+xcomp out hold cap_cmim w=20u l=20u $ 600 ff, twice the first cut, for the larger pair's gm
 xcompsw hold az_h avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ only switches the compensation plate
 
 * auto-zero followers
@@ -59,13 +79,13 @@ xsrcramp level_ramp bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8
 xsrcpix level_pix bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xfolramp avss drain_ramp level_ramp level_ramp sg13_hv_pmos w=8u l=0.45u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ own well, so the reset level stays near 1.6 v at ss_cold
 xfolpix avss out level_pix level_pix sg13_hv_pmos w=8u l=0.45u as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xazramp gate_ramp az_h level_ramp avss sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ small and alike on both sides, so the injected charge cancels
-xazpix gate_pix az_h level_pix avss sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xazramp gate_ramp az_h level_ramp avss sg13_hv_nmos w=1.5u l=0.45u as=0.57p ad=0.57p ps=3.76u pd=3.76u $ alike on both sides, so the injected charge cancels, and wide enough that the loop's second pole stays high
+xazpix gate_pix az_h level_pix avss sg13_hv_nmos w=1.5u l=0.45u as=0.57p ad=0.57p ps=3.76u pd=3.76u
 
 * second stage
-* the nmos matches the load, so it trips where the first stage was zeroed
-xsecond stage out avss avss sg13_hv_nmos w=8u l=1u as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xsecondload stage bias avdd avdd sg13_hv_pmos w=8u l=2u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ 5 ua, like one side of the pair
+* a quarter of the load at a quarter of its current, so it trips where the first stage was zeroed
+xsecond stage out avss avss sg13_hv_nmos w=1u l=4u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ small gate on out, for a fast trim decision
+xsecondload stage bias avdd avdd sg13_hv_pmos w=2u l=2u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ 1.25 ua, a quarter of one side of the pair
 
 * shift down to dvdd
 xdownn low stage avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ thick-oxide inverter on dvdd, takes the avdd-level stage
@@ -77,5 +97,6 @@ xwgramp gate_ramp avss cparasitic c=3f
 xwgpix gate_pix avss cparasitic c=3f
 xwplate plate avss cparasitic c=5f
 xwout out avss cparasitic c=3f
+xwband band avss cparasitic c=3f
 xwstage stage avss cparasitic c=3f
 .ends bramp_comp
