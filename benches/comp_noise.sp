@@ -57,7 +57,7 @@ let conversion = (n - 1) * mean(df * (power[1, n - 1] + power[0, n - 2]) / 2)
 let cds = (n - 1) * mean(df * (shaped[1, n - 1] + shaped[0, n - 2]) / 2)
 let conversion_noise_uv = sqrt(conversion) * 1e6
 let cds_noise_uv = sqrt(cds) * 1e6
-let flicker_ratio = density[0] / density[n - 1]
+let flicker_ratio = density[0] / density[40]
 
 * the poly resistor against the ideal one, at 1 khz
 noise v(rcheck) vquiet dec 10 1k 10k
@@ -67,10 +67,19 @@ noise v(idealcheck) vquiet dec 10 1k 10k
 setplot noise5
 let rppd_noise_ratio = noise3.poly / onoise_spectrum[0]
 
+* a figure from devices that make no noise is no figure
+if rppd_noise_ratio lt 0.5
+  echo "error: the poly resistor makes no noise"
+  quit 1
+end
+if noise1.flicker_ratio lt 1.05
+  echo "error: the comparator's devices show no flicker noise"
+  quit 1
+end
+
 echo "comp_noise_uv = $&noise1.cds_noise_uv"
 echo "conversion_noise_uv = $&noise1.conversion_noise_uv"
 echo "band_khz = $&ac1.band_khz"
-echo "gain = $&ac1.gain"
 echo "flicker_ratio = $&noise1.flicker_ratio"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 echo "out_v = $&op1.out_v"
