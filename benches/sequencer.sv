@@ -16,7 +16,8 @@ package bramp_bench_pkg;
         MODE_POWER,
         MODE_COMP,
         MODE_GAIN,
-        MODE_FINE
+        MODE_FINE,
+        MODE_COMP_ROW
     } mode_t;
 
     typedef enum logic [1:0] {
@@ -230,6 +231,44 @@ module bramp_sequencer
                     default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 0, 1'b1);
                 endcase
 
+            // comparator rows: a row in normal mode, then a row in gain mode. The pixel lines carry no
+            // pixel here but the state of the bench's column source, 0 at auto-zero and 1 to 7 for the
+            // reset and signal levels that follow. The signal windows start 24 codes (gain 1) above the
+            // expected crossing, except the two that run from the reset start as the sensor's do.
+            MODE_COMP_ROW:
+                case (position)
+                    5'd0:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd0, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd1:  s = make_step(COMMAND_AZ, 959, 0, 1'b0, 4'd0, 1'b0, 0, 1'b1, 2, 1'b0);
+                    5'd2:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd1, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd3:  s = make_step(COMMAND_RAMP, 975, 64, 1'b1, 4'd1, 1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd2, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd5:  s = make_step(COMMAND_RAMP, 975, 110, 1'b1, 4'd2, 1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd6:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd3, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd7:  s = make_step(COMMAND_RAMP, 975, 64, 1'b1, 4'd3, 1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd4, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd9:  s = make_step(COMMAND_RAMP, 830, 64, 1'b1, 4'd4, 1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd0, 1'b0, 0, 1'b0, 4, 1'b0);
+                    5'd11: s = make_step(COMMAND_AZ, 959, 0, 1'b0, 4'd0, 1'b0, 0, 1'b1, 2, 1'b0);
+                    5'd12: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd1, 1'b0, 0, 1'b0, 2, 1'b0);
+                    5'd13: s = make_step(COMMAND_RAMP, 975, 64, 1'b1, 4'd1, 1'b1, 0, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd14: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd5, 1'b0, 0, 1'b0, 6, 1'b0);
+                    5'd15: s = make_step(COMMAND_RAMP, 881, 64, 1'b1, 4'd5, 1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd16, 5'd17, 5'd18, 5'd19: begin
+                        case (position)
+                            5'd16: s = make_step(COMMAND_AZ, 959, 0, 1'b0, 4'd0, 1'b0, 0, 1'b1, 2, 1'b0);
+                            5'd17: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd6, 1'b0, 0, 1'b0, 2, 1'b0);
+                            5'd18: s = make_step(COMMAND_RAMP, 1023, 128, 1'b1, 4'd6, 1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+                            default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd7, 1'b0, 0, 1'b0, 6, 1'b0);
+                        endcase
+                        s.gain = 1'b1;
+                    end
+                    5'd20: begin
+                        s = make_step(COMMAND_RAMP, 1023, 160, 1'b1, 4'd7, 1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
+                        s.gain = 1'b1;
+                    end
+                    default: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd0, 1'b0, 0, 1'b0, 0, 1'b1);
+                endcase
+
             default: ;
         endcase
         return s;
@@ -404,6 +443,8 @@ module bramp_bench_top
     localparam mode_t MODE = MODE_GAIN;
 `elsif BENCH_FINE
     localparam mode_t MODE = MODE_FINE;
+`elsif BENCH_COMP_ROW
+    localparam mode_t MODE = MODE_COMP_ROW;
 `else
     localparam mode_t MODE = MODE_FUNCTION;
 `endif

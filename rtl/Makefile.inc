@@ -3,7 +3,7 @@ VVP ?= vvp
 RTL_BUILD := build/rtl
 RTL_FLAGS := -g2012 -Wall
 RTL_SOURCES := rtl/bramp_ctrl.sv
-BENCH_MODES := function calibration ramp power comp gain fine
+BENCH_MODES := function calibration ramp power comp gain fine comp_row
 
 .PHONY: rtl rtl-test
 

@@ -66,7 +66,7 @@ xbandhold drain_ramp band_hb band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.3
 * preset
 * for the first clock of a window out and the band cap are lifted onto the clamp, so that every conversion
 * leaves the clamp along the same path whatever the last one left
-xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=16u l=1u as=6.08p ad=6.08p ps=32.76u pd=32.76u $ about 20 ua, 1.2 v over 1.3 pf within a clock
+xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=24u l=1u as=9.12p ad=9.12p ps=48.76u pd=48.76u $ about 30 ua at every corner, out from its floor onto the clamp within a clock
 xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * compensation, during auto-zero only
