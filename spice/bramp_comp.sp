@@ -57,11 +57,13 @@ xclampref clamp_gate clamp_gate drain_ramp drain_ramp sg13_hv_pmos w=16u l=1u as
 xclampsink clamp_gate sink avss avss sg13_hv_nmos w=0.3u l=20u as=0.114p ad=0.114p ps=1.36u pd=1.36u $ 1/33 of the sink, about 75 na
 
 * band limit
-* on out in conversion only. While az or cal_sel is high it sits on the mirror diode, which is at the trip
-* level, so it joins out with no charge from the last conversion and the trim search keeps its timing.
-xband band avss cap_cmim w=28.3u l=28.3u $ 1.2 pf, about 180 khz with the clamp's 2 us at trip
+* on out in conversion only. While az is high it follows the mirror diode, which sits at the trip level,
+* so it joins out with no charge from the last conversion. During the trim search it is off out and
+* floats at that level, so the search keeps its timing.
+xband band avss cap_cmim w=28.3u l=28.3u $ 1.2 pf, about 180 khz with the clamp conducting 40 na at trip
 xbandon out band_h band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ a few kohm, far below the cap's 1/gm
-xbandhold drain_ramp band_hb band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xbandhold drain_ramp az_h band_hold avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xbandres band_hold band avss rhigh w=0.5u l=9u $ about 25 kohm, so the mirror diode does not carry the whole cap within the loop's band
 
 * preset
 * for the first clock of a window out and the band cap are lifted onto the clamp, so that every conversion
@@ -70,15 +72,15 @@ xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=24u l=1u as=9.12p ad=9.12
 xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * compensation, during auto-zero only
-xcomp out hold cap_cmim w=20u l=20u $ 600 ff, twice the first cut, for the larger pair's gm
+xcomp out hold cap_cmim w=23.1u l=23.1u $ 800 ff, for the larger pair's gm and the narrow followers
 xcompsw hold az_h avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ only switches the compensation plate
 
 * auto-zero followers
 * each gate is reset to its own drain plus one pmos vgs, so the pair never leaves saturation as the inputs fall 0.95 v
 xsrcramp level_ramp bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 2.5 ua
 xsrcpix level_pix bias avdd avdd sg13_hv_pmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xfolramp avss drain_ramp level_ramp level_ramp sg13_hv_pmos w=8u l=0.45u as=3.04p ad=3.04p ps=16.76u pd=16.76u $ own well, so the reset level stays near 1.6 v at ss_cold
-xfolpix avss out level_pix level_pix sg13_hv_pmos w=8u l=0.45u as=3.04p ad=3.04p ps=16.76u pd=16.76u
+xfolramp avss drain_ramp level_ramp level_ramp sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ own well, narrow so that the larger pair keeps its drain-source voltage at the bottom of the range
+xfolpix avss out level_pix level_pix sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xazramp gate_ramp az_h level_ramp avss sg13_hv_nmos w=1.5u l=0.45u as=0.57p ad=0.57p ps=3.76u pd=3.76u $ alike on both sides, so the injected charge cancels, and wide enough that the loop's second pole stays high
 xazpix gate_pix az_h level_pix avss sg13_hv_nmos w=1.5u l=0.45u as=0.57p ad=0.57p ps=3.76u pd=3.76u
 
