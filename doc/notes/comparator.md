@@ -2,32 +2,39 @@
 
 ## Comparator
 
-bramp_comp is a two-stage auto-zeroed comparator. The first stage is a PMOS input pair (sg13_hv_pmos w=10u l=1u, wells on the tail) with an NMOS mirror load, and each gate sits behind 200 fF of cap_cmim. The ramp-side capacitor is tied to `ramp`, and the pixel-side capacitor to a plate that is switched to `pix`, `vcal` or avss. The ramp side carries the mirror diode, so the first-stage output `out` rises while the ramp-side input is above the pixel-side input.
+bramp_comp is a two-stage auto-zeroed comparator whose first stage is narrowed in conversion for noise. The first stage is a PMOS input pair (sg13_hv_pmos w=40u l=2u, 80 um2 each against flicker noise, wells on the tail) with a long NMOS mirror load (w=4u l=4u), so the load's noise stays well under the pair's. Each gate sits behind 500 fF of cap_cmim, well above the larger pair's gate. The ramp-side capacitor is tied to `ramp`, and the pixel-side capacitor to a plate that is switched to `pix`, `vcal` or avss. The ramp side carries the mirror diode, so the first-stage output `out` rises while the ramp-side input is above the pixel-side input.
 
-During auto-zero each gate is tied to a PMOS source follower on its own drain. The loop on the pixel side forces the pair's currents to balance against the mirror, so the pair and load offsets are stored on the input capacitors. The follower lifts the reset level to one drain voltage plus one PMOS gate-source voltage (1.58 V at ss_cold), which keeps the pair in saturation after the inputs fall by 0.95 V. A direct gate-drain short would leave the drains at the reset level and drive the pair into triode near the bottom of the range.
+During auto-zero each gate is tied to a PMOS source follower on its own drain. The loop on the pixel side forces the pair's currents to balance against the mirror, so the pair and load offsets are stored on the input capacitors. The follower lifts the reset level to one drain voltage plus one PMOS gate-source voltage. The followers are narrow (w=2u l=0.45u), because the wide pair has a small gate-source voltage and would otherwise leave too little drain-source voltage at the bottom of the input range, where the trim search's decisions are taken. The loop through the follower has a second pole at the gate nodes, so 800 fF of compensation is switched onto `out` while az is asserted.
 
-The loop through the follower has a second pole at the gate nodes, so 300 fF of compensation is switched onto `out` while az is asserted. Once az falls, `out` carries only about 40 fF. A diode-connected NMOS of 1/64 of the load width holds `out` within about 0.15 V above its trip level at every common mode, so the delay does not depend on how far the ramp started above the crossing. Its current at the trip level is stored with the rest during auto-zero.
+The clamp is a PMOS (w=8u l=1u) from `out` to avss whose gate hangs one PMOS gate-source voltage below the mirror diode, which sits at the trip level. It conducts about 40 nA at trip, half the current of its 75 nA replica, and takes the whole tail a few tenths of a volt above trip. Its conductance at trip sets the first stage's gain (24.7 to 30.4 from the column) and, with the band-limiting capacitor, the band in conversion.
 
-The second stage is an NMOS of the same size as the load device with a 5 uA PMOS load, so it trips where the first stage was zeroed. A thick-oxide inverter on dvdd and an sg13g2_buf_1 shift the decision down to `cmp`. The tail, the followers and the second-stage load are fed from a local bias diode at about 0.15 V overdrive, because a direct copy of `ibias` needs 0.55 V across it and the tail would leave saturation at the top of the input range at ss_cold.
+The band-limiting capacitor (1.2 pF of cap_cmim) is switched onto `out` while az and cal_sel are both low, which puts the first stage's corner at 177 to 191 kHz in conversion (comp_noise). While az is high it follows the mirror diode through a switch and 25 kohm of rhigh, so it joins `out` at the trip level and returns no charge from the last conversion. The resistor keeps the capacitor out of the auto-zero loop's band. During the trim search it is off `out` and floats at the level of the last auto-zero, so the search keeps its timing.
 
-The control inputs are decoded at dvdd with sg13g2 cells and raised to avdd by four cross-coupled level shifters, each with hv NMOS pull-downs sized for 0.3 V of overdrive.
+A narrow first stage must leave its clamp along the same path in every conversion. For the first clock of every window `preset` switches a 30 uA copy of the local bias onto `out`, which lifts `out` and the band-limiting capacitor from the floor that the last conversion left onto the clamp within the clock. From there the stage settles onto the track that a full ramp would have reached, provided that the window starts far enough above its crossing (Timing).
 
-| Current | uA |
+The second stage is an NMOS of a quarter of the load device at a quarter of its current (1.25 uA), so it trips where the first stage was zeroed and loads `out` lightly. A thick-oxide inverter on dvdd and an sg13g2_buf_1 shift the decision down to `cmp`. The tail, the followers and the second-stage load are fed from a local bias diode at about 0.15 V overdrive, because a direct copy of `ibias` needs 0.55 V across it.
+
+The control inputs are decoded at dvdd with sg13g2 cells and raised to avdd by six cross-coupled level shifters, each with hv NMOS pull-downs sized for 0.3 V of overdrive.
+
+| Current | avdd, uA |
 |---|---|
 | tail | 10 |
 | followers (two) | 5 |
-| second stage | 5 |
+| second stage | 1.25 |
 | local bias | 5 |
-| total on avdd, measured | 24 |
+| clamp replica | 0.08 |
+| preset, during its clock only | 30 |
+| total, measured (comp, tt, ss_cold, ff_hot) | 21.5, 21.4, 21.6 |
 
 ## Control
 
 | Input | Level | Effect |
 |---|---|---|
-| az | 1 | auto-zero: gates tied to their followers, compensation connected |
-| cal_sel, cal_low | 0, x | plate on pix (conversion) |
-| cal_sel, cal_low | 1, 0 | plate on vcal |
-| cal_sel, cal_low | 1, 1 | plate on avss |
+| az | 1 | auto-zero: gates tied to their followers, compensation on `out`, band-limiting capacitor on the mirror diode |
+| preset | 1 | `out` and the band-limiting capacitor lifted onto the clamp |
+| cal_sel, cal_low | 0, x | plate on pix (conversion), band-limiting capacitor on `out` once az is low |
+| cal_sel, cal_low | 1, 0 | plate on vcal, band-limiting capacitor off `out` |
+| cal_sel, cal_low | 1, 1 | plate on avss, band-limiting capacitor off `out` |
 | cmp | 1 | ramp-side input above pixel-side input, relative to the auto-zero point |
 
 The logic must respect the following timing. bramp_ctrl meets it with the margins below, and comp runs that sequence.
@@ -39,12 +46,13 @@ The logic must respect the following timing. bramp_ctrl meets it with the margin
 | ramp settled when az falls, after a jump from code 0 to 959 | 10.5 clocks from the code change | 14 clocks |
 | neither plate nor ramp moves after az falls | 2 clocks | plate 3 clocks, ramp 3.5 clocks |
 | decision after the step to code 3 | 8 clocks | 8.5 clocks from the ramp's move to the first synchroniser sample |
+| preset high | the first clock of every window | the clock in which `code` holds `ramp_from` |
 
 - The comparator stores whatever difference is on its inputs when az falls, so the ramp and the plate must have settled by then. The ramp follows a code change through the 53 ns output pole at ss, so a jump of 959 codes comes within 0.1 mV after 9.2 time constants plus the half clock of driver retiming.
-- The auto-zero loop settles in 0.2 us at ss_cold after the plate jumps by 0.8 V.
-- cal_low and the ramp step to code 3 may change in the same clock.
-- cmp falls 55 to 75 ns after the input crossing, so on the 50 ns staircase the counter latches one or two codes late. This shift is nearly constant and cancels in the CDS code.
-- The inputs may rise a few tens of millivolts above their auto-zero level (the function bench starts a reset conversion 32 codes above it). The tail keeps about 0.25 V of margin at ss_cold at the reset level.
+- cal_low and the ramp step to code 3 may change in the same clock. The band-limiting capacitor is off `out` in the trim search, so the decision timing is unchanged and no bramp_ctrl clock count moves.
+- In steady tracking cmp falls 6.4 to 7.3 clocks after the crossing at gain 1 and 7.1 to 7.6 clocks after it at gain 4 (Results). The synchroniser adds two clocks, so a window must run at least ten codes past its crossing, and a low-gain crossing in the last ten codes of the ramp latches code 0. The shift is common to both conversions of a read and cancels in the CDS code.
+- A window must start above its expected crossing by the settled lead plus the reset level's spread. The settled lead, the smallest lead at which the decision lies within 0.5 LSB of its steady-tracking time, is at most 10.6 mV at gain 1 and 7.5 mV at gain 4 (Results). With 5 sigma of kTC that is 13.3 mV (13.6 codes) for the low-gain reset at gain 1 and 12.2 mV (50 fine codes) for the high-gain reset at gain 4, inside the row's 16 and 64 codes. cmp rises in every window, because preset lifts `out` above trip, so a window that starts below its crossing reads its first codes instead of its last.
+- The normal mode's high-gain reset is converted at gain 1 from the low-gain reset's code, while its level carries the sense node's own kTC (0.93 mV rms at the column) about the auto-zero level. At +5 sigma its lead is 11.2 codes and its delay differs from a full ramp's by up to 0.58 LSB (ff_hot). With a lead of 24 codes it would start 19.2 codes above its crossing at +5 sigma, above every settled lead, but that window was not run.
 
 ## Pixel model
 
@@ -80,30 +88,58 @@ The ramp side is kept cheap. The 36 select lines are retimed by d_dff on the fal
 
 Every figure is computed from measures that void the run when they find nothing.
 
+comp_noise holds the comparator in conversion at the operating point of a crossing: the plate on a quiet column source, the ramp from a quiet source, az, preset and cal_sel low, and each gate held at its follower's level through 1 Tohm, so the auto-zero loop is closed at DC and open above a few hertz. The holds are bench parts and carry `noisy=0`. An AC run gives the first stage's gain from the column at 1 kHz (`gain`) and its -3 dB corner (`band_khz`). The `.noise` density at `out` from 1 kHz to 1 GHz is referred to the column through that gain, `conversion_noise_uv` is its integral, and `comp_noise_uv` is the integral after the correlated double sample, weighted by 4 sin^2(pi f T) with T = 20 us. The run stops with an error when the density at 1 kHz is not above that at 10 kHz (`flicker_ratio`, the MOS devices' flicker noise) or when an rppd beside an ideal resistor of about its value makes less than half its noise (`rppd_noise_ratio`). `tail_margin_v` is avdd less the tail node at the reset level.
+
+comp_delay measures the decision delay and the lead that a window needs, one conversion a run. After an auto-zero the ramp falls 10 mV below the crossing, as the last conversion left it, then jumps to `lead` above it with preset high for 50 ns, holds for a clock and falls at the slope of gain 1 (19.56 mV/us) or gain 4 (4.89 mV/us), through the real load's 4 kohm and 10 pF. Each line gives the lead, the peak that the input reaches above the crossing through the load's pole (`peak_mv`), cmp one clock after preset (`held`) and the time from the input's crossing to the fall of cmp (`delay_ns`). The longest lead gives the steady-tracking delay.
+
+comp_row converts a row in normal mode and a row in gain mode through bramp_ctrl in d_cosim (image build/rtl/comp_row.vvp, sequencer mode `BENCH_COMP_ROW`), with the clock, controls and ramp DAC of comp. The DAC's full scale is 1 V at gain 1 and 0.25 V at gain 4, where a switch adds rppd in parallel with the load for 1 kohm. The pixel lines carry no pixel in this mode, but a state from 0 to 7 that a bench source turns into the column level, so the reset level steps by `ktc_sign` x 5 sigma from its auto-zero level two clocks before the reset window: 0.63 mV x 0.843 for the low-gain reads and 0.93 mV for the high-gain reads. The eight windows are:
+
+| Window | Read | Gain | Start code, codes | Lead |
+|---|---|---|---|---|
+| 1 | normal row, low-gain reset | 1 | 975, 64 | 16 codes less the offset |
+| 2 | normal row, low-gain signal, 60 mV | 1 | 975, 110 | full ramp, 77 codes |
+| 3 | normal row, high-gain reset | 1 | 975, 64 | 16 codes less the high-gain offset |
+| 4 | normal row, high-gain signal, 150 mV | 1 | 830, 64 | 24 codes |
+| 5 | gain row, low-gain reset | 1 | 975, 64 | 16 codes less the offset |
+| 6 | gain row, low-gain signal, 100 mV | 1 | 881, 64 | 24 codes |
+| 7 | gain row, high-gain reset after an auto-zero at gain 4 | 4 | 1023, 128 | 64 codes less the offset |
+| 8 | gain row, high-gain signal, 12 mV | 4 | 1023, 160 | full ramp, 113 codes |
+
+For each window the staircase's crossing of the stored difference is found, and the crossing of the line through the settled codes three steps before and four after it, so that the delay does not depend on where the crossing falls within a step. `lost_crossings` counts the windows in which cmp is not high at the crossing or does not fall before the window closes (plus the synchroniser's two clocks). `delay_difference_lsb` is the largest difference of delay, in 50 ns codes, between windows 1, 4, 5 and 6 and the full ramp of window 2, and between window 7 and the full ramp of window 8. `normal_hg_reset_difference_lsb` gives window 3 against window 2 on its own, and `delay_gain1_ns` and `delay_gain4_ns` are the full ramps' delays.
+
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml comp -j 1 --corner ss_cold,tt,ff_hot --out build/comp-runs` on this revision.
+Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml BENCH --corner tt,ss_cold,ff_hot -j 2` on this revision, one run folder for each set of benches: comp and stability in one, comp_row with `--at ktc_sign=1,-1` in another, comp_delay, comp_noise and noise in a third.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| cal_trial1_mv to cal_trial5_mv (input at each decision) | -1.27, +1.33, -1.27, +1.33, -1.27 | -1.14, +1.46, -1.14, +1.46, -1.14 | -1.30, +1.30, -1.30, +1.30, -1.30 |
-| cal_above_mv | 1.33 | 1.46 | 1.30 |
-| cal_below_mv | -1.27 | -1.14 | -1.30 |
-| cal_trim_code | 10 | 10 | 10 |
-| cal_decision_ok | 1 | 1 | 1 |
-| setup_clocks | 3.00 | 3.00 | 3.00 |
-| plate_error_mv (plate from vcal as az rises) | 0.023 | 0.054 | 0.126 |
-| az_clocks, az_start_clocks | 11.0, 14.0 | 11.0, 14.0 | 11.0, 14.0 |
-| hold_clocks, ramp_hold_clocks | 3.00, 3.53 | 3.00, 3.53 | 3.00, 3.53 |
-| az_settle_mv (ramp move after az_start) | -0.008 | -0.005 | 0.001 |
-| offset_mv | 0.014 | 0.014 | -0.066 |
-| delay_ns | 63.2 | 60.5 | 73.8 |
-| delay_spread_ns | 10.0 | 4.4 | 4.5 |
-| current_ua (avdd) | 23.9 | 23.6 | 24.7 |
-| cm_fall_v (largest input fall) | 0.914 | 0.912 | 0.917 |
-| wall time of the run (min) | 1.6 | 1.9 | 1.7 |
+| Figure | Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cal_trial1_mv to cal_trial5_mv (input at each decision) | comp | -1.29, +1.33, -1.27, +1.33, -1.27 | -1.20, +1.46, -1.14, +1.46, -1.14 | -1.31, +1.30, -1.30, +1.30, -1.30 |
+| cal_trim_code, cal_decision_ok | comp | 10, 1 | 10, 1 | 10, 1 |
+| setup_clocks, az_clocks, az_start_clocks | comp | 3.00, 11.0, 14.0 | 3.00, 11.0, 14.0 | 3.00, 11.0, 14.0 |
+| hold_clocks, ramp_hold_clocks | comp | 3.00, 3.04 | 3.00, 3.04 | 3.00, 3.03 |
+| plate_error_mv (plate from vcal as az rises) | comp | 0.22 | 0.34 | 0.25 |
+| az_settle_mv (ramp move after az_start) | comp | -0.020 | -0.027 | 0.012 |
+| offset_mv, including the lag behind the 2 mV/us slope | comp | -0.44 | -0.31 | -0.43 |
+| delay_ns, delay_spread_ns (staircases) | comp | 353, 5.6 | 321, 6.8 | 375, 4.0 |
+| cm_fall_v (largest input fall) | comp | 0.910 | 0.903 | 0.917 |
+| current_ua (avdd) | comp | 21.5 | 21.4 | 21.6 |
+| comparator_pix_phase_margin_deg (auto-zero loop) | stability | 60.5 | 59.7 | 57.5 |
+| comp_noise_uv (after CDS, T = 20 us) | comp_noise | 34.9 | 27.8 | 42.4 |
+| conversion_noise_uv (one conversion) | comp_noise | 26.3 | 21.0 | 31.8 |
+| band_khz, gain | comp_noise | 181, 27.5 | 177, 30.4 | 191, 24.7 |
+| tail_margin_v (at the reset level) | comp_noise | 0.86 | 0.25 | 1.48 |
+| ramp_noise_uv over the comparator's band | noise | 35.0 | 31.9 | 36.1 |
+| steady-tracking delay at gain 1, ns (clocks) | comp_delay | 347 (6.9) | 319 (6.4) | 365 (7.3) |
+| steady-tracking delay at gain 4, ns (clocks) | comp_delay | 380 (7.6) | 356 (7.1) | 377 (7.5) |
+| settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 10.3 (6.4) | 6.1 (2.3) | 10.6 (6.7) |
+| settled lead at gain 4, mV | comp_delay | 7.3 (3.4) | 7.2 (3.3) | 7.5 (3.5) |
+| lost_crossings, +5 and -5 sigma | comp_row | 0, 0 | 0, 0 | 0, 0 |
+| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.048, 0.015 | 0.125, 0.155 | 0.129, 0.017 |
+| normal_hg_reset_difference_lsb, +5 and -5 sigma | comp_row | 0.49, 0.01 | 0.24, 0.05 | 0.58, 0.01 |
+| delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 345, 364 | 319, 326 to 330 | 364, 364 |
+| wall time of a run (s) | comp, comp_row, comp_delay | 92, 99, 60 | 90, 113, 58 | 87, 73, 48 |
 
-Every decision is right with 1.14 to 1.46 mV at the input, which covers the comparator's ±1.5 mV share of the calibration error budget. The ramp moves by under 10 uV in the two clocks after `az_start` ends, so 14 clocks settle it from code 0. offset_mv includes about 0.12 mV of lag from the 2 mV/us slope.
+The settled lead is the smallest peak lead in comp_delay at which the delay lies within 25 ns (0.5 LSB) of the longest lead's, so it lies between the two values given. cmp was high one clock after preset in every conversion of comp_delay, down to a peak lead of 0.4 mV, so the comparator is always armed and the lead only decides whether the delay has settled. Every trim decision is right with 1.14 to 1.46 mV at the input. The gain-4 delays of comp_row are shorter than those of comp_delay because its ramp is a staircase through a four times faster pole. comp_noise takes 1 to 2 s a run.
 
 ## Design failures
 
@@ -114,3 +150,10 @@ Every decision is right with 1.14 to 1.46 mV at the input, which covers the comp
 - The first deck of the RTL-driven bench took 4 min 42 s at ss_cold, against 73 s for the deck with a voltage-source sequence. An sg13g2_buf_8 on a clock that only the logic reads and a 1 ns step bound were most of it. Without the clock buffer and with a 2 ns step bound, a run takes under 2 minutes. A 5 ns bound already agreed with a 1 ns run within 3 uV on the cal inputs and 2.5 ns on the delays (ss_cold).
 - An instance parameter written as `packet_lg={packet_lg}` evaluated to NaN and made the whole operating point fail, with a singular-matrix warning on an unrelated node. Deck parameters now have names of their own.
 - The pixel sense node floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd defines it and moves the node by under 20 uV in a 5 us read.
+- The first quiet stage kept the 1/64 diode clamp, scaled to the long load (w=0.3u l=19.2u). At 10 uA that device is far in strong inversion, so `out` rose about 1 V above trip and stood at half of that with 14 mV of overdrive, and a window with a 16-code lead decided 30 ns late against a full ramp (comp_delay, tt). The clamp now hangs from a replica at the trip level, and the stage settles onto it within about 10 mV of lead.
+- With the replica clamp at a quarter of its replica's current and a second stage as large as the load, the trim search read a 1.3 mV input wrong (comp, tt). The 1 V step of the search drives `out` onto its clamp, and the weak clamp and the large second-stage gate brought it back too slowly for the sample 8.5 clocks later. The clamp now runs at half its replica's current and the second stage at a quarter of the load.
+- The larger pair and input capacitors left the auto-zero loop 38.7 degrees of margin at ss_cold with the first cut's 300 fF and auto-zero switches of w=0.5u. The switches' on-resistance into the gates was the second pole. Switches of w=1.5u and 800 fF of compensation give 57.5 to 60.5 degrees.
+- A preset source of 20 uA could not lift `out` from the floor that a 62 mV column step leaves onto its clamp within the clock, and the normal mode's high-gain reset decided 117 ns early (comp_row, tt). A plain switch to avdd strong enough for ss_cold lifted it so far at tt that the same window decided 25 ns late, and one sized for tt lost the crossing at ss_cold. A 30 uA copy of the local bias serves every corner.
+- Held on the mirror diode through a plain switch during all of the trim search, the 1.2 pF slowed the mirror after each 1 V step, and at ss_cold every trial read high. Held through a long switch (w=0.5u l=20u) the capacitor kept the auto-zero loop's margin, but that switch's channel charge reached the mirror diode while the gates were being stored and left an offset of several millivolts. Through 100 kohm of rhigh it did not settle within az and pulled `out` down as az fell. The capacitor now follows the mirror diode through a short switch and 25 kohm of rhigh while az is high and floats during the rest of the search.
+- With followers of w=8u, the wide pair's small gate-source voltage left the pair about 0.17 V across it at the bottom of the range, and the trim search read +1.3 mV as low at ff_hot. Followers of w=2u raise the reset level by about 0.1 V, which leaves the tail 0.25 V at ss_cold.
+- Two dc paths for the input gates were tried for a plain deck of the top cell (a reverse-biased dantenna and dpantenna on each gate, and a dantenna on the compensation plate, which also floats while az is low). The operating point then converged at ss_cold but still fell back to a transient one at tt and ff_hot, so the comp bench and the logic bench keep their `.ic` and shunt.
