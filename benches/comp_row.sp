@@ -182,11 +182,10 @@ foreach k 1 2 3 4 5 6 7 8
   echo "window $k: delay_ns $&delay cmp_at_crossing $&high found $&found flip $&flip cross $&cross step $&step opened $&opened closed $&closed"
 end
 
-* short-lead windows against the full ramp of their gain: the low-gain resets 1 and 5 and the
-* signal windows 4 and 6 against 2 at gain 1, the gain-4 reset 7 against 8. The normal mode's
-* high-gain reset (3) starts at the low-gain reset's code but carries the sense node's larger kTC,
-* so it is printed on its own.
-let gain1_spread = max(max(abs(delay1 - delay2), abs(delay4 - delay2)), max(abs(delay5 - delay2), abs(delay6 - delay2)))
+* short-lead windows against the full ramp of their gain: the low-gain resets 1 and 5, the normal
+* mode's high-gain reset 3 (8 codes more lead, for the sense node's larger kTC) and the signal windows
+* 4 and 6 against 2 at gain 1, the gain-4 reset 7 against 8
+let gain1_spread = max(max(max(abs(delay1 - delay2), abs(delay3 - delay2)), abs(delay4 - delay2)), max(abs(delay5 - delay2), abs(delay6 - delay2)))
 let gain4_spread = abs(delay7 - delay8)
 let delay_difference_lsb = max(gain1_spread, gain4_spread) / 50
 let normal_hg_reset_difference_lsb = abs(delay3 - delay2) / 50

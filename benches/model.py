@@ -365,14 +365,15 @@ for index, (prefix, (_, _, crossing)) in enumerate(zip(("", "fine_"), plan)):
     delay = measured(log, f"fall{index}") - crossing
     if delay < -PERIOD:
         fail(f"cmp falls {-delay * 1e9:.0f} ns before the crossing of the delay run's window {index}")
-    delays[prefix] = max(0, math.ceil(delay / PERIOD))
+    delays[prefix] = max(0, math.ceil(delay / PERIOD)) + sensor.SYNC_CLOCKS
     print(f"{prefix}comparator_delay_ns = {delay * 1e9:.1f}")
     print(f"{prefix}comparator_delay_codes = {delays[prefix]}")
 
 
 def read_ramp(levels, prefix):
     single, pair, window = reads[prefix]
-    return sensor.Ramp(levels, single, pair, *window, delay_codes=delays[prefix], arming_v=sensor.ARMING_LEAD)
+    arming = sensor.ARMING_LEAD[0 if prefix == "" else 1]
+    return sensor.Ramp(levels, single, pair, *window, delay_codes=delays[prefix], arming_v=arming)
 
 
 # the sensor in both modes, a charge sweep through both reads on the model's ramps. In gain mode the

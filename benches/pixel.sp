@@ -32,18 +32,20 @@ bhold gate avss i = time > 0 ? -v(gate) / shunt : 0
 * (10.3 fF) when rst opens with dcg on, and that of the sense node alone (3.42 fF) when dcg opens with
 * rst on, so that an auto-zero taken before either opens does not store it. A level node follows its
 * node while the switch is more than half on and holds after that, and once the switch is less than
-* half on the node is pulled to that level plus the offset through 20 uS that fade within about 50 ns, so the step is the drawn offset whatever the
-* follower's gate adds to the node. ngspice draws agauss again wherever a parameter that holds it is
-* used, so each offset is drawn once, onto a node of its own.
+* half on the node is pulled to that level plus the offset through 20 uS that fade within about 50 ns,
+* so the step is the drawn offset whatever the follower's gate adds to the node. ngspice draws agauss
+* again wherever a parameter that holds it is used, so each offset is drawn once, onto a node of its
+* own. At the operating point a level node also follows its node through 1 nS, so that a deck without
+* a shunt can solve it with the switch open.
 bktclg ktc_lg_drawn avss v = ktc_lg
 bktchg ktc_hg_drawn avss v = ktc_hg
 cgatelevel gate_level avss 1
-bgatelevel gate_level avss i = 1e9 * (v(gate_level) - v(gate)) * max(2 * v(on_rst) - 1, 0)
+bgatelevel gate_level avss i = (v(gate_level) - v(gate)) * (1e9 * max(2 * v(on_rst) - 1, 0) + (time > 0 ? 0 : 1n))
 creleased released avss 1
 breleased released avss i = 1e8 * (v(released) * v(on_rst) - (1 - v(released)) * (1 - v(on_rst)))
 breleasing gate avss i = 20u * (v(gate) - v(gate_level) - v(ktc_lg_drawn)) * (1 - v(released)) * max(1 - 2 * v(on_rst), 0)
 csenselevel sense_level avss 1
-bsenselevel sense_level avss i = 1e9 * (v(sense_level) - v(sense)) * max(2 * v(on_dcg) - 1, 0)
+bsenselevel sense_level avss i = (v(sense_level) - v(sense)) * (1e9 * max(2 * v(on_dcg) - 1, 0) + (time > 0 ? 0 : 1n))
 copened opened avss 1
 bopened opened avss i = 1e8 * (v(opened) * v(on_dcg) - (1 - v(opened)) * (1 - v(on_dcg)))
 bopening sense avss i = 20u * (v(sense) - v(sense_level) - v(ktc_hg_drawn)) * (1 - v(opened)) * max(1 - 2 * v(on_dcg), 0)

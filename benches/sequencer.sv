@@ -55,6 +55,7 @@ module bramp_sequencer
     // conversion windows at gain 1 and gain 4: a reset window starts its lead above the auto-zero
     // code, and a signal window starts where the deck's plusargs put it
     parameter int RESET_LEAD = 16,
+    parameter int HIGH_RESET_LEAD = 24,
     parameter int RESET_CODES = 64,
     parameter int SIGNAL_CODES = 64,
     parameter int FINE_RESET_LEAD = 64,
@@ -109,6 +110,7 @@ module bramp_sequencer
 
     localparam logic [9:0] RESET_FROM = 10'(AZ_CODE + RESET_WINDOW / 2);
     localparam logic [9:0] ROW_RESET_FROM = 10'(AZ_CODE + RESET_LEAD);
+    localparam logic [9:0] HIGH_RESET_FROM = 10'(AZ_CODE + HIGH_RESET_LEAD);
     localparam logic [9:0] FINE_RESET_FROM = 10'(AZ_CODE + FINE_RESET_LEAD);
 
     function automatic step_t make_step(input command_t command, input int from, input int count,
@@ -137,6 +139,10 @@ module bramp_sequencer
     // sense node reset with the packet held under the sense gate, and high gain after the
     // second transfer. Both reads run at gain 1.
     //
+    // The high-gain reset carries the sense node's own kTC offset about the low-gain auto-zero level,
+    // so its window leads by HIGH_RESET_LEAD codes, where 16 left the quiet comparator's delay 0.58
+    // lsb off that of a full ramp at ff_hot with the offset 5 sigma up.
+    //
     // The high-gain reset window has no auto-zero before it, so the ramp is parked at the window's
     // first code (a ramp of no codes) while the sense node resets. A one-clock preset ends before a
     // ramp that jumps from the end of the low-gain signal window has passed its crossing, and cmp
@@ -153,10 +159,10 @@ module bramp_sequencer
             5'd5:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1001, 1'b0, 0, 1'b0, 4, 1'b0);
             5'd6:  s = make_step(COMMAND_RAMP, lg_start, SIGNAL_CODES, 1'b1, 4'b1001,
                                   1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
-            5'd7:  s = make_step(COMMAND_RAMP, ROW_RESET_FROM, 0, 1'b1, 4'b1101, 1'b0, 0, 1'b0,
+            5'd7:  s = make_step(COMMAND_RAMP, HIGH_RESET_FROM, 0, 1'b1, 4'b1101, 1'b0, 0, 1'b0,
                                   SENSE_RESET_CLOCKS, 1'b0);
             5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, SENSE_SETTLE_CLOCKS, 1'b0);
-            5'd9:  s = make_step(COMMAND_RAMP, ROW_RESET_FROM, RESET_CODES, 1'b1, 4'b1100,
+            5'd9:  s = make_step(COMMAND_RAMP, HIGH_RESET_FROM, RESET_CODES, 1'b1, 4'b1100,
                                   1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
             5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1110, 1'b0, 0, 1'b0, 2, 1'b0);
             5'd11: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'b1100, 1'b0, 0, 1'b0, 4, 1'b0);
@@ -283,7 +289,7 @@ module bramp_sequencer
                     5'd4:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd2, 1'b0, 0, 1'b0, 6, 1'b0);
                     5'd5:  s = make_step(COMMAND_RAMP, 975, 110, 1'b1, 4'd2, 1'b1, 1, 1'b1, WINDOW_TAIL, 1'b0);
                     5'd6:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd3, 1'b0, 0, 1'b0, 6, 1'b0);
-                    5'd7:  s = make_step(COMMAND_RAMP, 975, 64, 1'b1, 4'd3, 1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
+                    5'd7:  s = make_step(COMMAND_RAMP, 983, 64, 1'b1, 4'd3, 1'b1, 2, 1'b1, WINDOW_TAIL, 1'b0);
                     5'd8:  s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd4, 1'b0, 0, 1'b0, 6, 1'b0);
                     5'd9:  s = make_step(COMMAND_RAMP, 830, 64, 1'b1, 4'd4, 1'b1, 3, 1'b1, WINDOW_TAIL, 1'b0);
                     5'd10: s = make_step(COMMAND_NONE, 0, 0, 1'b0, 4'd0, 1'b0, 0, 1'b0, 4, 1'b0);

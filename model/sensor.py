@@ -14,10 +14,18 @@ AZ_CODE = 959
 GAIN_1_WINDOW = (975, 64)
 GAIN_4_WINDOW = (1023, 128)
 
-# a window must start at least this far above its crossing for the comparator to be seen above it: the
-# clamp's level referred to the input (about 9 mV) and the overdrive that the stage needs to rise. It is a
-# planned value until the quiet comparator's own arming run gives it.
-ARMING_LEAD = 10e-3
+# in normal mode the high-gain reset carries the sense node's own kTC offset about the low-gain auto-zero
+# level, so its window starts 8 codes higher
+NORMAL_HIGH_RESET_START = 983
+
+# a window must start at least this far above its crossing, at gain 1 and at gain 4, for the comparator
+# to leave its clamp along the path of a full ramp: the largest lead over the three corners at which the
+# comparator delay bench still found the delay more than half a code from that of steady tracking
+# (10.6 mV and 7.5 mV at ff_hot), rounded up
+ARMING_LEAD = (11e-3, 8e-3)
+
+# the column counter reads cmp through two flip-flops, so a code is latched two clocks after cmp falls
+SYNC_CLOCKS = 2
 
 # sqrt(kT/C) at 300 K on the joined 10.3 fF and on the 3.42 fF sense node alone
 KTC = (0.63e-3, 1.1e-3)
@@ -401,8 +409,10 @@ def charge_sweep(run, low, high, seed, zero, charges=None):
 
 
 def normal_mode(run, ramp_levels, seed, charges=None):
-    """Both reads on one ramp, zeroed once on the low-gain reset."""
-    return charge_sweep(run, ramp_levels, ramp_levels, seed, "low_reset", charges)
+    """Both reads on one ramp, zeroed once on the low-gain reset, the high-gain reset window from
+    NORMAL_HIGH_RESET_START."""
+    high = replace(ramp_levels, reset_start=max(ramp_levels.reset_start, NORMAL_HIGH_RESET_START))
+    return charge_sweep(run, ramp_levels, high, seed, "low_reset", charges)
 
 
 def gain_mode(run, low, fine, seed, zero, charges=None):

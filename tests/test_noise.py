@@ -183,25 +183,25 @@ def test_sampled_read_noise_is_the_closed_form_with_the_cds_variance(conversion,
 
 def test_row_windows_lose_no_dark_crossing():
     run = linear_run(CHARGES)
-    high = fine(20e-6, cds_noise_v=30e-6, arming_v=sensor.ARMING_LEAD, delay_codes=20)
-    low = flat(50e-6, arming_v=sensor.ARMING_LEAD, delay_codes=20)
+    high = fine(20e-6, cds_noise_v=30e-6, arming_v=sensor.ARMING_LEAD[1], delay_codes=20)
+    low = flat(50e-6, arming_v=sensor.ARMING_LEAD[0], delay_codes=20)
     _, _, lost = sensor.dark_noise(run, low, high, np.random.default_rng(8), "held_reset")
     assert lost == 0
 
 
 def test_a_shortened_gain_4_lead_loses_dark_crossings():
-    # 48 fine codes (11.7 mv) of lead leave 1.7 mv over the arming lead, 1.9 sigma of the sense node's kTC
-    # at the column, so about 3 % of dark rows never see the comparator above their reset crossing
+    # 40 fine codes (9.8 mv) of lead leave 1.8 mv over the gain-4 arming lead, 1.9 sigma of the sense
+    # node's kTC at the column, so about 3 % of dark rows never see the comparator above their reset crossing
     run = linear_run(CHARGES)
-    low = flat(arming_v=sensor.ARMING_LEAD)
-    short = fine(arming_v=sensor.ARMING_LEAD, window=(sensor.AZ_CODE + 48, 128))
+    low = flat(arming_v=sensor.ARMING_LEAD[0])
+    short = fine(arming_v=sensor.ARMING_LEAD[1], window=(sensor.AZ_CODE + 40, 128))
     noise_e, _, lost = sensor.dark_noise(run, low, short, np.random.default_rng(8), "held_reset")
     rows = sensor.DARK_ROWS * sensor.DARK_POSITIONS
-    margin = 48 * LSB / 4 - sensor.ARMING_LEAD
+    margin = 40 * LSB / 4 - sensor.ARMING_LEAD[1]
     sigma = pixel.dark_gains(run)["hg"] / pixel.HIGH_GAIN * sensor.KTC[1]
     expected = 0.5 * math.erfc(margin / sigma / math.sqrt(2))
     assert lost / rows == pytest.approx(expected, rel=0.1)
-    row_noise, _, none = sensor.dark_noise(run, low, fine(arming_v=sensor.ARMING_LEAD), np.random.default_rng(8),
+    row_noise, _, none = sensor.dark_noise(run, low, fine(arming_v=sensor.ARMING_LEAD[1]), np.random.default_rng(8),
                                            "held_reset")
     assert none == 0 and noise_e > 3 * row_noise
 

@@ -55,7 +55,7 @@ def windows(states):
 
 
 @pytest.mark.parametrize("mode, starts, lengths, gains", [
-    ("function", (975, 871, 975, 655), (64, 64, 64, 64), (0, 0, 0, 0)),
+    ("function", (975, 871, 983, 655), (64, 64, 64, 64), (0, 0, 0, 0)),
     ("gain", (975, 938, 1023, 535), (64, 64, 128, 128), (0, 0, 1, 1)),
 ])
 def test_row_windows_and_preset(tmp_path, mode, starts, lengths, gains):
@@ -78,5 +78,5 @@ def test_ramp_is_parked_before_the_high_gain_reset_in_normal_mode(tmp_path):
     changes, _ = run_row(tmp_path, "function", ["+lg_start=871", "+hg_start=655"])
     states = rising_clocks(changes)
     _, opened, _ = windows(states)[2]
-    assert all(state["code"] == 975 and not state["az"] for state in states[opened - 7:opened + 2])
-    assert states[opened - 9]["code"] != 975
+    assert all(state["code"] == 983 and not state["az"] for state in states[opened - 7:opened + 2])
+    assert states[opened - 9]["code"] != 983
