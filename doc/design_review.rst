@@ -198,6 +198,86 @@ The design as signed off (both configurations SIGNOFF PASS, array drawn and extr
      - The datasheet opens with key figures (minimum, typical and maximum over the corners, written by doc/key_figures.py from the sign-off run), pin tables of bramp and bramp_ctrl, timing diagrams of a row in both modes and of a trim trial drawn from an Icarus run of the logic, the power-up order, ramp-line loading, vref and vcal needs, the views delivered and the known limitations. LICENSE is Apache-2.0, as the kit's.
      - tests/test_key_figures.py; the plain deck of the top cell in tests/cases/plain_top (two runs at tt)
 
+Review of the gain mode
+-----------------------
+
+The design with its gain mode was reviewed by reading its circuits, sequence, benches and model, with short single-corner runs: .noise of the comparator and of the pixel chain through it in conversion, comparator runs with the reset level moved after auto-zero, the load bench with mismatch samples, and the model's conversions with the row's own windows. Figures in the last column are from the runs named there, on the schematic comparator and the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - GR1
+     - The sensor's read noise counted quantisation and the ramp only. The comparator alone gave 2.7 to 3.6 e- after CDS, and with the pixel's follower, select and column bias 3.4 to 4.4 e-, more than the 2.8 e- reported for the gain mode.
+     - high
+     - The model bench runs .noise of the comparator at its crossing with the bench pixel's chain through it at each corner and gain, with the hold resistors noiseless and no shunt, splits it by device and at 100 kHz, passes each density through the CDS transfer of the row's own interval (3.5 µs at gain 1, 6.7 µs at gain 4) and samples each conversion pair with that variance. Each source's share is printed in e- at the sense node. The comparator was redesigned for noise (QR1 to QR4).
+     - model bench (fine_noise_*_e, fine_read_noise_e, printed; at tt without mismatch 0.86 e- comparator, 2.00 e- follower, 0.78 e- column bias, 0.12 e- select, 0.28 e- ramp, 3.45 e- in all); tests/test_noise.py (sampled read noise against sqrt(LSB²/6 + the CDS variances))
+   * - GR2
+     - In gain mode the high-gain reset window started 16 fine codes (3.9 mV) above the auto-zero level while the reset level sits 0.93 mV rms from it, so about 0.4 % of reads lost their crossing.
+     - high
+     - The gain-4 reset window starts at code 1023, 64 fine codes (15.6 mV) above the auto-zero level, over 128 codes, and the benches' fine signal windows lead their expected crossing by 64 codes over 128. The normal mode's high-gain reset leads by 24 codes, because it carries the sense node's kTC about the low-gain auto-zero level.
+     - comp_row bench at tt, ss_cold and ff_hot with the reset level 5 sigma above and below (comp_row_crossings 0, comp_row_delay at most 0.155 LSB); tests/test_sequencer.py
+   * - GR3
+     - The bench pixel put the high-gain kTC into the reset target while rst was on, so the gain-4 auto-zero stored it, and the model converted every reset from code 1023 over 128 codes with an ideal comparator.
+     - high
+     - The pixel takes each kTC offset where its switch opens (the sense node's when dcg opens). The model takes each read's windows from the row, converts only once the comparator has left its clamp along the path of a full ramp (arming leads of 11 mV at gain 1 and 8 mV at gain 4 from the comparator delay bench), and counts the rows that lose a crossing.
+     - function_gain bench at tt (sense node 0.989 mV from its zeroed level against 0.9945 mV drawn); model bench (fine_lost_crossings 0); tests/test_noise.py (a 40-code gain-4 lead loses about 3 % of dark rows)
+   * - GR4
+     - gain_switch was met only without mismatch. With samples the 2 µm by 30.7 µm rppd segments gave 0.007 to 0.295 % at tt, over the row's 0.1 %.
+     - medium
+     - The load's four segments and the V-to-I resistor's four copies are 10 µm by 153.8 µm (25 times the area, 4.00 kΩ), and gain_switch runs on eight fixed-seed samples at each corner. The datasheet states the ratio's spread and that the sensor fits the ratio for each part.
+     - load bench (gain_switch, at most 0.066 % over eight samples at each corner); linearity bench (gain_ratio, 0.040 % at tt)
+   * - GR5
+     - The top cell reaches no operating point from an integrator's plain deck with az low, because the comparator's ac-coupled gates have no dc path.
+     - medium
+     - Not fixed. Reverse-biased diodes on both input gates and on the compensation plate made the plain operating point converge at ss_cold only, and were taken out. The quiet comparator's transient operating point now starts without ``.ic``, with the gates at arbitrary levels until the first auto-zero. It stays open (signoff/pending, integrator_deck) and in the datasheet's known limitations.
+     - tests/cases/plain_top at tt (operating point fails, transient runs)
+   * - GR6
+     - ramp_fine_midscale was held at ss_cold for a reason that the project's own ramp runs did not show.
+     - low
+     - One fine-ramp run at each corner gave 0.028 LSB at tt, 0.033 at ss_cold and 0.015 at ff_hot, so the row stays at ss_cold with that reason.
+     - ramp_fine bench at tt, ss_cold and ff_hot (one run each)
+
+Review of the planned quiet comparator
+--------------------------------------
+
+The plan for a quiet comparator was read by one reader who had no part in it, working cases through it. Each finding was fixed in the comparator and its sequence as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - QR1
+     - A narrowed first stage rests at its floor after a conversion and cannot rise past its trip level within a window's lead, and a capacitor simply switched in returns the last conversion's floor.
+     - high
+     - The 1.2 pF band-limiting capacitor joins the first stage's output only in conversion. While az is high it is held on the mirror diode, at the trip level, through a switch and 25 kΩ. bramp_ctrl raises preset for the first clock of every ramp command, and a 30 µA copy of the comparator's bias lifts the output and the capacitor onto the clamp within that clock.
+     - comp_delay bench (cmp high one clock after preset down to a 0.4 mV lead, at three corners); comp_row bench (no lost crossing at ±5 sigma, both modes, three corners); logic bench (preset on every ramp start, two planted preset faults caught)
+   * - QR2
+     - A conversion that starts near its crossing decides before the narrowed stage settles, while a bright pixel's arrives in steady tracking, so the delays differ by 2 to 9 codes and CDS does not cancel them.
+     - high
+     - The same preset, with every window leading its expected crossing by more than the settled lead (10.6 mV at gain 1 and 7.5 mV at gain 4 at ff_hot, the worst corner) plus 5 sigma of kTC.
+     - comp_row bench (comp_row_delay, at most 0.155 LSB at both gains and three corners)
+   * - QR3
+     - The comparator's delay takes codes off the top of the low-gain read, and a 60 µV comparator leaves the 87 dB row no margin.
+     - medium
+     - The model measures the delay in steady tracking with its own transient of the comparator at each corner (345 ns at gain 1 and 369 ns at gain 4 at tt), adds the column's two synchroniser clocks, and counts those codes (9 to 10) off the top. The comparator reaches 28 to 42 µV after CDS over 20 µs, under its 60 µV row.
+     - model bench (lost_codes, largest_charge_ke); comp_noise bench (comp_noise at three corners)
+   * - QR4
+     - The pixel chain's share does not fall with the comparator's band, because most of it is flicker noise below the band.
+     - medium
+     - The pixel chain's .noise is split by device and at 100 kHz at the row's own CDS interval, with every bench shunt and leak noiseless, and budgeted as measured. The follower's 2.00 e- (1.73 e- below 100 kHz) with the fine step's 2.52 e- of quantisation leaves gain_mode_dynamic_range short of 87 dB. Three recorded attempts, among them a follower of twice the gate area, reached at most 86.6 dB at tt, so the row is out of reach and pending with its best figure.
+     - model bench (noise_*_below_100khz_e, printed); signoff/bramp.toml (gain_mode_dynamic_range, out_of_reach)
+
 Calibration coverage
 --------------------
 
@@ -271,11 +351,14 @@ The departures below were made during design. They have not had a review of thei
    * - Gain mode: the load has four like 4 kΩ segments, each with an hv NMOS foot switch of 400 µm, the first always on. bramp_ctrl takes its gain from gain_select only when an auto-zero starts, and the trim search runs at gain 1. The level shifter of the trim bits is its own cell, bramp_shift, which the load uses too.
      - The always-on switch matches the three gain switches, so the gain ratio is a ratio of like parts whatever the on-resistance (0.09 % of a segment at tt). Taking the gain with the auto-zero is what makes every read after a change auto-zeroed at its own slope.
      - load bench (gain_switch), linearity bench (gain_ratio, dnl_fine, inl_fine), drift bench (gain_ratio_drift), logic bench
-   * - The row in gain mode auto-zeroes the high-gain read at gain 4 while the sense node is still held in reset with dcg on, and its signal window is 64 codes long, started 32 codes above the expected crossing.
+   * - The row in gain mode auto-zeroes the high-gain read at gain 4 while the sense node is still held in reset with dcg on, and its fine windows are 128 codes long, the reset from code 1023 and the bench's signal window 64 codes above the expected crossing.
      - A zero taken after dcg opens stores the sense node's kTC offset, so nothing dithers the fine codes (3.6 e- and 86.0 dB at tt in the model, see Design failures). A fine code is a quarter of the volts, so the window needs more codes for the same spread.
      - function_gain bench (function_gain_mode), model bench (gain_mode_dynamic_range)
+   * - The comparator's first stage is band-limited by a switched 1.2 pF capacitor in conversion only, not during the trim search, and its output is preset onto the clamp for the first clock of every ramp command.
+     - With the capacitor in, the trim search's decision would need 30 to 65 clocks instead of 8.5. Out of the search, the trim decisions keep their timing and their 1.14 to 1.46 mV at the input, and only conversions carry the longer delay.
+     - comp bench (cal_decision_ok at three corners), comp_noise, comp_row
    * - The gain mode's fine ramp is held to its fall alone, at ss_cold.
-     - Conversions and the trim search run the ramp down only. ss_cold has the slowest output pole and the largest switch skew (model bench).
+     - Conversions and the trim search run the ramp down only. One fine-ramp run at each corner gave 0.028, 0.033 and 0.015 LSB at tt, ss_cold and ff_hot.
      - ramp_fine bench (ramp_fine_midscale)
    * - The pixel bench model resets its sense gate 0.45 V below avdd instead of the pixel paper's fixed 2.9 V.
      - A fixed 2.9 V leaves the row select in triode at ss_cold with avdd at 3.0 V (chain gain 0.79 at reset). 0.45 V below avdd holds the chain's gain within 1 % from reset to the knee at every corner.

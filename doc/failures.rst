@@ -61,6 +61,14 @@ Comparator and pixel model
 
 **Comparator bench past the ramp's range.** With the chain's gain no longer compressed near reset, the comparator bench's 23 500-electron packet made the column fall 0.942 V in the high-gain read at ss, -40 C and 3.6 V, more than the ramp can fall below the auto-zero code (0.939 V at code 0), and its measure of the crossing found nothing. The packet is now 23 000 electrons (falls of 0.896 to 0.922 V at the corners and crossings).
 
+**Preset that ended before the ramp arrived.** In normal mode the high-gain reset window has no auto-zero before it, and its first code is 141 codes above the end of the low-gain signal window. The one-clock preset ended while the ramp was still rising through its 53 ns pole, cmp fell for about 110 ns, and the column latched 972 instead of about 955 (function bench at tt, worst error 18.7 LSB). The sequencer now parks the ramp at the window's first code with a ramp command of no codes while the sense node resets. The quiet comparator's own failures are in Column comparator and pixel model, section Design failures.
+
+**kTC drawn more than once.** The pixel's reset target used its kTC parameters in three places, and ngspice draws ``agauss`` again wherever a parameter that holds it is used, so each place had its own offset. Each offset is now drawn once onto a node of its own.
+
+**kTC short of its draw.** Injected as charge when its switch opened, the sense node's offset came out at 0.84 of the drawn value, because at the reset level the node's small-signal capacitance is about 4.06 fF with the follower's gate, against the 3.42 fF that the packet sees. A pull onto the held level plus the offset overshot by 4 % where it overlapped the level's tracking, and by 17 % when it faded within 5 ns, because the column then bootstraps the floating node. The node is now pulled to its held level plus the offset from half-off on, through a pull that fades over 50 ns (function_gain at tt: 0.989 mV from the zeroed level against 0.9945 mV drawn).
+
+**Level nodes without a dc path.** The pixel's kTC level nodes follow their node only while the switch is on, so in the model's noise deck, which has no shunt, the operating point found a singular matrix at them and fell back to a transient operating point. Each level node now also follows its node through 1 nS at the operating point.
+
 Logic and co-simulation
 -----------------------
 
@@ -210,6 +218,12 @@ Gain mode and the model
 **Gain-4 auto-zero after dcg opens.** The first row sequence in gain mode auto-zeroed the high-gain read at gain 4 after dcg had opened, with the sense node already floating. The comparator then stored the sense node's kTC offset, both dark conversions of the high-gain read sat on its trip point, and nothing dithered the fine codes. The sensor model gave 3.6 e- of read noise and 86.0 dB at tt against at least 87 dB. The gain-4 auto-zero now ends while the sense node is still held in reset with dcg on, as the low-gain one does, so the offset dithers the codes again (2.6 e-, 88.7 dB in the same model run with the fine ramp taken as a quarter of the normal one).
 
 **Run too short for the last window.** The gain-mode function deck first stopped at 13.0 µs and then at 13.4 µs. The gain-4 auto-zero adds 19 clocks to a row and the fine signal window 16 codes, and the column counter hands its last code out one clock after the window closes, at 13.40 µs. Both runs ended without the high-gain signal code (printed as 0, CDS error 470 LSB). The deck now runs to 13.5 µs.
+
+**Read noise with every source.** Counted with the comparator and the pixel chain, the gain mode's read noise rose from 2.8 e- to 5.0 to 6.8 e- on the first comparator (model bench at tt over four samples, 80.4 to 83.1 dB). The quiet comparator brought it to 3.45 e- at tt without mismatch (86.27 dB), with the bench pixel's follower (2.00 e-, 1.73 e- of it below 100 kHz) the largest analog source. A follower of twice the gate area (w=1u l=1u) with a column bias of l=6u gave 85.93 dB, because its gate lowered the chain's gain from 0.84 to 0.72. With its gate counted in the sense node's 3.42 fF the chain's gain came back (0.85), but the follower fell only to 1.92 e- and the range to 86.61 dB. The fine step's quantisation (2.52 e-) leaves 1.94 e- for every analog source at 87 dB, so gain_mode_dynamic_range is out of reach with this pixel and step. The follower stays w=1u l=0.5u.
+
+**CDS integral on a log sweep.** Integrated on the .noise sweep's 20 points a decade, the CDS transfer 4 sin²(πfT) read white noise 5 % high, because it swings every 1/T. The model interpolates each density onto a linear grid of 40 points a period.
+
+**Photodiode node in the noise deck.** Without a shunt, the pixel's photodiode node has no dc path while sel is high, and the model's noise deck fell back to a transient operating point. A noiseless 1 Tohm resistor defines it.
 
 Array layout
 ------------

@@ -52,7 +52,7 @@ The logic must respect the following timing. bramp_ctrl meets it with the margin
 - cal_low and the ramp step to code 3 may change in the same clock. The band-limiting capacitor is off `out` in the trim search, so the decision timing is unchanged and no bramp_ctrl clock count moves.
 - In steady tracking cmp falls 6.4 to 7.3 clocks after the crossing at gain 1 and 7.1 to 7.6 clocks after it at gain 4 (Results). The synchroniser adds two clocks, so a window must run at least ten codes past its crossing, and a low-gain crossing in the last ten codes of the ramp latches code 0. The shift is common to both conversions of a read and cancels in the CDS code.
 - A window must start above its expected crossing by the settled lead plus the reset level's spread. The settled lead, the smallest lead at which the decision lies within 0.5 LSB of its steady-tracking time, is at most 10.6 mV at gain 1 and 7.5 mV at gain 4 (Results). With 5 sigma of kTC that is 13.3 mV (13.6 codes) for the low-gain reset at gain 1 and 12.2 mV (50 fine codes) for the high-gain reset at gain 4, inside the row's 16 and 64 codes. cmp rises in every window, because preset lifts `out` above trip, so a window that starts below its crossing reads its first codes instead of its last.
-- The normal mode's high-gain reset is converted at gain 1 from the low-gain reset's code, while its level carries the sense node's own kTC (0.93 mV rms at the column) about the auto-zero level. At +5 sigma its lead is 11.2 codes and its delay differs from a full ramp's by up to 0.58 LSB (ff_hot). With a lead of 24 codes it would start 19.2 codes above its crossing at +5 sigma, above every settled lead, but that window was not run.
+- The normal mode's high-gain reset is converted at gain 1 while its level carries the sense node's own kTC (0.93 mV rms at the column) about the low-gain auto-zero level. From the low-gain reset's code 975 its lead at +5 sigma was 11.2 codes, and its delay differed from a full ramp's by up to 0.58 LSB (ff_hot). It therefore starts at code 983, 24 codes above the auto-zero code, which leaves 19.2 codes at +5 sigma, and then differs by at most 0.055 LSB (Results).
 
 ## Pixel model
 
@@ -63,7 +63,7 @@ bramp_pixel (benches/pixel.sp) is a bench model of the floating-gate pixel, with
 | sense | 3.42 fF, of which `cgate` (0.82 fF) is the follower's own gate | sense node, follower gate |
 | gate | 6.88 fF | floating sense gate, joined to sense by dcg for 10.3 fF |
 
-rst resets the sense gate to `reset_drop` (0.45 V) below avdd, and dcg joins the sense node to it, both through ideal conductances. The reset level carries a kTC offset drawn once by `agauss` from the fixed seed: 0.63 mV for the first reset, which leaves 10.3 fF floating, and 1.1 mV once the packet has been read at low gain, when the sense node is left alone. The photodiode fills to `packet` while sel is low. A tx pulse with dcg high moves the packet under the sense gate, where it couples onto the joined node without being destroyed (15.5 uV/e-). A tx pulse with dcg low moves the same packet on to the sense node (46.8 uV/e-). Transfers have a 10 ns time constant, so a 100 ns pulse moves the whole packet. Both nodes carry a 10 fS leak to the reset level, which defines them at DC. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd.
+rst resets the sense gate to `reset_drop` (0.45 V) below avdd, and dcg joins the sense node to it, both through ideal conductances. Each node takes its kTC offset, drawn once by `agauss` from the fixed seed, where its switch opens: 0.63 mV on the joined 10.3 fF when rst opens with dcg on, and 1.1 mV on the sense node alone when dcg opens with rst on. An auto-zero taken before a switch opens therefore does not store that offset, as in a real pixel. The photodiode fills to `packet` while sel is low. A tx pulse with dcg high moves the packet under the sense gate, where it couples onto the joined node without being destroyed (15.5 uV/e-). A tx pulse with dcg low moves the same packet on to the sense node (46.8 uV/e-). Transfers have a 10 ns time constant, so a 100 ns pulse moves the whole packet. Both nodes carry a 10 fS leak to the reset level, which defines them at DC. The follower (w=1u l=0.5u), the row select (w=2u l=0.45u) and the column bias (w=2u l=2u, gate on vbn) are sg13_hv_nmos on avdd.
 
 | Read | rst, tx, dcg | Step |
 |---|---|---|
@@ -98,7 +98,7 @@ comp_row converts a row in normal mode and a row in gain mode through bramp_ctrl
 |---|---|---|---|---|
 | 1 | normal row, low-gain reset | 1 | 975, 64 | 16 codes less the offset |
 | 2 | normal row, low-gain signal, 60 mV | 1 | 975, 110 | full ramp, 77 codes |
-| 3 | normal row, high-gain reset | 1 | 975, 64 | 16 codes less the high-gain offset |
+| 3 | normal row, high-gain reset | 1 | 983, 64 | 24 codes less the high-gain offset |
 | 4 | normal row, high-gain signal, 150 mV | 1 | 830, 64 | 24 codes |
 | 5 | gain row, low-gain reset | 1 | 975, 64 | 16 codes less the offset |
 | 6 | gain row, low-gain signal, 100 mV | 1 | 881, 64 | 24 codes |
@@ -134,8 +134,8 @@ Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml BENCH 
 | settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 10.3 (6.4) | 6.1 (2.3) | 10.6 (6.7) |
 | settled lead at gain 4, mV | comp_delay | 7.3 (3.4) | 7.2 (3.3) | 7.5 (3.5) |
 | lost_crossings, +5 and -5 sigma | comp_row | 0, 0 | 0, 0 | 0, 0 |
-| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.048, 0.015 | 0.125, 0.155 | 0.129, 0.017 |
-| normal_hg_reset_difference_lsb, +5 and -5 sigma | comp_row | 0.49, 0.01 | 0.24, 0.05 | 0.58, 0.01 |
+| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.048, 0.021 | 0.124, 0.155 | 0.129, 0.017 |
+| normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.021, 0.020 | 0.047, 0.055 | 0.023, 0.008 |
 | delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 345, 364 | 319, 326 to 330 | 364, 364 |
 | wall time of a run (s) | comp, comp_row, comp_delay | 92, 99, 60 | 90, 113, 58 | 87, 73, 48 |
 

@@ -108,23 +108,24 @@ Function mode reads one exposure at both gains, and gain mode reads it with the 
 | low-gain reset | RESET_CODES (64) down from AZ_CODE + RESET_LEAD (975) | same |
 | low-gain transfer | `pix_tx` = 1 with `pix_dcg` = 1 for 2 clocks, then 4 clocks of settling | same |
 | low-gain signal | SIGNAL_CODES (64) down from `lg_start` | same |
-| sense-node reset | `pix_rst` = 1 for 4 clocks with the ramp parked at 975, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 | `pix_rst` = 1 for 1 clock, then `az_start` at 959 with gain 4 and `pix_dcg` = 1, then `pix_dcg` = 0 for 2 clocks, `pix_rst` staying 1 |
-| high-gain reset | RESET_CODES (64) down from 975 | FINE_RESET_CODES (128) down from AZ_CODE + FINE_RESET_LEAD (1023) |
+| sense-node reset | `pix_rst` = 1 for 4 clocks with the ramp parked at 983, then `pix_dcg` = 0 for 4 clocks, `pix_rst` staying 1 | `pix_rst` = 1 for 1 clock, then `az_start` at 959 with gain 4 and `pix_dcg` = 1, then `pix_dcg` = 0 for 2 clocks, `pix_rst` staying 1 |
+| high-gain reset | RESET_CODES (64) down from AZ_CODE + HIGH_RESET_LEAD (983) | FINE_RESET_CODES (128) down from AZ_CODE + FINE_RESET_LEAD (1023) |
 | high-gain transfer | `pix_tx` = 1 with `pix_dcg` = 0 for 2 clocks, then 4 clocks of settling | same |
 | high-gain signal | SIGNAL_CODES (64) down from `hg_start` | FINE_SIGNAL_CODES (128) down from `hg_start` |
 
 Each conversion window opens on the clock that loads its ramp command, one clock before `preset`, and closes WINDOW_TAIL (3) clocks after its ramp ends, on the clock that starts the next pixel step.
 
-A reset window leads the auto-zero level by the comparator's clamp referred to its input (about 9 mV), five sigma of the reset level's kTC spread about that level (0.93 mV rms at the column for the sense node alone) and the overdrive that the comparator needs to rise. At gain 1 that is 16 codes (15.6 mV), and at gain 4 it is 64 fine codes (15.6 mV), where 16 fine codes (3.9 mV) lost about 0.4 % of high-gain reads. The window lengths cover the lead and the comparator's delay in steady tracking, which narrowing the comparator's first stage in conversion raises to about 1 us (20 codes), and they are parameters so that they can follow the delay once it is measured.
+A reset window leads the auto-zero level by the comparator's clamp referred to its input (about 9 mV), five sigma of the reset level's kTC spread about that level (0.93 mV rms at the column for the sense node alone) and the overdrive that the comparator needs to rise. At gain 1 that is 16 codes (15.6 mV), and at gain 4 it is 64 fine codes (15.6 mV), where 16 fine codes (3.9 mV) lost about 0.4 % of high-gain reads. The normal mode's high-gain reset carries the sense node's own kTC about the low-gain auto-zero level and leads by 24 codes, because 16 left its delay 0.58 LSB off a full ramp's at ff_hot with the offset 5 sigma up. The window lengths cover the lead and the comparator's delay in steady tracking, 6.4 to 7.6 clocks with the two synchroniser clocks after it (Column comparator and pixel model, section Results).
 
 In the sensor a signal conversion starts at its read's reset start code and runs to code 0. The function benches shorten it instead, and start each signal window a lead above its expected crossing with the plusargs `+lg_start=N` and `+hg_start=N` in `sim_args` (24 codes at gain 1 and 64 fine codes at gain 4). LG_START and HG_START default to 900 and can also be set at build time (`-DLG_START=...`).
 
-The high-gain reset window in function mode is the one window with no auto-zero before it. Its ramp comes from the end of the low-gain signal window, far below its crossing, and the latch drivers and the output pole bring it to 975 only after `preset` has fallen. With the ramp moved in the window's own first clock (function bench at tt, extracted array, on the revision that added `preset`), `cmp` rose with `preset`, fell back for about 110 ns and rose again, and the column latched code 972 instead of about 955, a CDS error of 18.7 LSB. The sequencer therefore moves the ramp to 975 with a ramp command of no codes as the sense-node reset starts, 8 clocks before the window, which leaves a jump from code 0 about seven output time constants at ss.
+The high-gain reset window in function mode is the one window with no auto-zero before it. Its ramp comes from the end of the low-gain signal window, far below its crossing, and the latch drivers and the output pole bring it to its first code only after `preset` has fallen. With the ramp moved in the window's own first clock (function bench at tt, extracted array, on the revision that added `preset`), `cmp` rose with `preset`, fell back for about 110 ns and rose again, and the column latched code 972 instead of about 955, a CDS error of 18.7 LSB. The sequencer therefore moves the ramp to the window's first code with a ramp command of no codes as the sense-node reset starts, 8 clocks before the window, which leaves a jump from code 0 about seven output time constants at ss.
 
 | Parameter | Default | Use |
 |---|---|---|
 | AZ_CODE | 959 | auto-zero code at both gains |
 | RESET_LEAD, RESET_CODES | 16, 64 | reset window at gain 1 |
+| HIGH_RESET_LEAD | 24 | lead of the normal mode's high-gain reset window |
 | SIGNAL_CODES | 64 | signal window at gain 1 |
 | FINE_RESET_LEAD, FINE_RESET_CODES | 64, 128 | reset window at gain 4 |
 | FINE_SIGNAL_CODES | 128 | signal window at gain 4 |
