@@ -48,7 +48,8 @@ def deck(title, code, control):
 def levels(name, code, settings, fine=False):
     """The ramp at code 1023, code 3 and code 0 under each setting of the supplies and temperature, and
     with fine set, at codes 1023 and 0 at gain 4 too."""
-    control = ["save v(ramp)"]
+    # every operating point here ends in gmin stepping, so the plain newton pass before it is skipped
+    control = ["option noopiter", "save v(ramp)"]
     for index, (temp, avdd, dvdd) in enumerate(settings):
         control += [f"option temp={temp}", f"alter vavdd dc={avdd}", f"alter vdvdd dc={dvdd}", f"alter vhigh dc={dvdd}"]
         steps = [("top", (0, 0), 0), ("end", (avdd, 0), 0), ("bottom", (avdd, avdd), 0)]

@@ -17,8 +17,8 @@ SWEEP = (20, 100.0, 1e9)
 # each source's CDS noise is split at this frequency, below which flicker noise sets it
 SPLIT = 100e3
 
-# the first stage's low-frequency gain is the largest within this band, above the hold resistors' corner
-# of about a hertz and below any narrowed band
+# the first stage's low-frequency gain is the largest within this band, above the corner of the loop that
+# the hold resistors close (under 100 hz) and below any narrowed band
 GAIN_BAND = (300.0, 10e3)
 
 # each source is the devices under these instances of the noise deck; the load's share is the ramp's,
@@ -72,9 +72,10 @@ def noise_deck(ramp_currents, dvdd, sweep=SWEEP):
         "xcomp avdd 0 dvdd ibias ramp pix vcal low low low low cmp bramp_comp",
         "",
         "* both gates held at their auto-zero levels, so the op is the auto-zero point and the loop is open",
-        "* above a few hertz. The hold resistors make no noise.",
-        "rholdramp xcomp.level_ramp xcomp.gate_ramp 1e12 noisy=0",
-        "rholdpix xcomp.level_pix xcomp.gate_pix 1e12 noisy=0",
+        "* above about 100 hz. The hold resistors make no noise. At 1 tohm one mismatch sample at tt found no",
+        "* operating point.",
+        "rholdramp xcomp.level_ramp xcomp.gate_ramp 1e11 noisy=0",
+        "rholdpix xcomp.level_pix xcomp.gate_pix 1e11 noisy=0",
         "",
         "* ramp input at the auto-zero level through the load, with the other columns",
         "vgain gain 0 0",

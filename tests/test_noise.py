@@ -136,7 +136,7 @@ def test_ramp_density_passes_the_stage_band_and_stops_outside_its_sweep():
 def test_noise_deck_holds_the_gates_quietly_and_keeps_shunts_out():
     text = noise.noise_deck((234e-6, 234e-6), 1.2)
     holds = [line for line in text.splitlines() if line.startswith("rhold")]
-    assert len(holds) == 2 and all(line.endswith("1e12 noisy=0") for line in holds)
+    assert len(holds) == 2 and all(line.endswith("1e11 noisy=0") for line in holds)
     assert "rshunt" not in text.lower()
     assert "set num_threads=1" in text
     assert re.search(r"(?m)^xcomp avdd 0 dvdd ibias ramp pix vcal low low low low cmp bramp_comp$", text)

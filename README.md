@@ -1,6 +1,6 @@
 # Bramp
 
-Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs of a dual-gain HDR automotive image sensor on IHP SG13G2. A V-to-I converter turns a 1.000 V bench reference into 62.5 uA across a 16 kohm rppd resistor, a 5-bit trim DAC scales that current in 0.5 % steps, and a cascoded PMOS array of 31 unary and 5 binary cells steers four times the trimmed current into a 4 kohm rppd load, so the ramp spans 1.0 V on sg13_hv devices from a 3.3 V supply. Full scale is a ratio of like parts. What is left (mismatch, op-amp offset and the reference's tolerance) is trimmed at the start of each frame by a successive-approximation search that compares the full-scale ramp with a bench level through the real column comparator. One ramp then makes the four matched conversions of a row: the low-gain and high-gain reads of one exposure of a floating-gate pixel, each a correlated double sample. In gain mode the load joins three more like segments (1 kohm), so the high-gain read converts on a ramp of a quarter of the slope and the sensor's read noise falls from about 10 e- to under 3 e-.
+Bramp is the 10-bit current-steering ramp DAC for the column single-slope ADCs of a dual-gain HDR automotive image sensor on IHP SG13G2. A V-to-I converter turns a 1.000 V bench reference into 62.5 uA across a 16 kohm rppd resistor, a 5-bit trim DAC scales that current in 0.5 % steps, and a cascoded PMOS array of 31 unary and 5 binary cells steers four times the trimmed current into a 4 kohm rppd load, so the ramp spans 1.0 V on sg13_hv devices from a 3.3 V supply. Full scale is a ratio of like parts. What is left (mismatch, op-amp offset and the reference's tolerance) is trimmed at the start of each frame by a successive-approximation search that compares the full-scale ramp with a bench level through the real column comparator. One ramp then makes the four matched conversions of a row: the low-gain and high-gain reads of one exposure of a floating-gate pixel, each a correlated double sample. In gain mode the load joins three more like segments (1 kohm), so the high-gain read converts on a ramp of a quarter of the slope and the sensor's read noise falls from about 10 e- to about 3.5 e-. The column comparator narrows its first stage's band in conversion for noise, and bramp_ctrl presets it onto its clamp for the first clock of every window, so that every conversion leaves the clamp along the same path and its delay cancels in the correlated double sample.
 
 ## Block diagram
 
@@ -63,7 +63,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
 
 `make function` shows each command of the bench's row sequence with its simulated time while ngspice runs, and ends with a table of the four latched codes, the CDS codes and their errors, the gain ratio, the worst error against the specification's 2 LSB and the blocks that ran as extracted layout. On this machine `make function` took 8.2 minutes with the logic already built, drawing and extracting the array included. `make function-plot` then draws the row from that run.
 
-`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make model-check` runs the model bench on the schematic at typical without mismatch and holds its DNL and INL to the specification's limits, which is how the planted narrow unary cell is caught. `make layout` draws the array and prints the estimate of its avdd drop, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. After a sign-off run, `make key-figures` writes the datasheet's table of key figures and `python3 doc/plots/make_plots.py` redraws the plots in doc/plots, and `make timing-plot` draws the timing diagrams from an Icarus run of the logic. The Python tests need pytest and numpy, which .ci/run installs.
+`make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make startup-fast` runs the startup bench with a 1 us avdd ramp at the three corners, which no row reads. `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make model-check` runs the model bench on the schematic at typical without mismatch and holds its DNL and INL to the specification's limits, which is how the planted narrow unary cell is caught. `make layout` draws the array and prints the estimate of its avdd drop, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. After a sign-off run, `make key-figures` writes the datasheet's table of key figures and `python3 doc/plots/make_plots.py` redraws the plots in doc/plots, and `make timing-plot` draws the timing diagrams from an Icarus run of the logic. The Python tests need pytest and numpy, which .ci/run installs.
 
 The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is.
 
