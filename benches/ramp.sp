@@ -4,7 +4,8 @@
 
 * reltol 1e-3 and a 10 ns step ceiling moved no clocked sample by more than 0.004 lsb, and chgtol is
 * left at the configuration's because 1e-11 moved them by 0.2 lsb. klu gives the same figures as the
-* default solver to the printed digit in about 70 % of the time.
+* default solver to the printed digit, and saves little, because most of the time goes into loading the
+* devices.
 .option reltol=1e-3 klu
 .include ramp_run.sp
 

@@ -175,7 +175,7 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
 
 **Model check of the narrow unary cell.** The first command fault printed its expected words on a clean copy too, because the passing line also began with "model dnl", and signoff refused it. With that fixed, the model bench stopped on the faulty copy, because the sensor model refused a ramp that falls at one code (the 28-finger cell makes the step at code 447 fall by 3 LSB). A conversion now latches the first code, counting down, at which the ramp has fallen far enough, which is what the column counter does on such a ramp, and only a ramp with no positive full scale is refused.
 
-**Solver and truncation tolerance.** ngspice sets trtol to 1 whenever XSPICE devices are present, and the ramp deck spends most of its time loading the devices at about four Newton iterations a time point. Each run below is one whole ramp bench at tt (signoff sim, extracted array, load segments of 1538 µm²) on a machine shared with other runs, so the times are only a guide. The fit error of this bench moves by up to 0.02 LSB with any change of time points, which is its resolution. ``klu`` alone gave the default solver's figures to the printed digit. ``klu`` with ``xtrtol=7`` was faster still, but the calibration deck with both options stopped at ff_hot with "timestep too small" 0.5 µs into the run, while each option alone passed there, and the power deck's operating point failed with both. The ramp, fine ramp and calibration decks now use ``klu`` alone, and the power deck neither.
+**Solver and truncation tolerance.** ngspice sets trtol to 1 whenever XSPICE devices are present, and the ramp deck spends most of its time loading the devices at about four Newton iterations a time point. Each run below is one whole ramp bench at tt (signoff sim, extracted array, load segments of 1538 µm²) on a machine shared with other runs, so the times are only a guide. The fit error of this bench moves by up to 0.02 LSB with any change of time points, which is its resolution.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +198,8 @@ The ramp and power decks now use reltol 1e-3 with a 10 ns ceiling, and keep the 
    * - reltol 1e-3, klu, xtrtol 3
      - 6.4
      - 0.028, 0.030
+
+``klu`` alone gave the default solver's figures to the printed digit, but in the sign-off run of .ci/run the three ramp runs took 7.8 to 8.3 minutes with it, as they had without it, so the shorter time above came from a lighter load on the machine. The function benches' own comparison found that ``klu`` changed the cost of a time point by about 3 %. Their cut, to about 65 % of the CPU time, came from ``xtrtol=7``, which took their time points from 19 023 to 12 684 (normal mode) and from 26 703 to 17 828 (gain mode) with every code and CDS code of the row unchanged but one fine code on its boundary. ``xtrtol=7`` failed elsewhere. With the first comparator the calibration deck stopped at ff_hot with "timestep too small" 0.5 µs into the run with both options, and the power deck's operating point failed with both. With the quiet comparator the calibration deck failed at ff_hot in the same way with ``xtrtol=7`` alone, and the fine ramp's fit error at ss_cold rose from 0.034 to 0.242 LSB. A 10 ns step ceiling in the calibration deck gave the same figures and no saving. The ramp, fine ramp and calibration decks therefore keep ``klu`` alone, the power deck neither, and the function decks both. The comparator row bench runs at a 5 ns step ceiling, which moved its delay differences by at most 0.04 LSB in 17 % less time, and the drift bench skips the plain Newton pass before each operating point, which every one of them left for gmin stepping (the same figures in about 10 % less time).
 
 Gain mode and the model
 -----------------------
