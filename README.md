@@ -19,38 +19,43 @@ The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logi
 
 ## Results
 
-The table gives the worst value at each corner from the sign-off run of .ci/run in a clean clone of this revision (`signoff run signoff/bramp.toml` and `signoff run signoff/bramp_array.toml`; tables in build/signoff/NAME/spec/table.md). Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives). The source of each figure is the transistor schematic of every block, with the array as its extracted layout (C only, parallel fingers merged) wherever a bench uses the array. The array is the only drawn block so far, so signoff calls these rows "met on the schematic". Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. The rows below the specification's are the project's own, for the gain mode and its parts.
+The table gives the worst value at each corner from the sign-off run of .ci/run in a clean clone of this revision (`signoff run signoff/bramp.toml` and `signoff run signoff/bramp_array.toml`; tables in build/signoff/NAME/spec/table.md). Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives). The source of each figure is the transistor schematic of every block, with the array as its extracted layout (C only, parallel fingers merged) wherever a bench uses the array. The array is the only drawn block so far, so signoff calls these rows "met on the schematic". Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. The rows below the specification's are the project's own, for the gain mode, its parts and the quiet comparator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| dnl (LSB) | at most 0.8 | 0.218 | 0.262 | 0.186 | extracted array | met |
-| inl (LSB, endpoint) | at most 2 (stretch 1) | 0.476 | 0.557 | 0.423 | extracted array | met, stretch met |
-| ramp_midscale (LSB, worse of rising and falling) | at most 0.5 | 0.056 | 0.041 | 0.069 | whole circuit, extracted array | met |
-| phase_margin (deg, V-to-I loop) | at least 55 | 81.7 | 85.9 | 78.0 | schematic | met |
-| loop_stability (deg, dump return and comparator auto-zero) | at least 55 | 67.0 | 67.5 | 67.0 | schematic, extracted array | met |
+| dnl (LSB) | at most 0.8 | 0.217 | 0.262 | 0.186 | extracted array | met |
+| inl (LSB, endpoint) | at most 2 (stretch 1) | 0.475 | 0.556 | 0.422 | extracted array | met, stretch met |
+| ramp_midscale (LSB, worse of rising and falling) | at most 0.5 | 0.054 | 0.040 | 0.067 | whole circuit, extracted array | met |
+| phase_margin (deg, V-to-I loop) | at least 55 | 80.8 | 84.9 | 77.1 | schematic | met |
+| loop_stability (deg, dump return and comparator auto-zero) | at least 55 | 60.5 | 59.7 | 57.5 | schematic, extracted array | met |
 | startup (us after a 50 us avdd ramp) | at most 20 | 0 | 0 | 0 | whole circuit, extracted array | met, every current settled before the ramp ends |
-| fs_calibrated (%, at 27 C) | at most 1 | 0.020 | 0.128 | 0.219 | whole circuit with the logic, extracted array | met |
-| fs_drift (%) | at most 0.75 | 0.140 | 0.142 | 0.138 | reference path, extracted array and load | met |
-| power (mW, tt) | at most 2.5 | 1.547 | | | whole circuit, extracted array | met |
-| noise (uV rms, estimate from .noise) | stretch, at most 150 | 57.7 | 57.6 | 58.5 | whole circuit, extracted array | met |
-| function_typical and function (LSB) | at most 2 | 0.881 | 0.871 | 0.439 | whole circuit with the logic, extracted array | met |
+| fs_calibrated (%, at 27 C) | at most 1 | 0.021 | 0.128 | 0.268 | whole circuit with the logic, extracted array | met |
+| fs_drift (%) | at most 0.75 | 0.140 | 0.142 | 0.137 | reference path, extracted array and load | met |
+| power (mW, tt) | at most 2.5 | 1.534 | | | whole circuit, extracted array | met |
+| noise (uV rms, estimate from .noise) | stretch, at most 150 | 34.8 | 31.7 | 35.8 | whole circuit, extracted array | met |
+| function_typical and function (LSB) | at most 2 | 0.169 | 0.362 | 0.465 | whole circuit with the logic, extracted array | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
 | area (um2) | reported | 1.243e5 | | | drawn array | reported |
 | model_agreement (LSB, 4 samples) | at most 0.3 | 4e-6 | 1.5e-5 | 0.0022 | model against the extracted array's operating points at ten codes | met |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 37.1 ns (slow), 0.096 ns (fast) | | | bramp_ctrl through the stock OpenROAD flow | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 37.1 ns (slow), 0.093 ns (fast) | | | bramp_ctrl through the stock OpenROAD flow | met |
 | bias_stability (deg) | at least 55 | 88.8 | 88.9 | 89.1 | schematic | met |
-| dnl_fine, inl_fine (LSB of the fine step, gain 4) | at most 0.8, at most 2 | 0.218, 0.476 | 0.262, 0.556 | 0.186, 0.418 | extracted array | met |
-| gain_ratio (%, full scale at gain 1 over gain 4 against 4) | at most 1 | 0.259 | 0.259 | 0.262 | extracted array, 8 samples | met |
+| dnl_fine, inl_fine (LSB of the fine step, gain 4) | at most 0.8, at most 2 | 0.217, 0.475 | 0.262, 0.556 | 0.186, 0.417 | extracted array | met |
+| gain_ratio (%, full scale at gain 1 over gain 4 against 4) | at most 1 | 0.040 | 0.040 | 0.043 | extracted array, 8 samples | met |
 | gain_ratio_drift (%, -40 to 85 C and both supply ranges) | at most 0.2 | 0.0006 | 0.0001 | 0.0027 | reference path, extracted array and load | met |
-| gain_switch (%, the load alone) | at most 0.1 | 0.0002 | 0.0003 | 0.0027 | schematic | met |
-| ramp_fine_midscale (LSB of the fine step, falling) | at most 0.5 | | 0.032 | | whole circuit, extracted array | met |
-| function_gain_mode (LSB of each read's own step) | at most 2 | 0.88 | | | whole circuit with the logic, extracted array | met |
-| gain_mode_dynamic_range (dB, 4 samples) | at least 87 (aim 90, stretch) | 88.2 | | | model from block runs on the extracted array | met, aim missed |
+| gain_switch (%, the load alone, 8 samples) | at most 0.1 | 0.063 | 0.063 | 0.066 | schematic | met |
+| ramp_fine_midscale (LSB of the fine step, falling) | at most 0.5 | | 0.034 | | whole circuit, extracted array | met |
+| function_gain_mode (LSB of each read's own step) | at most 2 | 0.273 | | | whole circuit with the logic, extracted array | met |
+| gain_mode_dynamic_range (dB, 4 samples) | at least 87 (aim 90, stretch) | 85.94 | | | model from block runs on the extracted array, every source of the chain | unmet, out of reach after three recorded attempts (pending), aim missed |
+| comp_noise (uV rms at the column, after CDS over 20 us) | at most 60 | 34.9 | 27.8 | 42.4 | comparator, schematic | met |
+| comp_row_crossings (conversions, reset level 5 sigma up and down, both modes) | 0 | 0 | 0 | 0 | comparator with bramp_ctrl, schematic | met |
+| comp_row_delay (LSB, lead against full ramp, both gains) | at most 0.5 | 0.074 | 0.153 | 0.112 | comparator with bramp_ctrl, schematic | met |
 | unary_matching (%, the array's own row) | at most 0.42 | 0.214 | | | Magic's per-finger extraction, 4 samples | met |
 
-The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 4). The function bench reads one exposure of 8000 electrons at both gains. Its measured gain ratio is 3.019, 3.012 and 3.022 from the column steps and 3.000, 3.038 and 3.009 from the CDS codes (108 and 324 at tt), and the pixel's sense node moves by at most 0.008 mV over a conversion window. The function error rose from 0.31 to 0.88 LSB at tt because the new low-gain input (107.2 LSB) falls between codes, and a difference of two quantised codes can be off by up to 1 LSB. In gain mode the function bench reads 3000 electrons, 41 codes at gain 1 and 484 fine codes at gain 4. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.170 mW at 20 MHz (1.72 mW in all).
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 3). The function bench reads one exposure of 8000 electrons at both gains. Its gain ratio is 3.015, 3.007 and 3.023 from the column steps and 3.019, 3.000 and 3.009 from the CDS codes (107 and 323 at tt). In gain mode the function bench reads 3000 electrons, 40 codes at gain 1 and 484 fine codes at gain 4, and the sense node takes its kTC offset when dcg opens (0.989 mV from its zeroed level against 0.9945 mV drawn at tt). Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.192 mW at 20 MHz (1.73 mW in all).
 
-The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0022 LSB, and, with the carry's charge measured in its own switching run and the cells matched as on the ramp bench, a ramp fit error of 0.044 to 0.067 LSB at tt, 0.016 to 0.049 at ss_cold and 0.073 to 0.081 at ff_hot against the ramp bench's 0.056, 0.041 and 0.069. Over 10 000 virtual arrays drawn from each sample's unit mismatch it puts the median worst INL at 0.21 to 0.35 LSB and the yield at the specification's limits at 100 %. For the sensor it gives 76.6 to 76.8 dB of dynamic range in normal mode (read noise 10.5 e-, largest charge 71 to 72 ke-) and 88.0 to 88.4 dB in gain mode (read noise 2.8 e-), against the pixel paper's 93.5 dB (114 ke- over 2.4 e-, High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section IV). Quantisation of the high-gain read sets the floor in both modes and the low-gain read's 959 codes set the top. The read noise is the standard deviation of the model's own stitched output at zero and sub-LSB charges, referred at the gain at dark. The stitch step at the knee is -21 to -5 e- (under 0.16 shot-noise sigmas) in normal mode and -7 to +2 e- in gain mode. The datasheet gives each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges.
+The column comparator draws 21.7 uA at tt (power bench), against 25.6 uA before it was made quiet. Its own noise after a correlated double sample over 20 us is 28 to 42 uV at the column, its first stage's band in conversion is 180 kHz, and it decides 318 to 375 ns after a crossing in steady tracking (comp bench). Every trim decision is right with 1.14 to 1.46 mV at its input at the three corners, because the band-limiting capacitor is out during the search. With the reset level 5 sigma of kTC above or below its auto-zero level, no conversion of a row loses its crossing in either mode, and a conversion from the row's lead decides within 0.153 LSB of one that arrives from a full ramp (comp_row). The top cell still reaches no operating point from an integrator's plain deck with az low, because the comparator's ac-coupled gates have no dc path, so such a deck needs an initial level on them (datasheet, Known limitations). This part of the review's findings is not built and stands in signoff/pending.
+
+The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0022 LSB, and a matched-cell ramp fit error of 0.043 to 0.065 LSB at tt, 0.015 to 0.048 at ss_cold and 0.071 to 0.080 at ff_hot against the ramp bench's 0.054, 0.040 and 0.067. For the sensor it counts every source of the conversion chain, each from .noise runs of the comparator with the bench pixel's chain at each corner, passed through the CDS transfer of the row's own conversion interval. At tt (four samples) it gives 76.6 to 76.7 dB of dynamic range in normal mode (read noise 10.3 to 10.5 e-, largest charge 70.6 to 71.1 ke-) and 85.9 to 86.5 dB in gain mode (read noise 3.35 to 3.58 e-), against the pixel paper's 93.5 dB (114 ke- over 2.4 e-, High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section IV). In gain mode the fine step's quantisation (2.51 e-) and the bench pixel follower's flicker noise (about 1.7 e- of its 1.9 to 2.1 e-) take 87 % of the read noise's variance, and the comparator 0.8 to 1.0 e-. The project's row of at least 87 dB is therefore missed. Three recorded attempts (doc/attempts) reached at most 86.6 dB at tt without mismatch, so the row stands as out of reach in signoff/pending. The comparator's delay and the column's synchroniser take 8 to 10 codes off the top of the low-gain read. The stitch step at the knee is -21 to -6 e- (under 0.16 shot-noise sigmas) in normal mode and -6 to +2 e- in gain mode. The datasheet gives the noise budget by source, each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges, which were not run again on the quiet comparator.
 
 ![one row in gain mode](doc/plots/function_gain_tt.png)
 
@@ -75,24 +80,29 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents, the plots drawn from that run and the wording of the fine ramp row's reason), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1591 s (27 minutes), and both configurations ended SIGNOFF PASS (the stretch row gain_mode_dynamic_range_aim is printed as missed, 88.2 dB against 90 aimed at, and gates nothing). Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 111.8 core-minutes and those of signoff/bramp_array.toml 3.3. The checks that keep no run folder add 3.9: DRC 21 s, LVS 7 s, extraction 7 s, the four planted faults of signoff/bramp.toml 135 s and the array's layout fault 66 s, each counted as if it had run on one core. The sign-off run used about 119 of the 160 core-minutes. The longest single run was the function bench in gain mode at tt, 8.7 minutes, and the longest ramp run 8.1 minutes (ff_hot). The flow bench runs the flow on one core. Run times on this machine vary: in the two recorded runs before this one the longest ramp runs took 11.8 and 13.4 minutes.
+The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents and the plots and key figures drawn from that run), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1594 s (27 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 110.3 core-minutes and those of signoff/bramp_array.toml 3.4. The checks that keep no run folder add 4.5: DRC 20 s, LVS 6 s, extraction 6 s, the seven planted faults of signoff/bramp.toml 165 s and the array's layout fault 71 s, each counted as if it had run on one core. The sign-off run used about 118 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 8.9 minutes (at most 10.5). Run times on this machine vary: a clean-clone run of the revision before it, which differed only in the load row's corners, used 130.6 core-minutes of benches, with ramp runs of 8.9 to 9.4 minutes.
 
-| Bench | Runs | Core-minutes |
-|---|---|---|
-| ramp | 3 | 23.9 |
-| function | 3 | 19.0 |
-| model | 12 | 17.0 |
-| calibration | 3 | 14.2 |
-| function_gain | 1 | 8.6 |
-| drift | 3 | 6.3 |
-| ramp_fine | 1 | 5.7 |
-| startup | 3 | 5.4 |
-| linearity | 24 | 4.8 |
-| array (Magic's per-finger netlist) | 4 | 3.3 |
-| flow | 1 | 2.6 |
-| power | 1 | 1.8 |
-| noise, stability, loop, load, logic | 13 | 2.6 |
-| DRC, LVS, extraction, faults | | 3.9 |
-| total | | 119 |
+The table gives each bench's core-minutes in that run, and in the recorded run of the revision before the quiet comparator.
+
+| Bench | Runs | Core-minutes | Before |
+|---|---|---|---|
+| ramp | 3 | 22.1 | 23.9 |
+| function | 3 | 17.5 | 19.0 |
+| model | 12 | 16.6 | 17.0 |
+| calibration | 3 | 13.3 | 14.2 |
+| function_gain | 1 | 8.9 | 8.6 |
+| comp_row (new) | 6 | 7.7 | |
+| linearity | 24 | 4.8 | 4.8 |
+| ramp_fine | 1 | 4.8 | 5.7 |
+| drift | 3 | 4.2 | 6.3 |
+| array (Magic's per-finger netlist) | 4 | 3.4 | 3.3 |
+| flow | 1 | 2.8 | 2.6 |
+| startup | 3 | 2.8 | 5.4 |
+| power | 1 | 2.0 | 1.8 |
+| noise, stability, loop, load, comp_noise, logic | 37 | 2.8 | 2.6 |
+| DRC, LVS, extraction, faults | | 4.5 | 3.9 |
+| total | | 118 | 119 |
+
+The function decks run with ``xtrtol=7``, which cut their time points by a third with the same codes, and grew with the quiet comparator's longer windows. The startup bench's 1 us avdd ramp, which no row reads, moved to ``make startup-fast``, the drift bench skips the plain Newton pass that every one of its operating points left for gmin stepping, and the comparator rows run at a 5 ns step ceiling. KLU in the ramp, fine ramp and calibration decks gave the same figures and saved little under a full load, and ``xtrtol=7`` in those decks failed the calibration at ff_hot and moved the fine ramp's fit error to 0.24 LSB (Design failures, section Benches and simulation time). The new comparator rows cost 7.7 core-minutes, which the cuts did not fully repay.
 
 A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.

@@ -109,7 +109,7 @@ For each window the staircase's crossing of the stored difference is found, and 
 
 ## Results
 
-Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml BENCH --corner tt,ss_cold,ff_hot -j 2` on this revision, one run folder for each set of benches: comp and stability in one, comp_row with `--at ktc_sign=1,-1` in another, comp_delay, comp_noise and noise in a third.
+Schematic with estimated wire loads. comp_row, comp_noise, stability and noise are from the sign-off run of .ci/run in a clean clone of this revision, comp from `signoff sim signoff/bramp.toml comp --corner tt,ss_cold,ff_hot` on this revision, and comp_delay from `signoff sim signoff/bramp.toml comp_delay --corner tt,ss_cold,ff_hot -j 2` on the comparator of this revision.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -120,24 +120,24 @@ Schematic with estimated wire loads, from `signoff sim signoff/bramp.toml BENCH 
 | plate_error_mv (plate from vcal as az rises) | comp | 0.22 | 0.34 | 0.25 |
 | az_settle_mv (ramp move after az_start) | comp | -0.020 | -0.027 | 0.012 |
 | offset_mv, including the lag behind the 2 mV/us slope | comp | -0.44 | -0.31 | -0.43 |
-| delay_ns, delay_spread_ns (staircases) | comp | 353, 5.6 | 321, 6.8 | 375, 4.0 |
-| cm_fall_v (largest input fall) | comp | 0.910 | 0.903 | 0.917 |
+| delay_ns (staircases) | comp | 354 | 318 | 375 |
+| cm_fall_v (largest input fall) | comp | 0.909 | 0.902 | 0.916 |
 | current_ua (avdd) | comp | 21.5 | 21.4 | 21.6 |
 | comparator_pix_phase_margin_deg (auto-zero loop) | stability | 60.5 | 59.7 | 57.5 |
 | comp_noise_uv (after CDS, T = 20 us) | comp_noise | 34.9 | 27.8 | 42.4 |
 | conversion_noise_uv (one conversion) | comp_noise | 26.3 | 21.0 | 31.8 |
 | band_khz, gain | comp_noise | 181, 27.5 | 177, 30.4 | 191, 24.7 |
 | tail_margin_v (at the reset level) | comp_noise | 0.86 | 0.25 | 1.48 |
-| ramp_noise_uv over the comparator's band | noise | 35.0 | 31.9 | 36.1 |
+| ramp_noise_uv over the comparator's band | noise | 34.8 | 31.7 | 35.8 |
 | steady-tracking delay at gain 1, ns (clocks) | comp_delay | 347 (6.9) | 319 (6.4) | 365 (7.3) |
 | steady-tracking delay at gain 4, ns (clocks) | comp_delay | 380 (7.6) | 356 (7.1) | 377 (7.5) |
 | settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 10.3 (6.4) | 6.1 (2.3) | 10.6 (6.7) |
 | settled lead at gain 4, mV | comp_delay | 7.3 (3.4) | 7.2 (3.3) | 7.5 (3.5) |
 | lost_crossings, +5 and -5 sigma | comp_row | 0, 0 | 0, 0 | 0, 0 |
-| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.048, 0.021 | 0.124, 0.155 | 0.129, 0.017 |
-| normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.021, 0.020 | 0.047, 0.055 | 0.023, 0.008 |
-| delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 345, 364 | 319, 326 to 330 | 364, 364 |
-| wall time of a run (s) | comp, comp_row, comp_delay | 92, 99, 60 | 90, 113, 58 | 87, 73, 48 |
+| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.070, 0.074 | 0.084, 0.153 | 0.112, 0.048 |
+| normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.023, 0.002 | 0.029, 0.024 | 0.014, 0.017 |
+| delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 346, 365 | 318 to 319, 327 to 328 | 364, 362 to 365 |
+| wall time of a run (min) | comp_row, in the sign-off run | 1.3 | 1.3 to 1.4 | 1.2 to 1.3 |
 
 The settled lead is the smallest peak lead in comp_delay at which the delay lies within 25 ns (0.5 LSB) of the longest lead's, so it lies between the two values given. cmp was high one clock after preset in every conversion of comp_delay, down to a peak lead of 0.4 mV, so the comparator is always armed and the lead only decides whether the delay has settled. Every trim decision is right with 1.14 to 1.46 mV at the input. The gain-4 delays of comp_row are shorter than those of comp_delay because its ramp is a staircase through a four times faster pole. comp_noise takes 1 to 2 s a run.
 
