@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
     make function    # builds the logic, draws and extracts the array, and runs the whole circuit converting one pixel row at typical
     make test        # the measurement tests (pytest) and the logic's self-checking Icarus bench
 
-`make function` shows each command of the bench's row sequence with its simulated time while ngspice runs, and ends with a table of the four latched codes, the CDS codes and their errors, the gain ratio, the worst error against the specification's 2 LSB and the blocks that ran as extracted layout. On this machine `make function` took 8.2 minutes with the logic already built, drawing and extracting the array included. `make function-plot` then draws the row from that run.
+`make function` shows each command of the bench's row sequence with its simulated time while ngspice runs, and ends with a table of the four latched codes, the CDS codes and their errors, the gain ratio, the worst error against the specification's 2 LSB and the blocks that ran as extracted layout. On this machine `make function` took 8.0 minutes on this revision with the logic already built, drawing and extracting the array included. `make function-plot` then draws the row from that run.
 
 `make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make startup-fast` runs the startup bench with a 1 us avdd ramp at the three corners, which no row reads. `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make model-check` runs the model bench on the schematic at typical without mismatch and holds its DNL and INL to the specification's limits, which is how the planted narrow unary cell is caught. `make layout` draws the array and prints the estimate of its avdd drop, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. After a sign-off run, `make key-figures` writes the datasheet's table of key figures and `python3 doc/plots/make_plots.py` redraws the plots in doc/plots, and `make timing-plot` draws the timing diagrams from an Icarus run of the logic. The Python tests need pytest and numpy, which .ci/run installs.
 
