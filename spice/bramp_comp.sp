@@ -62,14 +62,14 @@ xclampsink clamp_gate sink avss avss sg13_hv_nmos w=0.3u l=20u as=0.114p ad=0.11
 * floats at that level, so the search keeps its timing.
 xband band avss cap_cmim w=28.3u l=28.3u $ 1.2 pf, about 180 khz with the clamp conducting 40 na at trip
 xbandon out band_h band avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ a few kohm, far below the cap's 1/gm
-xbandhold drain_ramp az_h band_hold avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xbandhold drain_ramp az_h band_hold avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ short and small, because a long switch stored its channel charge as an offset of several mv
 xbandres band_hold band avss rhigh w=0.5u l=9u $ about 25 kohm, so the mirror diode does not carry the whole cap within the loop's band
 
 * preset
 * for the first clock of a window out and the band cap are lifted onto the clamp, so that every conversion
 * leaves the clamp along the same path whatever the last one left
 xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=24u l=1u as=9.12p ad=9.12p ps=48.76u pd=48.76u $ about 30 ua at every corner, out from its floor onto the clamp within a clock
-xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ only switches the source, which sets the current
 
 * compensation, during auto-zero only
 xcomp out hold cap_cmim w=23.1u l=23.1u $ 800 ff, for the larger pair's gm and the narrow followers

@@ -80,7 +80,7 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents and the plots and key figures drawn from that run), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1594 s (27 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 110.3 core-minutes and those of signoff/bramp_array.toml 3.4. The checks that keep no run folder add 4.5: DRC 20 s, LVS 6 s, extraction 6 s, the seven planted faults of signoff/bramp.toml 165 s and the array's layout fault 71 s, each counted as if it had run on one core. The sign-off run used about 118 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 8.9 minutes (at most 10.5). Run times on this machine vary: a clean-clone run of the revision before it, which differed only in the load row's corners, used 130.6 core-minutes of benches, with ramp runs of 8.9 to 9.4 minutes.
+The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents, the plots and key figures drawn from that run, and the size comments of two comparator switches), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1594 s (27 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 110.3 core-minutes and those of signoff/bramp_array.toml 3.4. The checks that keep no run folder add 4.5: DRC 20 s, LVS 6 s, extraction 6 s, the seven planted faults of signoff/bramp.toml 165 s and the array's layout fault 71 s, each counted as if it had run on one core. The sign-off run used about 118 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 8.9 minutes (at most 10.5). Run times on this machine vary: a clean-clone run of the revision before it, which differed only in the load row's corners, used 130.6 core-minutes of benches, with ramp runs of 8.9 to 9.4 minutes.
 
 The table gives each bench's core-minutes in that run, and in the recorded run of the revision before the quiet comparator.
 
