@@ -7,6 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from model import pixel  # noqa: E402
 from model.loopgain import phase_margin, read_loop_gain  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -105,15 +106,22 @@ for index, unary in enumerate((0, 16, 31)):
     margins[f"dump_return_{unary}"] = read_loop_gain(folder / f"dump_return_{index}.txt")
 
 # comparator auto-zero, az asserted, plate on pix, ramp near the auto-zero code
-for side, device in (("pix", "xazpix"), ("ramp", "xazramp")):
-    lines = start(f"comparator auto-zero loop gain, {side} side", probed("bramp_comp", device, 3))
+column_source = ["vpix pixsrc 0 2.1", "rpix pixsrc pix 10k"]
+
+# the bench pixel's column, row selected, sense node floating at its reset level
+pixel_column = [f".include {pixel.PIXEL}", "vsel sel 0 {dvdd}", "vrst rst 0 0", "vtx tx 0 0", "vdcg dcg 0 0",
+                pixel.column(0, 0), "vcolumn col0 pix 0", "rdiode xpixel0.diode 0 1e12"]
+
+for name, device, source in (("pix", "xazpix", column_source), ("ramp", "xazramp", column_source),
+                             ("column", "xazpix", pixel_column)):
+    lines = start(f"comparator auto-zero loop gain, {name}", probed("bramp_comp", device, 3))
     lines += ["xbias avdd 0 ibias vcp bramp_bias",
               "vramp ramplevel 0 0.94", "xrramp ramplevel ramp 0 rppd w=2u l=30.7u", "xcolumns ramp 0 cap_cmim w=81.65u l=81.65u",
-              "vpix pixsrc 0 2.1", "rpix pixsrc pix 10k", "vcal vcalsrc 0 1.0", "rcal vcalsrc vcal 1k",
+              *source, "vcal vcalsrc 0 1.0", "rcal vcalsrc vcal 1k",
               "vhigh high 0 {dvdd}", "raz high az 200", "rcal_sel 0 cal_sel 200", "rcal_low 0 cal_low 200",
               "xcomp avdd 0 dvdd ibias ramp pix vcal cal_sel cal_low az cal_sel cmp fb sense bramp_comp_probed"]
-    simulate(f"comparator_{side}", lines + middlebrook(f"comparator_{side}", [[]]))
-    margins[f"comparator_{side}"] = read_loop_gain(folder / f"comparator_{side}_0.txt")
+    simulate(f"comparator_{name}", lines + middlebrook(f"comparator_{name}", [[]]))
+    margins[f"comparator_{name}"] = read_loop_gain(folder / f"comparator_{name}_0.txt")
 
 # bias cell, loop cut at the follower gate, with the v-to-i and the comparator on ibias
 lines = start("bias cell loop gain", probed("bramp_bias", "xn2", 2))
@@ -137,4 +145,7 @@ for name, (frequency, gain) in margins.items():
 if not crossing:
     fail("no loop crosses unity, so there is no phase margin to judge")
 print(f"phase_margin_deg = {min(crossing.values()):.2f}")
+comparator = [margin for name, margin in crossing.items() if name.startswith("comparator_")]
+if comparator:
+    print(f"comparator_phase_margin_deg = {min(comparator):.2f}")
 print(f"bias_phase_margin_deg = {bias_margin:.2f}")
