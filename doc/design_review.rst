@@ -126,7 +126,7 @@ The first cut, as built, was reviewed by one reader who had the specification, t
      - Only the V-to-I loop had a stability run. The dump return's flipped follower, the comparator's auto-zero loop and the bias cell's own loop had none.
      - medium
      - The stability bench cuts each loop in a copy of the netlist and injects voltage and current there. It found the flipped follower at 27° and the bias loop at 36°. The follower's feed capacitor is now 3 pF and the bias core has 0.5 pF, which give 66° and 88° or more with the extracted array.
-     - stability bench (loop_stability, and the project's row bias_stability) at every corner and crossing
+     - stability bench in the sign-off run at tt, ss_cold and ff_hot (loop_stability, and the project's row bias_stability) and at ss_cold_bcs (the project's row comp_loop_ss_cold_bcs); at the four crossings by ``make crossings`` (Crossings notes)
    * - N2
      - The loop bench loaded iref with a stand-in diode and an ideal 10 pF, the noise bench integrated over 1 kHz to 10 MHz without a reason, and the ramp bench ran only upward while conversions run down.
      - low
@@ -246,7 +246,7 @@ The design with its gain mode was reviewed by reading its circuits, sequence, be
 Review of the planned quiet comparator
 --------------------------------------
 
-The plan for a quiet comparator was read by one reader who had no part in it, working cases through it. Each finding was fixed in the comparator and its sequence as built.
+The plan for a quiet comparator was read by one reader who had no part in it, working cases through it. Each finding was fixed in the comparator and its sequence as built. QR5 was found later, by running the stability bench at the crossings on the comparator as built.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +277,11 @@ The plan for a quiet comparator was read by one reader who had no part in it, wo
      - medium
      - The pixel chain's .noise is split by device and at 100 kHz at the row's own CDS interval, with every bench shunt and leak noiseless, and budgeted as measured. The follower's 1.9 to 2.1 e- at tt (1.7 to 1.8 e- below 100 kHz) with the fine step's 2.51 e- of quantisation leaves gain_mode_dynamic_range short of 87 dB (85.9 to 86.5 dB over the four samples at tt in the sign-off run). Three recorded attempts, among them a follower of twice the gate area, reached at most 86.6 dB at tt, so the row is out of reach and pending with its best figure.
      - model bench (noise_*_below_100khz_e, printed); signoff/bramp.toml (gain_mode_dynamic_range, out_of_reach)
+   * - QR5
+     - At ss, -40 C, 3.0 V with bcs passives the auto-zero loop had 48.4°.
+     - medium
+     - A 15 kΩ rppd in series with the compensation capacitor sets a zero that tracks the bias current.
+     - stability bench; comp_loop_ss_cold_bcs (65.7°)
 
 Calibration coverage
 --------------------

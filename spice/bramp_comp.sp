@@ -72,7 +72,11 @@ xpresetsrc preset_source bias avdd avdd sg13_hv_pmos w=24u l=1u as=9.12p ad=9.12
 xpreset out preset_hb preset_source avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ only switches the source, which sets the current
 
 * compensation, during auto-zero only
-xcomp out hold cap_cmim w=23.1u l=23.1u $ 800 ff, for the larger pair's gm and the narrow followers
+* the zero's resistor is rppd like the bias cell's, so the zero moves with the bias current and the
+* crossover. Its lead covers the second pole at the gates, which is slowest where a larger current lifts
+* the follower levels and leaves the nmos auto-zero switches little overdrive (ss, cold, low avdd, bcs)
+xcomp out zero cap_cmim w=23.1u l=23.1u $ 800 ff, for the larger pair's gm and the narrow followers
+xzero zero hold avss rppd w=1u l=58u $ 15 kohm, a zero near 13 mhz, about 2.6 times the crossover
 xcompsw hold az_h avss avss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ only switches the compensation plate
 
 * auto-zero followers

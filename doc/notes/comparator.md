@@ -4,7 +4,7 @@
 
 bramp_comp is a two-stage auto-zeroed comparator whose first stage is narrowed in conversion for noise. The first stage is a PMOS input pair (sg13_hv_pmos w=40u l=2u, 80 um2 each against flicker noise, wells on the tail) with a long NMOS mirror load (w=4u l=4u), so the load's noise stays well under the pair's. Each gate sits behind 500 fF of cap_cmim, well above the larger pair's gate. The ramp-side capacitor is tied to `ramp`, and the pixel-side capacitor to a plate that is switched to `pix`, `vcal` or avss. The ramp side carries the mirror diode, so the first-stage output `out` rises while the ramp-side input is above the pixel-side input.
 
-During auto-zero each gate is tied to a PMOS source follower on its own drain. The loop on the pixel side forces the pair's currents to balance against the mirror, so the pair and load offsets are stored on the input capacitors. The follower lifts the reset level to one drain voltage plus one PMOS gate-source voltage. The followers are narrow (w=2u l=0.45u), because the wide pair has a small gate-source voltage and would otherwise leave too little drain-source voltage at the bottom of the input range, where the trim search's decisions are taken. The loop through the follower has a second pole at the gate nodes, so 800 fF of compensation is switched onto `out` while az is asserted.
+During auto-zero each gate is tied to a PMOS source follower on its own drain. The loop on the pixel side forces the pair's currents to balance against the mirror, so the pair and load offsets are stored on the input capacitors. The follower lifts the reset level to one drain voltage plus one PMOS gate-source voltage. The followers are narrow (w=2u l=0.45u), because the wide pair has a small gate-source voltage and would otherwise leave too little drain-source voltage at the bottom of the input range, where the trim search's decisions are taken. The loop through the follower has a second pole at the gate nodes, so 800 fF of compensation in series with 15 kohm of rppd is switched onto `out` while az is asserted. The resistor puts a zero near 13 MHz, about 2.6 times the crossover, whose lead covers the second pole where it is slowest: at ss, -40 C and 3.0 V with bcs passives the larger bias current lifts the followers' levels and leaves the NMOS auto-zero switches little overdrive. The resistor is rppd like the bias cell's, so the zero moves with the bias current and the crossover.
 
 The clamp is a PMOS (w=8u l=1u) from `out` to avss whose gate hangs one PMOS gate-source voltage below the mirror diode, which sits at the trip level. It conducts about 40 nA at trip, half the current of its 75 nA replica, and takes the whole tail a few tenths of a volt above trip. Its conductance at trip sets the first stage's gain (24.7 to 30.4 from the column) and, with the band-limiting capacitor, the band in conversion.
 
@@ -117,10 +117,10 @@ Schematic with estimated wire loads. comp_row, comp_noise, stability and noise a
 | cal_trim_code, cal_decision_ok | comp | 10, 1 | 10, 1 | 10, 1 |
 | setup_clocks, az_clocks, az_start_clocks | comp | 3.00, 11.0, 14.0 | 3.00, 11.0, 14.0 | 3.00, 11.0, 14.0 |
 | hold_clocks, ramp_hold_clocks | comp | 3.00, 3.04 | 3.00, 3.04 | 3.00, 3.03 |
-| plate_error_mv (plate from vcal as az rises) | comp | 0.22 | 0.34 | 0.25 |
-| az_settle_mv (ramp move after az_start) | comp | -0.020 | -0.027 | 0.012 |
-| offset_mv, including the lag behind the 2 mV/us slope | comp | -0.44 | -0.31 | -0.43 |
-| delay_ns (staircases) | comp | 354 | 318 | 375 |
+| plate_error_mv (plate from vcal as az rises) | comp | 0.23 | 0.34 | 0.26 |
+| az_settle_mv (ramp move after az_start) | comp | -0.021 | -0.027 | 0.012 |
+| offset_mv, including the lag behind the 2 mV/us slope | comp | -0.44 | -0.32 | -0.43 |
+| delay_ns (staircases) | comp | 356 | 320 | 377 |
 | cm_fall_v (largest input fall) | comp | 0.909 | 0.902 | 0.916 |
 | current_ua (avdd) | comp | 21.5 | 21.4 | 21.6 |
 | comparator_pix_phase_margin_deg (auto-zero loop) | stability | 60.5 | 59.7 | 57.5 |
@@ -129,9 +129,9 @@ Schematic with estimated wire loads. comp_row, comp_noise, stability and noise a
 | band_khz, gain | comp_noise | 181, 27.5 | 177, 30.4 | 191, 24.7 |
 | tail_margin_v (at the reset level) | comp_noise | 0.86 | 0.25 | 1.48 |
 | ramp_noise_uv over the comparator's band | noise | 34.8 | 31.7 | 35.8 |
-| steady-tracking delay at gain 1, ns (clocks) | comp_delay | 347 (6.9) | 319 (6.4) | 365 (7.3) |
+| steady-tracking delay at gain 1, ns (clocks) | comp_delay | 352 (7.0) | 319 (6.4) | 369 (7.4) |
 | steady-tracking delay at gain 4, ns (clocks) | comp_delay | 380 (7.6) | 356 (7.1) | 377 (7.5) |
-| settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 10.3 (6.4) | 6.1 (2.3) | 10.6 (6.7) |
+| settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 6.4 (2.6) | 6.1 (2.3) | 10.6 (6.7) |
 | settled lead at gain 4, mV | comp_delay | 7.3 (3.4) | 7.2 (3.3) | 7.5 (3.5) |
 | lost_crossings, +5 and -5 sigma | comp_row | 0, 0 | 0, 0 | 0, 0 |
 | delay_difference_lsb, +5 and -5 sigma | comp_row | 0.070, 0.074 | 0.084, 0.153 | 0.112, 0.048 |
@@ -152,7 +152,8 @@ The settled lead is the smallest peak lead in comp_delay at which the delay lies
 - The pixel sense node floats at DC while reset is off, which made the matrix singular. A 10 fS leak to avdd defines it and moves the node by under 20 uV in a 5 us read.
 - The first quiet stage kept the 1/64 diode clamp, scaled to the long load (w=0.3u l=19.2u). At 10 uA that device is far in strong inversion, so `out` rose about 1 V above trip and stood at half of that with 14 mV of overdrive, and a window with a 16-code lead decided 30 ns late against a full ramp (comp_delay, tt). The clamp now hangs from a replica at the trip level, and the stage settles onto it within about 10 mV of lead.
 - With the replica clamp at a quarter of its replica's current and a second stage as large as the load, the trim search read a 1.3 mV input wrong (comp, tt). The 1 V step of the search drives `out` onto its clamp, and the weak clamp and the large second-stage gate brought it back too slowly for the sample 8.5 clocks later. The clamp now runs at half its replica's current and the second stage at a quarter of the load.
-- The larger pair and input capacitors left the auto-zero loop 38.7 degrees of margin at ss_cold with the first cut's 300 fF and auto-zero switches of w=0.5u. The switches' on-resistance into the gates was the second pole. Switches of w=1.5u and 800 fF of compensation give 57.5 to 60.5 degrees.
+- The larger pair and input capacitors left the auto-zero loop 38.7 degrees of margin at ss_cold with the first cut's 300 fF and auto-zero switches of w=0.5u. The switches' on-resistance into the gates was the second pole. Switches of w=1.5u and 800 fF of compensation gave 57.5 to 60.5 degrees at the three corners.
+- At ss, -40 C and 3.0 V with bcs passives the auto-zero loop had 48.4 degrees of margin (stability bench, crossover 5.8 MHz). bramp_bias sets ibias with rppd, so the low-resistance corner raises every current of the comparator. The followers' levels rise with it, the NMOS auto-zero switches, whose gates are at avdd, are left with little overdrive (30 kohm at that crossing against 12 kohm at ss_cold), and the second pole at the gates slows. rppd bcs alone gave 50.7 degrees and cap bcs alone 57.4. The crossings had last been run before the comparator was made quiet. On copies of the stability bench's comparator decks at that crossing, 1.2 pF of compensation gave 55.4 degrees with the crossover a quarter lower everywhere, auto-zero switches of w=3u 53.8, and a PMOS beside each auto-zero switch 57.3 with ff_hot left at 57.4. 15 kohm of rppd in series with the 800 fF gives 65.7 degrees there and 72.4 or more at every other corner and crossing, and 11 clocks of auto-zero after a 240 mV step of the ramp input store within 3 uV of the level reached after 3 us at tt, ss_cold_bcs and ff_hot, against up to 17 uV before.
 - A preset source of 20 uA could not lift `out` from the floor that a 62 mV column step leaves onto its clamp within the clock, and the normal mode's high-gain reset decided 117 ns early (comp_row, tt). A plain switch to avdd strong enough for ss_cold lifted it so far at tt that the same window decided 25 ns late, and one sized for tt lost the crossing at ss_cold. A 30 uA copy of the local bias serves every corner.
 - Held on the mirror diode through a plain switch during all of the trim search, the 1.2 pF slowed the mirror after each 1 V step, and at ss_cold every trial read high. Held through a long switch (w=0.5u l=20u) the capacitor kept the auto-zero loop's margin, but that switch's channel charge reached the mirror diode while the gates were being stored and left an offset of several millivolts. Through 100 kohm of rhigh it did not settle within az and pulled `out` down as az fell. The capacitor now follows the mirror diode through a short switch and 25 kohm of rhigh while az is high and floats during the rest of the search.
 - With followers of w=8u, the wide pair's small gate-source voltage left the pair about 0.17 V across it at the bottom of the range, and the trim search read +1.3 mV as low at ff_hot. Followers of w=2u raise the reset level by about 0.1 V, which leaves the tail 0.25 V at ss_cold.
