@@ -15,7 +15,7 @@ The auto-zero sequences follow the comparator's timing rules (Column comparator 
 | clk, rst_n | in | 1 | 20 MHz clock, asynchronous active-low reset |
 | cal_start | in | 1 | starts the trim search |
 | az_start | in | 1 | auto-zero at `ramp_from` with the plate on pix |
-| ramp_start, ramp_down | in | 1 | starts a ramp from `ramp_from`, down when `ramp_down` is 1 |
+| ramp_start, ramp_down | in | 1 | `ramp_start` starts a ramp from `ramp_from`. `ramp_down` sets its direction (1 for down) and is read in every clock of the ramp, so it must be held until `busy` falls |
 | ramp_from, ramp_count | in | 10 | first code and number of steps |
 | gain_select | in | 1 | gain for the next auto-zero, 1 for gain 4 |
 | cmp | in | 1 | comparator decision, asynchronous |
@@ -47,7 +47,7 @@ Clock counts are from the edge E0 that samples the command.
 |---|---|---|
 | ramp_start | E0 | `code` = `ramp_from`, `busy` = 1, `preset` = 1 (with `ramp_count` = 0 only the code moves) |
 | | E1 | `preset` = 0 |
-| | E1 to EN | one step a clock, up or down, N = `ramp_count` |
+| | E1 to EN | one step a clock, down while `ramp_down` is 1, N = `ramp_count` |
 | | EN | `busy` = 0, the last code is held |
 | az_start | E0 | `code` = `ramp_from`, `gain` = `gain_select`, `az` = 1, `cal_sel` = 0, `cal_low` = 0, `busy` = 1 |
 | | E14 | `az` = 0 |
