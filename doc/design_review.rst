@@ -161,7 +161,7 @@ The design as signed off (both configurations SIGNOFF PASS, array drawn and extr
      - Both sides of model_agreement were built from the same cell currents, so the row could fail only if superposition broke, and the model's nominal ramp fit error at tt was 0.004 LSB against 0.042 to 0.070 LSB on the ramp bench, because switching glitches were not modelled.
      - medium
      - model_agreement stays as locked. The model bench's switching run holds out at the midscale level and measures the charge that the midscale carry puts on out in each direction, beyond the cells' own steps and less that of an idle clock edge, and the clocked ramp adds it through the output pole. The bench also draws 10 000 arrays from each sample's unary sigma and prints the median and 5 to 95 % band of their worst DNL and INL and the yield at 0.8 and 2 LSB.
-     - model bench in the sign-off run: matched-cell ramp fit error 0.044 to 0.067, 0.016 to 0.049 and 0.073 to 0.081 LSB against the ramp bench's 0.056, 0.041 and 0.069 at tt, ss_cold and ff_hot; yield 100 % at every corner; doc/plots/model_virtual_tt.png; tests/test_virtual.py, tests/test_dac.py, tests/test_sweeps.py
+     - model bench in the sign-off run: matched-cell ramp fit error 0.043 to 0.065, 0.015 to 0.048 and 0.071 to 0.080 LSB against the ramp bench's 0.054, 0.040 and 0.067 at tt, ss_cold and ff_hot; yield 100 % at every corner; doc/plots/model_virtual_tt.png; tests/test_virtual.py, tests/test_dac.py, tests/test_sweeps.py
    * - SR4
      - The stitch error was a percentage with the ratio fitted over 200 to 12 500 e- and the knee interpolated between two pixel instances. At the 18 ke- knee 1.06 % is 192 e-, 1.4 shot-noise sigmas.
      - medium
@@ -216,12 +216,12 @@ The design with its gain mode was reviewed by reading its circuits, sequence, be
      - The sensor's read noise counted quantisation and the ramp only. The comparator alone gave 2.7 to 3.6 e- after CDS, and with the pixel's follower, select and column bias 3.4 to 4.4 e-, more than the 2.8 e- reported for the gain mode.
      - high
      - The model bench runs .noise of the comparator at its crossing with the bench pixel's chain through it at each corner and gain, with the hold resistors noiseless and no shunt, splits it by device and at 100 kHz, passes each density through the CDS transfer of the row's own interval (3.5 µs at gain 1, 6.7 µs at gain 4) and samples each conversion pair with that variance. Each source's share is printed in e- at the sense node. The comparator was redesigned for noise (QR1 to QR4).
-     - model bench in the sign-off run (fine_noise_*_e, fine_read_noise_e, printed; at tt, sample 1, 0.89 e- comparator, 2.02 e- follower, 0.79 e- column bias, 0.12 e- select, 0.28 e- ramp, 3.46 e- in all); tests/test_noise.py (sampled read noise against sqrt(LSB²/6 + the CDS variances))
+     - model bench in the sign-off run (fine_noise_*_e, fine_read_noise_e, printed; at tt, sample 1, 0.83 e- comparator, 1.98 e- follower, 0.76 e- column bias, 0.11 e- select, 0.27 e- ramp, 3.42 e- in all); tests/test_noise.py (sampled read noise against sqrt(LSB²/6 + the CDS variances))
    * - GR2
      - In gain mode the high-gain reset window started 16 fine codes (3.9 mV) above the auto-zero level while the reset level sits 0.93 mV rms from it, so about 0.4 % of reads lost their crossing.
      - high
      - The gain-4 reset window starts at code 1023, 64 fine codes (15.6 mV) above the auto-zero level, over 128 codes, and the benches' fine signal windows lead their expected crossing by 64 codes over 128. The normal mode's high-gain reset leads by 24 codes, because it carries the sense node's kTC about the low-gain auto-zero level.
-     - comp_row bench in the sign-off run at tt, ss_cold and ff_hot with the reset level 5 sigma above and below (comp_row_crossings 0, comp_row_delay at most 0.153 LSB); tests/test_sequencer.py
+     - comp_row bench in the sign-off run at tt, ss_cold and ff_hot with the reset level 5 sigma above and below (comp_row_crossings 0, comp_row_delay at most 0.147 LSB); tests/test_sequencer.py
    * - GR3
      - The bench pixel put the high-gain kTC into the reset target while rst was on, so the gain-4 auto-zero stored it, and the model converted every reset from code 1023 over 128 codes with an ideal comparator.
      - high
@@ -266,16 +266,16 @@ The plan for a quiet comparator was read by one reader who had no part in it, wo
      - A conversion that starts near its crossing decides before the narrowed stage settles, while a bright pixel's arrives in steady tracking, so the delays differ by 2 to 9 codes and CDS does not cancel them.
      - high
      - The same preset, with every window leading its expected crossing by more than the settled lead (10.6 mV at gain 1 and 7.5 mV at gain 4 at ff_hot, the worst corner) plus 5 sigma of kTC.
-     - comp_row bench (comp_row_delay, at most 0.153 LSB at both gains and three corners, sign-off run)
+     - comp_row bench (comp_row_delay, at most 0.147 LSB at both gains and three corners, sign-off run)
    * - QR3
      - The comparator's delay takes codes off the top of the low-gain read, and a 60 µV comparator leaves the 87 dB row no margin.
      - medium
-     - The model measures the delay in steady tracking with its own transient of the comparator at each corner and sample (292 to 375 ns at gain 1 in the sign-off run), adds the column's two synchroniser clocks, and counts those codes (8 to 10) off the top. The comparator reaches 28 to 42 µV after CDS over 20 µs, under its 60 µV row.
+     - The model measures the delay in steady tracking with its own transient of the comparator at each corner and sample (282 to 427 ns at gain 1 in the sign-off run), adds the column's two synchroniser clocks, and counts those codes (8 to 11) off the top. The comparator reaches 28 to 42 µV after CDS over 20 µs, under its 60 µV row.
      - model bench (lost_codes, largest_charge_ke); comp_noise bench (comp_noise at three corners)
    * - QR4
      - The pixel chain's share does not fall with the comparator's band, because most of it is flicker noise below the band.
      - medium
-     - The pixel chain's .noise is split by device and at 100 kHz at the row's own CDS interval, with every bench shunt and leak noiseless, and budgeted as measured. The follower's 1.9 to 2.1 e- at tt (1.7 to 1.8 e- below 100 kHz) with the fine step's 2.51 e- of quantisation leaves gain_mode_dynamic_range short of 87 dB (85.9 to 86.5 dB over the four samples at tt in the sign-off run). Three recorded attempts, among them a follower of twice the gate area, reached at most 86.6 dB at tt, so the row is out of reach and pending with its best figure.
+     - The pixel chain's .noise is split by device and at 100 kHz at the row's own CDS interval, with every bench shunt and leak noiseless, and budgeted as measured. The follower's 2.0 to 2.1 e- at tt (1.7 to 1.8 e- below 100 kHz) with the fine step's 2.51 e- of quantisation leaves gain_mode_dynamic_range short of 87 dB (86.0 to 86.4 dB over the four samples at tt in the sign-off run). Three recorded attempts, among them a follower of twice the gate area, reached at most 86.6 dB at tt, so the row is out of reach and pending with its best figure.
      - model bench (noise_*_below_100khz_e, printed); signoff/bramp.toml (gain_mode_dynamic_range, out_of_reach)
    * - QR5
      - At ss, -40 C, 3.0 V with bcs passives the auto-zero loop had 48.4°.

@@ -19,7 +19,7 @@ The blocks are hand-written SPICE in spice/, one subcircuit a file, and the logi
 
 ## Results
 
-The table gives the worst value at each corner from the sign-off run of .ci/run in a clean clone of this revision (`signoff run signoff/bramp.toml` and `signoff run signoff/bramp_array.toml`; tables in build/signoff/NAME/spec/table.md). Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives). The source of each figure is the transistor schematic of every block, with the array as its extracted layout (C only, parallel fingers merged) wherever a bench uses the array. The array is the only drawn block so far, so signoff calls these rows "met on the schematic". Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. The rows below the specification's are the project's own, for the gain mode, its parts and the quiet comparator.
+The table gives the worst value at each corner from the sign-off run of .ci/run in a clean clone of this revision (`signoff run` on signoff/bramp.toml, signoff/bramp_array.toml and signoff/bramp_crossing_rows.toml; tables in build/signoff/NAME/spec/table.md). Corners: tt (27 C, 3.3 V), ss_cold (ss, -40 C, 3.0 V, wcs passives), ff_hot (ff, 85 C, 3.6 V, bcs passives). The source of each figure is the transistor schematic of every block, with the array as its extracted layout (C only, parallel fingers merged) wherever a bench uses the array. The array is the only drawn block so far, so signoff calls these rows "met on the schematic". Linearity figures are the worst of eight fixed-seed mismatch samples at each corner. The rows below the specification's are the project's own, for the gain mode, its parts and the quiet comparator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,13 +27,13 @@ The table gives the worst value at each corner from the sign-off run of .ci/run 
 | inl (LSB, endpoint) | at most 2 (stretch 1) | 0.475 | 0.556 | 0.422 | extracted array | met, stretch met |
 | ramp_midscale (LSB, worse of rising and falling) | at most 0.5 | 0.054 | 0.040 | 0.067 | whole circuit, extracted array | met |
 | phase_margin (deg, V-to-I loop) | at least 55 | 80.8 | 84.9 | 77.1 | schematic | met |
-| loop_stability (deg, dump return and comparator auto-zero) | at least 55 | 60.5 | 59.7 | 57.5 | schematic, extracted array | met |
+| loop_stability (deg, dump return and comparator auto-zero) | at least 55 | 67.0 | 67.5 | 67.0 | schematic, extracted array | met |
 | startup (us after a 50 us avdd ramp) | at most 20 | 0 | 0 | 0 | whole circuit, extracted array | met, every current settled before the ramp ends |
 | fs_calibrated (%, at 27 C) | at most 1 | 0.021 | 0.128 | 0.268 | whole circuit with the logic, extracted array | met |
 | fs_drift (%) | at most 0.75 | 0.140 | 0.142 | 0.137 | reference path, extracted array and load | met |
 | power (mW, tt) | at most 2.5 | 1.534 | | | whole circuit, extracted array | met |
 | noise (uV rms, estimate from .noise) | stretch, at most 150 | 34.8 | 31.7 | 35.8 | whole circuit, extracted array | met |
-| function_typical and function (LSB) | at most 2 | 0.169 | 0.362 | 0.465 | whole circuit with the logic, extracted array | met |
+| function_typical and function (LSB) | at most 2 | 0.835 | 0.362 | 0.465 | whole circuit with the logic, extracted array | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | Icarus | met |
 | area (um2) | reported | 1.243e5 | | | drawn array | reported |
 | model_agreement (LSB, 4 samples) | at most 0.3 | 4e-6 | 1.5e-5 | 0.0022 | model against the extracted array's operating points at ten codes | met |
@@ -44,18 +44,19 @@ The table gives the worst value at each corner from the sign-off run of .ci/run 
 | gain_ratio_drift (%, -40 to 85 C and both supply ranges) | at most 0.2 | 0.0006 | 0.0001 | 0.0027 | reference path, extracted array and load | met |
 | gain_switch (%, the load alone, 8 samples) | at most 0.1 | 0.063 | 0.063 | 0.066 | schematic | met |
 | ramp_fine_midscale (LSB of the fine step, falling) | at most 0.5 | | 0.034 | | whole circuit, extracted array | met |
-| function_gain_mode (LSB of each read's own step) | at most 2 | 0.273 | | | whole circuit with the logic, extracted array | met |
-| gain_mode_dynamic_range (dB, 4 samples) | at least 87 (aim 90, stretch) | 85.94 | | | model from block runs on the extracted array, every source of the chain | unmet, out of reach after three recorded attempts (pending), aim missed |
-| comp_noise (uV rms at the column, after CDS over 20 us) | at most 60 | 34.9 | 27.8 | 42.4 | comparator, schematic | met |
+| function_gain_mode (LSB of each read's own step) | at most 2 | 0.979 | | | whole circuit with the logic, extracted array | met |
+| gain_mode_dynamic_range (dB, 4 samples) | at least 87 (aim 90, stretch) | 86.04 | | | model from block runs on the extracted array, every source of the chain | unmet, out of reach after three recorded attempts (pending), aim missed |
+| comp_noise (uV rms at the column, after CDS over 20 us) | at most 60 | 34.7 | 27.7 | 42.2 | comparator, schematic | met |
 | comp_row_crossings (conversions, reset level 5 sigma up and down, both modes) | 0 | 0 | 0 | 0 | comparator with bramp_ctrl, schematic | met |
-| comp_row_delay (LSB, lead against full ramp, both gains) | at most 0.5 | 0.074 | 0.153 | 0.112 | comparator with bramp_ctrl, schematic | met |
+| comp_row_delay (LSB, lead against full ramp, both gains) | at most 0.5 | 0.057 | 0.144 | 0.147 | comparator with bramp_ctrl, schematic | met |
+| comp_loop_ss_cold_bcs (deg, comparator auto-zero loop at ss, -40 C, 3.0 V with bcs passives) | at least 55 | | 65.7 (ss_cold_bcs) | | schematic (signoff/bramp_crossing_rows.toml) | met |
 | unary_matching (%, the array's own row) | at most 0.42 | 0.214 | | | Magic's per-finger extraction, 4 samples | met |
 
-The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 3). The function bench reads one exposure of 8000 electrons at both gains. Its gain ratio is 3.015, 3.007 and 3.023 from the column steps and 3.019, 3.000 and 3.009 from the CDS codes (107 and 323 at tt). In gain mode the function bench reads 3000 electrons, 40 codes at gain 1 and 484 fine codes at gain 4, and the sense node takes its kTC offset when dcg opens (0.989 mV from its zeroed level against 0.9945 mV drawn at tt). Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.192 mW at 20 MHz (1.73 mW in all).
+The calibration bench moves the reference by -3 %, -6 % and +6 % at tt, ss_cold and ff_hot, so that the trim search must reach codes near 22, 27 and 5 (it ended at 21, 27 and 3). The function bench reads one exposure of 8000 electrons at both gains. Its gain ratio is 3.016, 3.005 and 3.023 from the column steps and 2.991, 3.000 and 3.009 from the CDS codes (108 and 323 at tt). In gain mode the function bench reads 3000 electrons, 41 codes at gain 1 and 484 fine codes at gain 4, and the sense node takes its kTC offset when dcg opens (0.989 mV from its zeroed level against 0.9945 mV drawn at tt). At tt the low-gain reads' CDS inputs lie 0.17 and 0.02 codes above a code boundary (107.17 and 40.02), so their errors of 0.835 and 0.979 LSB are one code of quantisation. Power counts avdd and dvdd with the standard cells of the bench, but not the synthesised bramp_ctrl, which the flow bench puts at 0.192 mW at 20 MHz (1.73 mW in all).
 
-The column comparator draws 21.7 uA at tt (power bench), against 25.6 uA before it was made quiet. Its own noise after a correlated double sample over 20 us is 28 to 42 uV at the column, its first stage's band in conversion is 180 kHz, and it decides 318 to 375 ns after a crossing in steady tracking (comp bench). Every trim decision is right with 1.14 to 1.46 mV at its input at the three corners, because the band-limiting capacitor is out during the search. With the reset level 5 sigma of kTC above or below its auto-zero level, no conversion of a row loses its crossing in either mode, and a conversion from the row's lead decides within 0.153 LSB of one that arrives from a full ramp (comp_row). The top cell still reaches no operating point from an integrator's plain deck with az low, because the comparator's ac-coupled gates have no dc path, so such a deck needs an initial level on them (datasheet, Known limitations). This part of the review's findings is not built and stands in signoff/pending.
+The column comparator draws 21.7 uA at tt (power bench), against 25.6 uA before it was made quiet. Its own noise after a correlated double sample over 20 us is 28 to 42 uV at the column, its first stage's band in conversion is 180 kHz, and it decides 320 to 377 ns after a crossing in steady tracking (comp bench). Its auto-zero loop has 72.5 to 80.2 degrees of phase margin at the three corners and 65.7 at ss, -40 C and 3.0 V with bcs passives, the crossing of the specification's ranges where it has least. A 15 kohm rppd resistor in series with its compensation adds a zero that moves with the bias current. Every trim decision is right with 1.14 to 1.46 mV at its input at the three corners, because the band-limiting capacitor is out during the search. With the reset level 5 sigma of kTC above or below its auto-zero level, no conversion of a row loses its crossing in either mode, and a conversion from the row's lead decides within 0.147 LSB of one that arrives from a full ramp (comp_row). The top cell still reaches no operating point from an integrator's plain deck with az low, because the comparator's ac-coupled gates have no dc path, so such a deck needs an initial level on them (datasheet, Known limitations). This part of the review's findings is not built and stands in signoff/pending.
 
-The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0022 LSB, and a matched-cell ramp fit error of 0.043 to 0.065 LSB at tt, 0.015 to 0.048 at ss_cold and 0.071 to 0.080 at ff_hot against the ramp bench's 0.054, 0.040 and 0.067. For the sensor it counts every source of the conversion chain, each from .noise runs of the comparator with the bench pixel's chain at each corner, passed through the CDS transfer of the row's own conversion interval. At tt (four samples) it gives 76.6 to 76.7 dB of dynamic range in normal mode (read noise 10.3 to 10.5 e-, largest charge 70.6 to 71.1 ke-) and 85.9 to 86.5 dB in gain mode (read noise 3.35 to 3.58 e-), against the pixel paper's 93.5 dB (114 ke- over 2.4 e-, High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section IV). In gain mode the fine step's quantisation (2.51 e-) and the bench pixel follower's flicker noise (about 1.7 e- of its 1.9 to 2.1 e-) take 87 % of the read noise's variance, and the comparator 0.8 to 1.0 e-. The project's row of at least 87 dB is therefore missed. Three recorded attempts (doc/attempts) reached at most 86.6 dB at tt without mismatch, so the row stands as out of reach in signoff/pending. The comparator's delay and the column's synchroniser take 8 to 10 codes off the top of the low-gain read. The stitch step at the knee is -21 to -6 e- (under 0.16 shot-noise sigmas) in normal mode and -6 to +2 e- in gain mode. The datasheet gives the noise budget by source, each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges, which were not run again on the quiet comparator.
+The model bench predicts, from block runs on the same samples, a worst INL that equals the transistors' to within 0.0022 LSB, and a matched-cell ramp fit error of 0.043 to 0.065 LSB at tt, 0.015 to 0.048 at ss_cold and 0.071 to 0.080 at ff_hot against the ramp bench's 0.054, 0.040 and 0.067. For the sensor it counts every source of the conversion chain, each from .noise runs of the comparator with the bench pixel's chain at each corner, passed through the CDS transfer of the row's own conversion interval. At tt (four samples) it gives 76.6 to 76.7 dB of dynamic range in normal mode (read noise 10.3 to 10.5 e-, largest charge 70.5 to 71.1 ke-) and 86.0 to 86.4 dB in gain mode (read noise 3.42 to 3.54 e-), against the pixel paper's 93.5 dB (114 ke- over 2.4 e-, High Dynamic Range Pinned Photodiode Pixel with Floating Gate Readout and Dual Gain, section IV). In gain mode the fine step's quantisation (2.51 e-) and the bench pixel follower's flicker noise (about 1.7 e- of its 2.0 to 2.1 e-) take 86 to 88 % of the read noise's variance, and the comparator 0.8 to 1.0 e-. The project's row of at least 87 dB is therefore missed. Three recorded attempts (doc/attempts) reached at most 86.6 dB at tt without mismatch, so the row stands as out of reach in signoff/pending. The comparator's delay and the column's synchroniser take 8 to 11 codes off the top of the low-gain read. The stitch step at the knee is -21 to -6 e- (under 0.16 shot-noise sigmas) in normal mode and -6 to +2 e- in gain mode. The datasheet gives the noise budget by source, each block's current and the figures that the benches print beside their rows, and doc/notes/crossings.md the runs at the crossings of the specification's ranges, of which only the stability bench was run again on the quiet comparator.
 
 ![one row in gain mode](doc/plots/function_gain_tt.png)
 
@@ -66,7 +67,7 @@ Two commands do all the set-up on a fresh machine of this project's kind (Debian
     make function    # builds the logic, draws and extracts the array, and runs the whole circuit converting one pixel row at typical
     make test        # the measurement tests (pytest) and the logic's self-checking Icarus bench
 
-`make function` shows each command of the bench's row sequence with its simulated time while ngspice runs, and ends with a table of the four latched codes, the CDS codes and their errors, the gain ratio, the worst error against the specification's 2 LSB and the blocks that ran as extracted layout. On this machine `make function` took 8.0 minutes on this revision with the logic already built, drawing and extracting the array included. `make function-plot` then draws the row from that run.
+`make function` shows each command of the bench's row sequence with its simulated time while ngspice runs, and ends with a table of the four latched codes, the CDS codes and their errors, the gain ratio, the worst error against the specification's 2 LSB and the blocks that ran as extracted layout. On this machine `make function` took 8.6 minutes on this revision with the logic already built, drawing and extracting the array included. `make function-plot` then draws the row from that run.
 
 `make bench BENCH=calibration CORNER=ss_cold` runs one bench at one corner. `make dr-calibration` repeats the trim search with the reference 5 % high and 5 % low at ss_cold and ff_hot and with four mismatch samples at ss_cold, and `make crossings` runs each block's shortest bench at the four crossings of the specification's ranges that the corners leave out (results in doc/notes/crossings.md). `make startup-fast` runs the startup bench with a 1 us avdd ramp at the three corners, which no row reads. `make flow` takes bramp_ctrl through the stock OpenROAD flow to a routed block and prints its routing, slack and power figures. `make model-check` runs the model bench on the schematic at typical without mismatch and holds its DNL and INL to the specification's limits, which is how the planted narrow unary cell is caught. `make layout` draws the array and prints the estimate of its avdd drop, `make extracted` extracts it and merges its parallel fingers, and `make layout-plot` redraws the picture above. After a sign-off run, `make key-figures` writes the datasheet's table of key figures and `python3 doc/plots/make_plots.py` redraws the plots in doc/plots, and `make timing-plot` draws the timing diagrams from an Icarus run of the logic. The Python tests need pytest and numpy, which .ci/run installs.
 
@@ -74,35 +75,38 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 ## Sign-off
 
-`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. `signoff run signoff/bramp_array.toml` checks the drawn array: DRC, LVS, its C-only extraction and its own matching row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
+`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. `signoff run signoff/bramp_array.toml` checks the drawn array: DRC, LVS, its C-only extraction and its own matching row. `signoff run signoff/bramp_crossing_rows.toml` holds the comparator's auto-zero loop to the 55 degrees of loop_stability at ss, -40 C and 3.0 V with bcs passives, a crossing of the specification's ranges that the three corners leave out and where that loop has its least margin. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
 
 ## CI
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents, the plots and key figures drawn from that run, and the size comments of two comparator switches), on this project's 8-core machine with nothing else running. The whole of .ci/run took 1594 s (27 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of signoff/bramp.toml used 110.3 core-minutes and those of signoff/bramp_array.toml 3.4. The checks that keep no run folder add 4.5: DRC 20 s, LVS 6 s, extraction 6 s, the seven planted faults of signoff/bramp.toml 165 s and the array's layout fault 71 s, each counted as if it had run on one core. The sign-off run used about 118 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 8.9 minutes (at most 10.5). Run times on this machine vary: a clean-clone run of the revision before it, which differed only in the load row's corners, used 130.6 core-minutes of benches, with ramp runs of 8.9 to 9.4 minutes.
+The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents and the plots and key figures drawn from that run), on this project's 8-core machine with nothing else running. The whole of .ci/run took 2072 s (35 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml and signoff/bramp_crossing_rows.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of the three configurations used 146.9, 4.7 and 0.5 core-minutes. The checks that keep no run folder add 5.6: DRC 28 s, LVS 12 s, extraction 12 s, the seven planted faults of signoff/bramp.toml 189 s and the array's layout fault 93 s, each counted as if it had run on one core. The sign-off run used about 158 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 10.7 minutes, over the 10.5 allowed. On a machine 1.4 times slower the run would need about 220 core-minutes and 15 minutes for that bench, so the budget is not kept.
 
-The table gives each bench's core-minutes in that run, and in the recorded run of the revision before the quiet comparator.
+The machine ran slower than in the recorded run of the revision before. The benches took 14 to 46 % longer, those that hold no changed part too (flow 3.6 core-minutes against 2.8, linearity 6.0 against 4.8, the array bench 4.7 against 3.4, DRC 28 s against 20 s). The comparator's zero resistor costs almost nothing: the function bench takes the same time points at tt and ss_cold as on the revision before (12 671 and 13 083) with 0.2 % more Newton iterations, and on this machine on the same day the revision before took 9.1 minutes for the ramp bench at tt and 7.4 for the function bench at ss_cold (`signoff sim`, one other run beside it), against 9.75 and 8.05 in the sign-off run with every core busy.
+
+The table gives each bench's core-minutes in that run, and in the recorded run of the revision before.
 
 | Bench | Runs | Core-minutes | Before |
 |---|---|---|---|
-| ramp | 3 | 22.1 | 23.9 |
-| function | 3 | 17.5 | 19.0 |
-| model | 12 | 16.6 | 17.0 |
-| calibration | 3 | 13.3 | 14.2 |
-| function_gain | 1 | 8.9 | 8.6 |
-| comp_row (new) | 6 | 7.7 | |
-| linearity | 24 | 4.8 | 4.8 |
-| ramp_fine | 1 | 4.8 | 5.7 |
-| drift | 3 | 4.2 | 6.3 |
-| array (Magic's per-finger netlist) | 4 | 3.4 | 3.3 |
-| flow | 1 | 2.8 | 2.6 |
-| startup | 3 | 2.8 | 5.4 |
-| power | 1 | 2.0 | 1.8 |
-| noise, stability, loop, load, comp_noise, logic | 37 | 2.8 | 2.6 |
-| DRC, LVS, extraction, faults | | 4.5 | 3.9 |
-| total | | 118 | 119 |
+| ramp | 3 | 29.9 | 22.1 |
+| model | 12 | 24.2 | 16.6 |
+| function | 3 | 23.6 | 17.5 |
+| calibration | 3 | 18.2 | 13.3 |
+| function_gain | 1 | 10.7 | 8.9 |
+| comp_row | 6 | 10.2 | 7.7 |
+| ramp_fine | 1 | 6.7 | 4.8 |
+| linearity | 24 | 6.0 | 4.8 |
+| drift | 3 | 5.1 | 4.2 |
+| array (Magic's per-finger netlist) | 4 | 4.7 | 3.4 |
+| flow | 1 | 3.6 | 2.8 |
+| startup | 3 | 3.2 | 2.8 |
+| power | 1 | 2.3 | 2.0 |
+| noise, stability, loop, load, comp_noise, logic | 37 | 3.2 | 2.8 |
+| stability at ss_cold_bcs (signoff/bramp_crossing_rows.toml, new) | 1 | 0.5 | |
+| DRC, LVS, extraction, faults | | 5.6 | 4.5 |
+| total | | 158 | 118 |
 
-The function decks run with ``xtrtol=7``, which cut their time points by a third with the same codes, and grew with the quiet comparator's longer windows. The startup bench's 1 us avdd ramp, which no row reads, moved to ``make startup-fast``, the drift bench skips the plain Newton pass that every one of its operating points left for gmin stepping, and the comparator rows run at a 5 ns step ceiling. KLU in the ramp, fine ramp and calibration decks gave the same figures and saved little under a full load, and ``xtrtol=7`` in those decks failed the calibration at ff_hot and moved the fine ramp's fit error to 0.24 LSB (Design failures, section Benches and simulation time). The new comparator rows cost 7.7 core-minutes, which the cuts did not fully repay.
+The function decks run with ``xtrtol=7``, which cut their time points by a third with the same codes, and grew with the quiet comparator's longer windows. The startup bench's 1 us avdd ramp, which no row reads, moved to ``make startup-fast``, the drift bench skips the plain Newton pass that every one of its operating points left for gmin stepping, and the comparator rows run at a 5 ns step ceiling. KLU in the ramp, fine ramp and calibration decks gave the same figures and saved little under a full load, and ``xtrtol=7`` in those decks failed the calibration at ff_hot and moved the fine ramp's fit error to 0.24 LSB (Design failures, section Benches and simulation time). The comparator rows added with the quiet comparator cost 7.7 core-minutes in the run that first held them, which those cuts did not fully repay.
 
 A full sign-off run of the first cut, with the schematic array and the staircase linearity bench, used 222 core-minutes. What was tried to cut it is in Design failures, section Benches and simulation time.

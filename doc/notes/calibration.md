@@ -26,7 +26,7 @@ The decision threshold is vcal x 1023/1020 = 1.0029 V at the ramp top. The searc
 
 ![vbp and ramp through the trim search at ss_cold](../plots/trim_settling_ss_cold.png)
 
-The plot comes from `python3 doc/plots/trim_settling.py RUN`, where RUN is the folder of a calibration run at ss_cold (build/dr-calibration/mismatch/spec/calibration/ss_cold_temp_27 after `make dr-calibration`).
+The plot is the calibration bench at ss_cold in the sign-off run of .ci/run (extracted array, vref 6% low), drawn by `python3 doc/plots/make_plots.py`. `python3 doc/plots/trim_settling.py RUN` draws it from any calibration run folder, such as build/dr-calibration/mismatch/spec/calibration/ss_cold_temp_27 after `make dr-calibration`.
 
 ## Results
 

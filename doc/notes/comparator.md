@@ -8,7 +8,7 @@ During auto-zero each gate is tied to a PMOS source follower on its own drain. T
 
 The clamp is a PMOS (w=8u l=1u) from `out` to avss whose gate hangs one PMOS gate-source voltage below the mirror diode, which sits at the trip level. It conducts about 40 nA at trip, half the current of its 75 nA replica, and takes the whole tail a few tenths of a volt above trip. Its conductance at trip sets the first stage's gain (24.7 to 30.4 from the column) and, with the band-limiting capacitor, the band in conversion.
 
-The band-limiting capacitor (1.2 pF of cap_cmim) is switched onto `out` while az and cal_sel are both low, which puts the first stage's corner at 177 to 191 kHz in conversion (comp_noise). While az is high it follows the mirror diode through a switch and 25 kohm of rhigh, so it joins `out` at the trip level and returns no charge from the last conversion. The resistor keeps the capacitor out of the auto-zero loop's band. During the trim search it is off `out` and floats at the level of the last auto-zero, so the search keeps its timing.
+The band-limiting capacitor (1.2 pF of cap_cmim) is switched onto `out` while az and cal_sel are both low, which puts the first stage's corner at 176 to 190 kHz in conversion (comp_noise). While az is high it follows the mirror diode through a switch and 25 kohm of rhigh, so it joins `out` at the trip level and returns no charge from the last conversion. The resistor keeps the capacitor out of the auto-zero loop's band. During the trim search it is off `out` and floats at the level of the last auto-zero, so the search keeps its timing.
 
 A narrow first stage must leave its clamp along the same path in every conversion. For the first clock of every window `preset` switches a 30 uA copy of the local bias onto `out`, which lifts `out` and the band-limiting capacitor from the floor that the last conversion left onto the clamp within the clock. From there the stage settles onto the track that a full ramp would have reached, provided that the window starts far enough above its crossing (Timing).
 
@@ -109,7 +109,7 @@ For each window the staircase's crossing of the stored difference is found, and 
 
 ## Results
 
-Schematic with estimated wire loads. comp_row, comp_noise, stability and noise are from the sign-off run of .ci/run in a clean clone of this revision, comp from `signoff sim signoff/bramp.toml comp --corner tt,ss_cold,ff_hot` on this revision, and comp_delay from `signoff sim signoff/bramp.toml comp_delay --corner tt,ss_cold,ff_hot -j 2` on the comparator of this revision.
+Schematic with estimated wire loads. comp_row, comp_noise, stability and noise are from the sign-off run of .ci/run in a clean clone of this revision, comp from `signoff sim signoff/bramp.toml comp --corner tt,ss_cold,ff_hot` on this revision, and comp_delay from `signoff sim signoff/bramp.toml comp_delay --corner tt,ss_cold,ff_hot -j 3` on this revision.
 
 | Figure | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -123,10 +123,10 @@ Schematic with estimated wire loads. comp_row, comp_noise, stability and noise a
 | delay_ns (staircases) | comp | 356 | 320 | 377 |
 | cm_fall_v (largest input fall) | comp | 0.909 | 0.902 | 0.916 |
 | current_ua (avdd) | comp | 21.5 | 21.4 | 21.6 |
-| comparator_pix_phase_margin_deg (auto-zero loop) | stability | 60.5 | 59.7 | 57.5 |
-| comp_noise_uv (after CDS, T = 20 us) | comp_noise | 34.9 | 27.8 | 42.4 |
-| conversion_noise_uv (one conversion) | comp_noise | 26.3 | 21.0 | 31.8 |
-| band_khz, gain | comp_noise | 181, 27.5 | 177, 30.4 | 191, 24.7 |
+| comparator_pix_phase_margin_deg, comparator_column_phase_margin_deg (auto-zero loop, bench source and bench pixel's column on pix) | stability | 78.3, 84.4 | 80.2, 85.1 | 72.5, 79.3 |
+| comp_noise_uv (after CDS, T = 20 us) | comp_noise | 34.7 | 27.7 | 42.2 |
+| conversion_noise_uv (one conversion) | comp_noise | 26.2 | 20.9 | 31.7 |
+| band_khz, gain | comp_noise | 180, 27.5 | 176, 30.4 | 190, 24.7 |
 | tail_margin_v (at the reset level) | comp_noise | 0.86 | 0.25 | 1.48 |
 | ramp_noise_uv over the comparator's band | noise | 34.8 | 31.7 | 35.8 |
 | steady-tracking delay at gain 1, ns (clocks) | comp_delay | 352 (7.0) | 319 (6.4) | 369 (7.4) |
@@ -134,10 +134,10 @@ Schematic with estimated wire loads. comp_row, comp_noise, stability and noise a
 | settled lead at gain 1, mV (largest lead tried that missed) | comp_delay | 6.4 (2.6) | 6.1 (2.3) | 10.6 (6.7) |
 | settled lead at gain 4, mV | comp_delay | 7.3 (3.4) | 7.2 (3.3) | 7.5 (3.5) |
 | lost_crossings, +5 and -5 sigma | comp_row | 0, 0 | 0, 0 | 0, 0 |
-| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.070, 0.074 | 0.084, 0.153 | 0.112, 0.048 |
-| normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.023, 0.002 | 0.029, 0.024 | 0.014, 0.017 |
-| delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 346, 365 | 318 to 319, 327 to 328 | 364, 362 to 365 |
-| wall time of a run (min) | comp_row, in the sign-off run | 1.3 | 1.3 to 1.4 | 1.2 to 1.3 |
+| delay_difference_lsb, +5 and -5 sigma | comp_row | 0.057, 0.034 | 0.140, 0.144 | 0.147, 0.077 |
+| normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.013, 0.034 | 0.104, 0.037 | 0.014, 0.017 |
+| delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 346 to 347, 365 to 366 | 320 to 321, 330 to 332 | 364 to 365, 363 to 365 |
+| wall time of a run (min) | comp_row, in the sign-off run | 1.7 to 1.9 | 1.6 to 1.7 | 1.7 to 1.8 |
 
 The settled lead is the smallest peak lead in comp_delay at which the delay lies within 25 ns (0.5 LSB) of the longest lead's, so it lies between the two values given. cmp was high one clock after preset in every conversion of comp_delay, down to a peak lead of 0.4 mV, so the comparator is always armed and the lead only decides whether the delay has settled. Every trim decision is right with 1.14 to 1.46 mV at the input. The gain-4 delays of comp_row are shorter than those of comp_delay because its ramp is a staircase through a four times faster pole. comp_noise takes 1 to 2 s a run.
 

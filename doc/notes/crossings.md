@@ -40,9 +40,10 @@ Every block ran at every crossing. The array is the extracted one with its finge
 The runs are `signoff sim signoff/crossings/bramp_crossings.toml BENCH --corner CROSSING` on the revisions named below.
 
 - linearity, loop, load and driver: `make crossings` on the revision that added the crossings configuration and the dc linearity bench, with the dump return's 2 pF feed capacitor. Neither of these benches depends on that capacitor.
-- stability: `signoff sim signoff/crossings/bramp_crossings.toml stability --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 4` on the quiet comparator with its 15 kohm zero resistor, which gives the stability figures above. The worst other loop is the dump return's, except at ss_cold_bcs, where the comparator's and the dump return's are 65.7 and 65.8 deg. The comparator's loop is cut at its pixel-side auto-zero switch, with pix from 2.1 V through 10 kohm and from the bench pixel's column (4 uA follower on 200 fF, sense node floating at its reset level).
+- stability: rerun after the feed capacitor became 3 pF. With 2 pF the dump return had 57.4 deg at ss_cold_bcs.
 - startup and comp: one run each at the same revision. The comparator bench's operating point failed at ff_hot_low ('timestep too small' in the transient operating point), because its input gates had only its 10 TOhm shunt to define them. The bench now starts them at the reset level (1.6 V), as the whole-circuit benches do, and the ff_hot_low figures come from that run.
 
 - gain mode and the pixel's lower reset: `make crossings` again on the revision that added the gain mode, for every bench listed there. The comparator bench then failed at ss_cold_high: its 23 500-electron packet made the column fall 0.942 V in the high-gain read, more than the ramp can fall below the auto-zero code (0.939 V at code 0), so the crossing was never reached. The chain's gain no longer compresses near reset, which had kept that fall smaller. The bench's packet is now 23 000 electrons, the column falls 0.896 to 0.922 V, and the comparator figures above are from that run, with the three sign-off corners rerun too (falls 0.903 to 0.917 V, every decision right).
+- stability on the quiet comparator: `signoff sim signoff/crossings/bramp_crossings.toml stability --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 4` on the revision that added the comparator's 15 kohm zero resistor, which gives the stability figures above. The worst other loop is the dump return's, except at ss_cold_bcs, where the comparator's and the dump return's are 65.7 and 65.8 deg. The comparator's loop is cut at its pixel-side auto-zero switch, with pix from 2.1 V through 10 kohm and from the bench pixel's column (4 uA follower on 200 fF, sense node floating at its reset level).
 
 Every block works and meets its rows at every crossing in these runs. The stability figures are from the quiet comparator. The comp and startup figures are from the comparator before it was made quiet, and comp and startup were not run again at the crossings.
