@@ -14,8 +14,12 @@ READS = (("lg", "low gain"), ("hg", "high gain"))
 
 
 def views(config):
-    """Cells of a configuration that ran extracted, and those that ran as their schematic."""
-    cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    """Cells of a configuration and the files it includes that ran extracted, and those that ran as
+    their schematic."""
+    tables = [tomllib.loads(Path(config).read_text())]
+    included = tables[0].get("include", [])
+    tables += [tomllib.loads((ROOT / name).read_text()) for name in ([included] if isinstance(included, str) else included)]
+    cells = [cell for table in tables for cell in table.get("cell", [])]
     drawn = [cell["name"] for cell in cells if "extracted" in cell or "layout" in cell]
     return drawn, [cell["name"] for cell in cells if cell["name"] not in drawn]
 

@@ -106,13 +106,13 @@ for index, unary in enumerate((0, 16, 31)):
     margins[f"dump_return_{unary}"] = read_loop_gain(folder / f"dump_return_{index}.txt")
 
 # comparator auto-zero, az asserted, plate on pix, ramp near the auto-zero code
-column_source = ["vpix pixsrc 0 2.1", "rpix pixsrc pix 10k"]
+bench_source = ["vpix pixsrc 0 2.1", "rpix pixsrc pix 10k"]
 
 # the bench pixel's column, row selected, sense node floating at its reset level
 pixel_column = [f".include {pixel.PIXEL}", "vsel sel 0 {dvdd}", "vrst rst 0 0", "vtx tx 0 0", "vdcg dcg 0 0",
                 pixel.column(0, 0), "vcolumn col0 pix 0", "rdiode xpixel0.diode 0 1e12"]
 
-for name, device, source in (("pix", "xazpix", column_source), ("ramp", "xazramp", column_source),
+for name, device, source in (("pix", "xazpix", bench_source), ("ramp", "xazramp", bench_source),
                              ("column", "xazpix", pixel_column)):
     lines = start(f"comparator auto-zero loop gain, {name}", probed("bramp_comp", device, 3))
     lines += ["xbias avdd 0 ibias vcp bramp_bias",

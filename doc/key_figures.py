@@ -46,7 +46,8 @@ def read_config(path):
     config = tomllib.loads(path.read_text())
     specs = {}
     corners = []
-    for name in [config.get("include")] if config.get("include") else []:
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
         included = tomllib.loads((ROOT / name).read_text())
         corners += [corner["name"] for corner in included.get("corner", [])]
         specs.update({spec["name"]: spec for spec in included.get("spec", [])})

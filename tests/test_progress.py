@@ -39,6 +39,16 @@ def test_views_split_drawn_and_schematic_cells(tmp_path):
     assert views(config) == (["b"], ["a"])
 
 
+def test_views_read_the_cells_of_included_files(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text('[[cell]]\nname = "a"\nschematic = "a.sp"\n\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "models"\n')
+    config = tmp_path / "c.toml"
+    config.write_text(f'include = ["{limits}", "{cells}"]\n\n[[cell]]\nname = "c"\nschematic = "c.sp"\n')
+    assert views(config) == (["b"], ["c", "a"])
+
+
 def row(lg_error, hg_error):
     results = {"lg": {"code": 108, "input": 108 - lg_error, "error": lg_error, "step": 0.98e-3},
                "hg": {"code": 324, "input": 324 - hg_error, "error": hg_error, "step": 0.98e-3}}

@@ -75,7 +75,7 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 ## Sign-off
 
-`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. `signoff run signoff/bramp_array.toml` checks the drawn array: DRC, LVS, its C-only extraction and its own matching row. `signoff run signoff/bramp_crossing_rows.toml` holds the comparator's auto-zero loop to the 55 degrees of loop_stability at ss, -40 C and 3.0 V with bcs passives, a crossing of the specification's ranges that the three corners leave out and where that loop has its least margin. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
+`signoff` is a required tool: the project's sign-off command, installed on the machine and not part of this repository. `signoff run signoff/bramp.toml` runs every bench at the three corners of signoff/bramp.limits.toml (tt; ss at -40 C and 3.0 V with wcs passives; ff at 85 C and 3.6 V with bcs passives), with fixed-seed mismatch samples where matching matters, and holds each figure to the specification's limit. `signoff run signoff/bramp_array.toml` checks the drawn array: DRC, LVS, its C-only extraction and its own matching row. `signoff run signoff/bramp_crossing_rows.toml` holds the comparator's auto-zero loop to the 55 degrees of loop_stability at ss, -40 C and 3.0 V with bcs passives, a crossing of the specification's ranges that the three corners leave out and where that loop has its least margin. Both bench configurations take their cells and netlists from signoff/parts/bramp_cells.toml, so they simulate the same circuit. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason, and .ci/run prints that list.
 
 ## CI
 
