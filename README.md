@@ -81,31 +81,31 @@ The repository is licensed under the Apache License 2.0 (LICENSE), as the kit is
 
 .ci/run installs what it uses (make, patch and rsync from Debian, pytest, numpy and matplotlib from PyPI), checks that signoff, ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys, OpenSTA, the PDK and OpenROAD-flow-scripts are present, builds the logic's Icarus images, draws the array and extracts it (`make extracted`), runs `signoff run` on every configuration in signoff/, prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and then runs `make test`.
 
-The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents and the plots and key figures drawn from that run), on this project's 8-core machine with nothing else running. The whole of .ci/run took 2072 s (35 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml and signoff/bramp_crossing_rows.toml SIGNOFF PASS. Measured from the run folders (from each run's .cmd file to its last file), the benches of the three configurations used 146.9, 4.7 and 0.5 core-minutes. The checks that keep no run folder add 5.6: DRC 28 s, LVS 12 s, extraction 12 s, the seven planted faults of signoff/bramp.toml 189 s and the array's layout fault 93 s, each counted as if it had run on one core. The sign-off run used about 158 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 10.7 minutes, over the 10.5 allowed. On a machine 1.4 times slower the run would need about 220 core-minutes and 15 minutes for that bench, so the budget is not kept.
+The recorded run is .ci/run in a clean clone with CI=true and an empty HOME, made on the last revision that changed a circuit, bench or script (the commits after it change only documents), on this project's 8-core machine with nothing else running. The whole of .ci/run took 2344 s (39 minutes). signoff/bramp.toml ended SIGNOFF OPEN, with gain_mode_dynamic_range unmet, out of reach after three recorded attempts and pending, and signoff/bramp_array.toml and signoff/bramp_crossing_rows.toml SIGNOFF PASS, and 260 tests passed. Measured from the run folders (from each run's .cmd file to its last file), the benches of the three configurations used 185.2, 4.3 and 0.6 core-minutes. The checks that keep no run folder add 5.3: DRC 33 s, LVS 11 s, extraction 11 s, the seven planted faults of signoff/bramp.toml 171 s and the array's layout fault 91 s, each counted as if it had run on one core. The sign-off run used about 195 core-minutes, over the project's own budget of 115 (which keeps a machine 1.4 times slower within 160), and the longest single run was the function bench in gain mode at tt, 12.5 minutes, over the 10.5 allowed. The budget is not kept.
 
-The machine ran slower than in the recorded run of the revision before. The benches took 14 to 46 % longer, those that hold no changed part too (flow 3.6 core-minutes against 2.8, linearity 6.0 against 4.8, the array bench 4.7 against 3.4, DRC 28 s against 20 s). The comparator's zero resistor costs almost nothing: the function bench takes the same time points at tt and ss_cold as on the revision before (12 671 and 13 083) with 0.2 % more Newton iterations, and on this machine on the same day the revision before took 9.1 minutes for the ramp bench at tt and 7.4 for the function bench at ss_cold (`signoff sim`, one other run beside it), against 9.75 and 8.05 in the sign-off run with every core busy.
+Run times on this machine varied widely on the day of the run. A clean-clone run an hour earlier, on the revision before, which simulated the same circuit (every figure in the values files of the three configurations is the same to the digit), used 158 core-minutes with a longest run of 10.7 minutes. The benches that hold no changed part varied as much as the others: linearity took 10.3 core-minutes against 6.0 an hour earlier and 4.8 in the recorded run of the revision before the comparator's zero resistor, and flow 4.6 against 3.6 and 2.8. The zero resistor itself costs almost nothing: the function bench takes the same time points at tt and ss_cold as before it (12 671 and 13 083) with 0.2 % more Newton iterations, and on this machine on the same day the revision before it took 9.1 minutes for the ramp bench at tt and 7.4 for the function bench at ss_cold (`signoff sim`, one other run beside it), against 9.75 and 8.05 in the earlier of the two sign-off runs with every core busy.
 
-The table gives each bench's core-minutes in that run, and in the recorded run of the revision before.
+The table gives each bench's core-minutes in that run, in the run an hour earlier, and in the recorded run of the revision before the zero resistor.
 
-| Bench | Runs | Core-minutes | Before |
-|---|---|---|---|
-| ramp | 3 | 29.9 | 22.1 |
-| model | 12 | 24.2 | 16.6 |
-| function | 3 | 23.6 | 17.5 |
-| calibration | 3 | 18.2 | 13.3 |
-| function_gain | 1 | 10.7 | 8.9 |
-| comp_row | 6 | 10.2 | 7.7 |
-| ramp_fine | 1 | 6.7 | 4.8 |
-| linearity | 24 | 6.0 | 4.8 |
-| drift | 3 | 5.1 | 4.2 |
-| array (Magic's per-finger netlist) | 4 | 4.7 | 3.4 |
-| flow | 1 | 3.6 | 2.8 |
-| startup | 3 | 3.2 | 2.8 |
-| power | 1 | 2.3 | 2.0 |
-| noise, stability, loop, load, comp_noise, logic | 37 | 3.2 | 2.8 |
-| stability at ss_cold_bcs (signoff/bramp_crossing_rows.toml, new) | 1 | 0.5 | |
-| DRC, LVS, extraction, faults | | 5.6 | 4.5 |
-| total | | 158 | 118 |
+| Bench | Runs | Core-minutes | An hour earlier | Before the zero resistor |
+|---|---|---|---|---|
+| model | 12 | 34.0 | 24.2 | 16.6 |
+| ramp | 3 | 32.6 | 29.9 | 22.1 |
+| function | 3 | 24.6 | 23.6 | 17.5 |
+| calibration | 3 | 20.4 | 18.2 | 13.3 |
+| comp_row | 6 | 18.5 | 10.2 | 7.7 |
+| function_gain | 1 | 12.5 | 10.7 | 8.9 |
+| linearity | 24 | 10.3 | 6.0 | 4.8 |
+| ramp_fine | 1 | 7.7 | 6.7 | 4.8 |
+| drift | 3 | 6.4 | 5.1 | 4.2 |
+| startup | 3 | 4.7 | 3.2 | 2.8 |
+| flow | 1 | 4.6 | 3.6 | 2.8 |
+| array (Magic's per-finger netlist) | 4 | 4.3 | 4.7 | 3.4 |
+| power | 1 | 3.8 | 2.3 | 2.0 |
+| noise, stability, loop, load, comp_noise, logic | 37 | 5.1 | 3.2 | 2.8 |
+| stability at ss_cold_bcs (signoff/bramp_crossing_rows.toml, new) | 1 | 0.6 | 0.5 | |
+| DRC, LVS, extraction, faults | | 5.3 | 5.6 | 4.5 |
+| total | | 195 | 158 | 118 |
 
 The function decks run with ``xtrtol=7``, which cut their time points by a third with the same codes, and grew with the quiet comparator's longer windows. The startup bench's 1 us avdd ramp, which no row reads, moved to ``make startup-fast``, the drift bench skips the plain Newton pass that every one of its operating points left for gmin stepping, and the comparator rows run at a 5 ns step ceiling. KLU in the ramp, fine ramp and calibration decks gave the same figures and saved little under a full load, and ``xtrtol=7`` in those decks failed the calibration at ff_hot and moved the fine ramp's fit error to 0.24 LSB (Design failures, section Benches and simulation time). The comparator rows added with the quiet comparator cost 7.7 core-minutes in the run that first held them, which those cuts did not fully repay.
 

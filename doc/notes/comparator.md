@@ -137,7 +137,7 @@ Schematic with estimated wire loads. comp_row, comp_noise, stability and noise a
 | delay_difference_lsb, +5 and -5 sigma | comp_row | 0.057, 0.034 | 0.140, 0.144 | 0.147, 0.077 |
 | normal_hg_reset_difference_lsb, +5 and -5 sigma (window 3 from 983, counted in delay_difference_lsb) | comp_row | 0.013, 0.034 | 0.104, 0.037 | 0.014, 0.017 |
 | delay_gain1_ns, delay_gain4_ns (full ramps, staircase) | comp_row | 346 to 347, 365 to 366 | 320 to 321, 330 to 332 | 364 to 365, 363 to 365 |
-| wall time of a run (min) | comp_row, in the sign-off run | 1.7 to 1.9 | 1.6 to 1.7 | 1.7 to 1.8 |
+| wall time of a run (min) | comp_row, in the sign-off run | 2.7 to 3.3 | 3.0 to 3.3 | 3.0 to 3.3 |
 
 The settled lead is the smallest peak lead in comp_delay at which the delay lies within 25 ns (0.5 LSB) of the longest lead's, so it lies between the two values given. cmp was high one clock after preset in every conversion of comp_delay, down to a peak lead of 0.4 mV, so the comparator is always armed and the lead only decides whether the delay has settled. Every trim decision is right with 1.14 to 1.46 mV at the input. The gain-4 delays of comp_row are shorter than those of comp_delay because its ramp is a staircase through a four times faster pole. comp_noise takes 1 to 2 s a run.
 
